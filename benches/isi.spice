@@ -51,7 +51,7 @@ rsel8 sel8_source sel8 500
 save @m.xdac.xarray.xxspa8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xarray.xxspb8.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdac.xarray.xxsna8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xarray.xxsnb8.msky130_fd_pr__pfet_01v8_lvt[id]
 save v(xdac.xarray.nca8) v(xdac.xarray.ncb8)
-tran 0.1n 7.1u 0 2n
+tran 1n 7.1u 0 10n
 
 * cascode drain excursion of unit 8 after the warm-up periods, both sources
 meas tran drain_a_high max v(xdac.xarray.nca8) from=400n to=7.1u
