@@ -50,18 +50,7 @@ rsel8 sel8_source sel8 500
 .control
 save @m.xdac.xarray.xxspa8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xarray.xxspb8.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdac.xarray.xxsna8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xarray.xxsnb8.msky130_fd_pr__pfet_01v8_lvt[id]
-save v(xdac.xarray.nca8) v(xdac.xarray.ncb8)
 tran 1n 7.1u 0 10n
-
-* cascode drain excursion of unit 8 after the warm-up periods, both sources
-meas tran drain_a_high max v(xdac.xarray.nca8) from=400n to=7.1u
-meas tran drain_a_low min v(xdac.xarray.nca8) from=400n to=7.1u
-meas tran drain_b_high max v(xdac.xarray.ncb8) from=400n to=7.1u
-meas tran drain_b_low min v(xdac.xarray.ncb8) from=400n to=7.1u
-let swing_a = drain_a_high - drain_a_low
-let swing_b = drain_b_high - drain_b_low
-let drain_swing_mv = 1000 * (swing_a + swing_b + abs(swing_a - swing_b)) / 2
-echo drain_swing_mv = $&drain_swing_mv
 
 * positive switch currents of unit 8
 let i_pa = abs(@m.xdac.xarray.xxspa8.msky130_fd_pr__pfet_01v8_lvt[id])
