@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# pex_netlist.py   Extracted array netlist under schematic device names
+# ------------------------------------------------------------------------------
+"""Writes the extracted netlist of a drawn cell with every device under its
+schematic name. Magic's fingers are merged into one device with the layout's
+total width, finger count and junction areas, and every extracted capacitor is
+kept, so the benches can probe devices as in the schematic."""
+
+import argparse
+import sys
+from collections import defaultdict
+
+GEOMETRY = ("w", "l", "nf", "ad", "as", "pd", "ps")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation with nothing to continue: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    value = text.strip("'\"").lower()
+    for suffix in sorted(scales, key=len, reverse=True):
+        if value.endswith(suffix):
+            try:
+                return float(value[: -len(suffix)]) * scales[suffix]
+            except ValueError:
+                break
+    try:
+        return float(value)
+    except ValueError:
+        raise NetlistError(f"not a number: {text!r}") from None
+
+
+def split_parameters(words):
+    """Nets and model before the first name=value, then the parameters, whose
+    quoted values may hold spaces."""
+    head, parameters = [], {}
+    index = 0
+    while index < len(words) and "=" not in words[index]:
+        head.append(words[index])
+        index += 1
+    rest = " ".join(words[index:])
+    while rest:
+        name, _, rest = rest.partition("=")
+        rest = rest.lstrip()
+        if rest[:1] in ("'", '"'):
+            quote = rest[0]
+            end = rest.index(quote, 1)
+            value, rest = rest[: end + 1], rest[end + 1 :].lstrip()
+        else:
+            value, _, rest = rest.partition(" ")
+            rest = rest.lstrip()
+        parameters[name.strip().lower()] = value
+    return head, parameters
+
+
+def read_cell(text, cell):
+    """Port line, devices and capacitors of one subcircuit."""
+    ports, devices, capacitors = None, [], []
+    inside = False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword[0] == "x":
+            head, parameters = split_parameters(words[1:])
+            if len(head) < 3:
+                raise NetlistError(f"device with too few nets: {line!r}")
+            devices.append({"name": words[0], "nets": head[:-1], "model": head[-1], "parameters": parameters,
+                            "line": line})
+        elif inside and keyword[0] == "c":
+            if len(words) != 4:
+                raise NetlistError(f"capacitor is not NAME NET NET VALUE: {line!r}")
+            number(words[3])
+            capacitors.append(line)
+        elif inside:
+            raise NetlistError(f"unexpected line in {cell}: {line!r}")
+    if ports is None:
+        raise NetlistError(f"no subcircuit {cell}")
+    return ports, devices, capacitors
+
+
+def is_transistor(device):
+    return "fet" in device["model"]
+
+
+def key(device):
+    """What identifies a device: its model, its fixed nets, and the nets that
+    may be swapped (drain and source of a transistor)."""
+    nets = device["nets"]
+    if is_transistor(device):
+        if len(nets) != 4:
+            raise NetlistError(f"transistor without four nets: {device['line']!r}")
+        drain, gate, source, body = nets
+        return device["model"], gate, body, frozenset((drain, source))
+    return device["model"], tuple(nets)
+
+
+def merge(schematic, extracted):
+    """Schematic devices with the layout's geometry. Shorted dummies (drain on
+    source) are dropped, as LVS drops them."""
+    targets = {}
+    for device in schematic:
+        if key(device) in targets:
+            raise NetlistError(f"two schematic devices share nets and model: {device['name']}")
+        targets[key(device)] = device
+
+    fingers = defaultdict(list)
+    dummies = 0
+    for device in extracted:
+        if is_transistor(device) and device["nets"][0] == device["nets"][2]:
+            dummies += 1
+            continue
+        if key(device) not in targets:
+            raise NetlistError(f"extracted device matches no schematic device: {device['line']!r}")
+        fingers[key(device)].append(device)
+
+    merged = []
+    for identity, device in targets.items():
+        pieces = fingers.get(identity)
+        if not pieces:
+            raise NetlistError(f"schematic device {device['name']} is not in the layout")
+        merged.append(combine(device, pieces))
+    return merged, dummies
+
+
+def combine(device, pieces):
+    parameters = dict(device["parameters"])
+    width = number(parameters["w"])
+    length = number(parameters["l"])
+
+    if not is_transistor(device):
+        if len(pieces) != 1:
+            raise NetlistError(f"{device['name']} is drawn as {len(pieces)} pieces")
+        drawn = pieces[0]["parameters"]
+        for name, value in (("w", width), ("l", length)):
+            if abs(number(drawn[name]) / value - 1) > 0.01:
+                raise NetlistError(f"{device['name']} {name} is {drawn[name]} drawn, {value} in the schematic")
+        return device["line"]
+
+    drain, _, source, _ = device["nets"]
+    drawn_width = 0.0
+    finger_count = 0
+    area = defaultdict(float)
+    perimeter = defaultdict(float)
+    for piece in pieces:
+        drawn = piece["parameters"]
+        if abs(number(drawn["l"]) / length - 1) > 0.001:
+            raise NetlistError(f"{device['name']} finger length {drawn['l']} against {length}")
+        drawn_width += number(drawn["w"])
+        finger_count += int(number(drawn.get("nf", "1")))
+        piece_drain, _, piece_source, _ = piece["nets"]
+        area[piece_drain] += number(drawn.get("ad", "0"))
+        area[piece_source] += number(drawn.get("as", "0"))
+        perimeter[piece_drain] += number(drawn.get("pd", "0"))
+        perimeter[piece_source] += number(drawn.get("ps", "0"))
+    if abs(drawn_width / width - 1) > 0.01:
+        raise NetlistError(f"{device['name']} is {drawn_width:g} um wide drawn, {width:g} um in the schematic")
+
+    parameters.update({"w": f"{drawn_width:g}", "l": f"{length:g}", "nf": str(finger_count),
+                       "ad": f"{area[drain]:.6g}", "as": f"{area[source]:.6g}",
+                       "pd": f"{perimeter[drain]:.6g}", "ps": f"{perimeter[source]:.6g}"})
+    words = [device["name"], *device["nets"], device["model"]]
+    words += [f"{name}={value}" for name, value in parameters.items()]
+    return " ".join(words)
+
+
+def write(cell, ports, devices, capacitors, dummies, sources):
+    lines = ["* " + "-" * 78,
+             f"* {cell}.spice   Extracted netlist under schematic device names",
+             "* " + "-" * 78,
+             f"* Generated by scripts/pex_netlist.py from {sources[0]} (devices) and",
+             f"* {sources[1]} (layout geometry and capacitance). {dummies} shorted dummies",
+             "* are left out.",
+             "",
+             f".subckt {cell} {' '.join(ports)}"]
+    lines += devices
+    lines += capacitors
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cell")
+    parser.add_argument("schematic")
+    parser.add_argument("extracted")
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    try:
+        texts = []
+        for path in (args.schematic, args.extracted):
+            try:
+                with open(path) as handle:
+                    texts.append(handle.read())
+            except OSError as error:
+                raise NetlistError(f"{path}: {error.strerror}") from None
+        ports, schematic, _ = read_cell(texts[0], args.cell)
+        drawn_ports, extracted, capacitors = read_cell(texts[1], args.cell)
+        if drawn_ports != ports:
+            raise NetlistError("the extracted ports differ from the schematic's")
+        devices, dummies = merge(schematic, extracted)
+    except NetlistError as error:
+        print(f"pex_netlist: {error}", file=sys.stderr)
+        return 1
+    with open(args.output, "w") as handle:
+        handle.write(write(args.cell, ports, devices, capacitors, dummies, (args.schematic, args.extracted)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
