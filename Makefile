@@ -11,9 +11,11 @@ CELLS    := javel_ref javel_array javel_drivers javel_tia
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 COSIM    := build/cosim/javel_cosim.so
 
-.PHONY: all netlist cosim probes nodesets generated typ test check clean
+RUNS     := build/runs
 
-all: netlist cosim
+.PHONY: all netlist cosim probes nodesets generated layout pex typ corners mc test check clean
+
+all: netlist cosim pex
 
 # ------------------------------------------------------------------------------
 # Schematics to SPICE
@@ -59,10 +61,39 @@ nodesets: netlist
 generated: xschem/javel_array.sch probes nodesets
 
 # ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+# The benches probe array devices by their schematic names, which Magic's
+# extraction renumbers, so the extracted netlist is rewritten under those names.
+pex: build/pex/javel_array.spice
+
+build/extracted/javel_array.spice: build/layout/javel_array.gds build/spice/javel_array.spice
+	$(SIGNOFF) extract signoff/javel_array.toml javel_array
+	@test -s $@
+
+build/pex/javel_array.spice: build/extracted/javel_array.spice scripts/pex_netlist.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) scripts/pex_netlist.py javel_array build/spice/javel_array.spice $< $@
+
+# ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
 typ: all
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
+
+# Every row at the four corners, and the fixed-seed mismatch run. Each keeps
+# its log and table in build/runs, failed runs too.
+corners: all
+	@mkdir -p $(RUNS)
+	$(SIGNOFF) run $(CONFIG) > $(RUNS)/corners.log 2>&1; status=$$?; \
+	  cp spec/table.md $(RUNS)/corners.md; tail -n 1 $(RUNS)/corners.log; exit $$status
+
+mc: all
+	@mkdir -p $(RUNS)
+	status=0; for corner in ss_hot ss_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) mismatch --corner $$corner --samples 30 > $(RUNS)/mc_$$corner.log 2>&1 || status=1; \
+	  cp spec/table.md $(RUNS)/mc_$$corner.md; tail -n 3 $(RUNS)/mc_$$corner.log; \
+	done; exit $$status
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * javel_dac.spice   Javel channel: reference, array, drivers, TIAs
 * ------------------------------------------------------------------------------
-* Wire loads are estimates for the blocks not drawn yet. A drawn block brings
-* its own extracted capacitance, and its estimates here are removed.
+* Wire loads are estimates for the blocks not drawn yet and for the routes
+* between blocks. The drawn array brings its own extracted capacitance.
 
 .subckt javel_dac vdda vssa clk
 + sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
@@ -39,18 +39,18 @@ xtian vdda vssa vgn vcm outn ibtn javel_tia
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* bias lines across the array, 0.4 pF each
-cw_vbp   vbp   vssa 0.4p
-cw_vbcas vbcas vssa 0.4p
+* bias routes from the reference to the array's edge
+cw_vbp   vbp   vssa 0.1p
+cw_vbcas vbcas vssa 0.1p
 
-* summing buses from array to TIA inputs
-cw_vgp vgp vssa 0.5p
-cw_vgn vgn vssa 0.5p
+* summing routes from the array's edge to the TIA inputs
+cw_vgp vgp vssa 0.1p
+cw_vgn vgn vssa 0.1p
 
 * clock tree input
 cw_clk clk vssa 0.2p
 
-* switch gate lines, 20 fF each
+* switch gate routes from the drivers, 20 fF each
 cw_gpa14 gpa14 vssa 20f
 cw_gpa13 gpa13 vssa 20f
 cw_gpa12 gpa12 vssa 20f
