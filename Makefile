@@ -6,14 +6,18 @@ PYTHON   ?= /usr/bin/python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/javel.toml
 XSCHEMRC := xschem/xschemrc
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 CELLS    := javel_ref javel_array javel_drivers javel_tia
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 COSIM    := build/cosim/javel_cosim.so
+LAYOUT   := build/layout/javel_array.gds
 
-.PHONY: all netlist cosim probes nodesets generated typ test check clean
+.PHONY: all netlist cosim layout layout-png probes nodesets generated typ test check clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 # ------------------------------------------------------------------------------
 # Schematics to SPICE
@@ -43,6 +47,23 @@ $(COSIM): $(COSIM_SOURCES)
 	  --top-module javel_cosim $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
 	mv $(dir $@).so $@
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Array layout
+# ------------------------------------------------------------------------------
+# The script clears build/layout first, so a failed run leaves no GDS behind.
+# Magic waits on its console after a script error; stdin is closed for that.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/javel_array.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/javel_array.tcl \
+	  < /dev/null > build/layout.log 2>&1
+	@test -s $@ || { tail -20 build/layout.log; exit 1; }
+
+# the committed picture of the layout
+layout-png: $(LAYOUT)
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(LAYOUT) doc/javel_array_layout.png
 
 # ------------------------------------------------------------------------------
 # Generated schematic and bench fragments (committed)
