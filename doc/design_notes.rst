@@ -233,3 +233,35 @@ second state of the reference. The first solution of every static bench is
 now such a transient (80 us, from the code's driver state set by .ic), and
 its node values seed the final operating point, which converges directly in
 all 30 samples (0.38% at ss_cold).
+
+6. Array layout
+===============
+
+6.1 Devices placed off centre
+-----------------------------
+
+The first drawing gave 1822 errors in Magic's full rules, mostly metal1 and
+diffusion spacing at the n-tap rows. A MOSFET generated with its gate
+contacted on one side only is centred on its poly, not its diffusion, so the
+diffusion sits 0.18 um off the instance origin, towards the side without
+contacts. The script now shifts each such instance by that amount.
+
+6.2 Generator limits on R_dump and C_dump
+-----------------------------------------
+
+The kit offers res_high_po generators only for its fixed widths (0.35 um to
+5.73 um), and its cap_mim_m3_1 generator stops at 30 um a side. The script
+calls the 5.73 um generator with its width limits set to 4 um, and the MIM
+generator with its limits set to 50 um. Both extract as the schematic's
+devices (res_high_po W/L 4/59.04 and one 50 um by 50 um MIM), and the kit's
+KLayout deck passes them.
+
+6.3 P and N coupled unequally to dump
+-------------------------------------
+
+With a one-finger dump switch beside the N switch, the extracted coupling to
+dump was 20.1 fF from iop and 14.2 fF from ion, because the P drain strip
+faced the previous cell's dump strip while the N drain strip faced an nc
+strip. The dump switch is now two half-width fingers with nc in the middle, so
+each of the P and N strips faces one dump strip at 0.72 um, and the couplings
+are 20.1 fF and 20.6 fF.

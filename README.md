@@ -29,7 +29,7 @@ The blocks are listed in the following table.
 | Block | Source | Contents |
 |---|---|---|
 | javel_ref | xschem/javel_ref.sch | Two-stage Miller OTA, replica of 7 source-sized pfet_01v8 with lvt cascodes into R_ref = 3 x 3.5 kOhm, vbcas replica, always-on OTA bias, RC filter, TIA bias outputs |
-| javel_array | xschem/javel_array.sch | 30 pfet_01v8 sources W/L 24/3.35, lvt cascodes 24/0.5, 90 lvt switches 4/0.35, R_dump 4.9 kOhm with 5 pF |
+| javel_array | xschem/javel_array.sch, layout/javel_array.tcl | 30 pfet_01v8 sources W/L 24/3.35, lvt cascodes 24/0.5, 90 lvt switches 4/0.35, R_dump 4.9 kOhm with 5 pF; drawn in common centroid (see Javel array layout) |
 | javel_drivers | xschem/javel_drivers.sch | Per unit a falling-edge and a rising-edge flop and NAND gating; a cross-coupled NOR overlap generator for make-before-break |
 | javel_tia | xschem/javel_tia.sch | NMOS-input folded cascode (1000/5 input devices), class-A output, Miller compensation, Rf = 3.5 kOhm, Cf = 45.6 pF; used twice |
 | javel_dac | spice/javel_dac.spice | The channel, with estimated wire loads |
@@ -78,6 +78,19 @@ At tt the noise bench splits the 7.1 uVrms output noise into the array
 (6.2 uVrms), the TIA input pairs (2.6), the folding sources and mirrors (1.5),
 the feedback resistors (1.5) and the reference (1.0).
 
+The drawn array has a configuration of its own, signoff/javel_array.toml, at
+tt, ss_hot and ff_cold. Its one run gives the figures in the following table,
+from the extracted layout without mismatch. The channel configuration above
+still simulates the array's schematic with its estimated wire loads.
+
+| Check | Limit | Result | Where |
+|---|---|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | 0 errors | 0 | |
+| LVS against the schematic | match | match | |
+| I_P : I_N against 7 : 8 at code 7, array alone | within 1 % | 0.0018 % | ss_hot |
+| iop capacitance at code 7, devices and wiring | printed | 0.447 pF | ss_hot |
+| Planted fault: P/N drain strips swapped | caught | caught by LVS | |
+
 Everything not yet met or built is listed, with its reason, in signoff/pending,
 which CI prints.
 
@@ -89,9 +102,11 @@ make check    # build from source, own tests, then signoff run on each configura
 ```
 
 Other targets: `make netlist` (xschem to build/spice), `make cosim` (the d_cosim
-library of the pointer and the bench modulator), `make test` (own tests only) and
-`make generated` (rewrites the array schematic and the bench fragments in
-benches/inc from their generators).
+library of the pointer and the bench modulator), `make layout` (the array's
+Magic layout in build/layout), `make layout-png` (redraws the committed picture
+doc/javel_array_layout.png), `make test` (own tests only) and `make generated`
+(rewrites the array schematic and the bench fragments in benches/inc from their
+generators).
 
 ## 4. Tools
 
@@ -104,7 +119,9 @@ The project needs the following tools, all on PATH:
 | xschem | Netlists the leaf schematics |
 | Verilator | Builds the pointer and the bench modulator for d_cosim |
 | Python 3 with numpy and pytest | Measurements (scripts/) and their tests (tests/) |
-| SKY130 kit under PDK_ROOT | Device models (libs.tech/combined) and xschem symbols |
+| Magic 8.3 | Draws the array from the kit's device generators |
+| KLayout with its Python module ($PYTHON_EXE) | Draws the layout picture |
+| SKY130 kit under PDK_ROOT | Device models (libs.tech/combined), xschem symbols and Magic generators |
 
 .ci/run installs make, g++, python3-numpy and python3-pytest from Debian's
 packages and runs `make check`.
