@@ -6,16 +6,20 @@ PYTHON   ?= /usr/bin/python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/javel.toml
 XSCHEMRC := xschem/xschemrc
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 CELLS    := javel_ref javel_array javel_drivers javel_tia
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 COSIM    := build/cosim/javel_cosim.so
+LAYOUT   := build/layout/javel_array.gds
 
 RUNS     := build/runs
 
-.PHONY: all netlist cosim probes nodesets generated layout pex typ corners mc test check clean
+.PHONY: all netlist cosim layout layout-png pex probes nodesets generated typ corners mc test check clean
 
-all: netlist cosim pex
+all: netlist cosim layout pex
 
 # ------------------------------------------------------------------------------
 # Schematics to SPICE
@@ -47,6 +51,23 @@ $(COSIM): $(COSIM_SOURCES)
 	@test -s $@
 
 # ------------------------------------------------------------------------------
+# Array layout
+# ------------------------------------------------------------------------------
+# The script clears build/layout first, so a failed run leaves no GDS behind.
+# Magic waits on its console after a script error; stdin is closed for that.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/javel_array.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/javel_array.tcl \
+	  < /dev/null > build/layout.log 2>&1
+	@test -s $@ || { tail -20 build/layout.log; exit 1; }
+
+# the committed picture of the layout
+layout-png: $(LAYOUT)
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(LAYOUT) doc/javel_array_layout.png
+
+# ------------------------------------------------------------------------------
 # Generated schematic and bench fragments (committed)
 # ------------------------------------------------------------------------------
 xschem/javel_array.sch: scripts/gen_array_sch.py
@@ -67,8 +88,8 @@ generated: xschem/javel_array.sch probes nodesets
 # extraction renumbers, so the extracted netlist is rewritten under those names.
 pex: build/pex/javel_array.spice
 
-build/extracted/javel_array.spice: build/layout/javel_array.gds build/spice/javel_array.spice
-	$(SIGNOFF) extract signoff/javel_array.toml javel_array
+build/extracted/javel_array.spice: $(LAYOUT) build/spice/javel_array.spice
+	$(SIGNOFF) extract -D extracted= signoff/javel_array.toml javel_array
 	@test -s $@
 
 build/pex/javel_array.spice: build/extracted/javel_array.spice scripts/pex_netlist.py
