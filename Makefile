@@ -10,6 +10,7 @@ XSCHEMRC := xschem/xschemrc
 CELLS    := javel_ref javel_array javel_drivers javel_tia
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 COSIM    := build/cosim/javel_cosim.so
+RAMP     := build/cosim/javel_ramp.so
 
 .PHONY: all netlist cosim probes nodesets generated typ test check clean
 
@@ -29,7 +30,7 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sch) $(XSCHEMRC)
 # ------------------------------------------------------------------------------
 # Pointer logic for d_cosim
 # ------------------------------------------------------------------------------
-cosim: $(COSIM)
+cosim: $(COSIM) $(RAMP)
 
 # vlnggen takes its library name from a .v argument. With .sv sources only it
 # writes .so and _obj_dir, so the library is renamed after the build. The "--"
@@ -42,6 +43,19 @@ $(COSIM): $(COSIM_SOURCES)
 	cd $(dir $@) && ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- \
 	  --top-module javel_cosim $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
 	mv $(dir $@).so $@
+	@test -s $@
+
+# The ramp library is built in a folder of its own, so that both libraries
+# can be made at once.
+RAMP_SOURCES := benches/sv/javel_ramp_cosim.sv rtl/javel_dwa.sv benches/sv/javel_ramp.sv
+RAMP_WORK    := build/cosim/ramp
+
+$(RAMP): $(RAMP_SOURCES)
+	@mkdir -p $(RAMP_WORK)
+	rm -rf $(RAMP_WORK)/_obj_dir $(RAMP_WORK)/.so
+	cd $(RAMP_WORK) && ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- \
+	  --top-module javel_ramp_cosim $(abspath $(RAMP_SOURCES)) > vlnggen.log 2>&1
+	mv $(RAMP_WORK)/.so $@
 	@test -s $@
 
 # ------------------------------------------------------------------------------
