@@ -86,8 +86,10 @@ plan, and the run that covers it. "Exists" says whether that run is in CI yet.
      - Four clocks per code leave too little settling for the ramp.
      - Medium
      - Eight clocks per code, and the model carries latency and the Rf Cf pole.
-     - ramp and agree benches
-     - No
+     - ramp bench at every corner (``settle_pct``, the level's move over the
+       last clock of a code); 8 against 12 clocks per code at ss_hot, run
+       once by hand (levels within 0.022% of full scale); agree bench
+     - Ramp yes, agree no
 
 2. Findings of the second review
 ================================

@@ -53,7 +53,7 @@ fewer. The table lists the binding rows of the specification first.
 | SNDR, 1 kHz at -3 dBFS, model | >= 88 dB | not built | | open |
 | Model against transistors over a code ramp | <= 0.5 % | not built | | open |
 | Tone amplitude error, whole channel with the pointer | <= 2 % | 0.19 % | tt | met, schematic |
-| Code ramp span error | <= 2 % | not built | | open |
+| Code ramp span error | <= 2 % | 0.165 % | ss_hot | met, schematic |
 | Reference loop phase margin | >= 55 deg | 82.0 deg | ss_hot | met, schematic |
 | Start-up to 1 % of vref / R_ref after a 10 us ramp | <= 200 us | 55.0 us | ss_hot | met, schematic |
 | Pointer bench, reset test and flow | 0 failures, slack >= 0 | not built | | open |
@@ -74,6 +74,13 @@ took their first solution from a power-up transient; those two figures and the
 unit current sigma/mean are from `signoff sim signoff/javel.toml isi` and
 `signoff sim signoff/javel.toml mismatch` on the same schematic.
 
+The code ramp bench was also added after that run. Its figure comes from
+`signoff sim signoff/javel.toml ramp` at each corner: 0.083 % at tt, 0.165 % at
+ss_hot, 0.102 % at ss_cold and 0.057 % at ff_cold. Over the last clock of a
+code the level moves by at most 0.032 % of the 0.7 V full scale (ss_hot), and
+a run by hand with 12 clocks a code at ss_hot gave levels within 0.022 % of
+full scale of the 8-clock run.
+
 At tt the noise bench splits the 7.1 uVrms output noise into the array
 (6.2 uVrms), the TIA input pairs (2.6), the folding sources and mirrors (1.5),
 the feedback resistors (1.5) and the reference (1.0).
@@ -89,9 +96,9 @@ make check    # build from source, own tests, then signoff run on each configura
 ```
 
 Other targets: `make netlist` (xschem to build/spice), `make cosim` (the d_cosim
-library of the pointer and the bench modulator), `make test` (own tests only) and
-`make generated` (rewrites the array schematic and the bench fragments in
-benches/inc from their generators).
+libraries of the pointer with the bench modulator and with the ramp source),
+`make test` (own tests only) and `make generated` (rewrites the array schematic
+and the bench fragments in benches/inc from their generators).
 
 ## 4. Tools
 
@@ -102,7 +109,7 @@ The project needs the following tools, all on PATH:
 | signoff | The project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending |
 | ngspice 45 | Every bench, with XSPICE d_cosim and its vlnggen script |
 | xschem | Netlists the leaf schematics |
-| Verilator | Builds the pointer and the bench modulator for d_cosim |
+| Verilator | Builds the pointer, the bench modulator and the ramp source for d_cosim |
 | Python 3 with numpy and pytest | Measurements (scripts/) and their tests (tests/) |
 | SKY130 kit under PDK_ROOT | Device models (libs.tech/combined) and xschem symbols |
 
