@@ -25,6 +25,8 @@ def measure(time, signal, first, period, hold, span):
         raise TableError(f"the record starts at {time[0]:.6g} s, after code 0 at {first:.6g} s")
     if time[-1] < ends[-1]:
         raise TableError(f"the record ends at {time[-1]:.6g} s, before code {CODES - 1} ends at {ends[-1]:.6g} s")
+    # Each level is read where the next rising clock edge starts, before any
+    # switch moves. The clock source puts a transient breakpoint there.
     levels = np.interp(ends, time, signal)
     earlier = np.interp(previous, time, signal)
 
