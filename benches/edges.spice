@@ -12,9 +12,11 @@ Javel edges: cascode drain excursion through the switching edges
 * The driver nodes are held at their .ic values through the initial operating
 * point, so the latches start in the code's state.
 .include inc/nodeset_static.spice
+.include inc/nodeset_analog.spice
 
 * clock, 6.144 MHz, 200 ps edges through 50 Ohm
-vclk clk_source 0 pulse(0 {vdig} 81.38n 200p 200p 81.18n 162.76n)
+.param clock_delay=81.38n
+vclk clk_source 0 pulse(0 {vdig} {clock_delay} 200p 200p 81.18n 162.76n)
 rclk clk_source clk 50
 
 * static units through 500 Ohm
@@ -39,9 +41,15 @@ rsel14 sel_low  sel14 500
 vsel8 sel8_source 0 pwl(0 0 245.14n 0 245.24n {vdig} 407.90n {vdig} 408.00n 0)
 rsel8 sel8_source sel8 500
 
-.options klu
-
 .control
+* The clock stays low through the first solution, which sets the analog
+* nodesets so that the transient's operating point needs no gmin stepping.
+alterparam clock_delay=1
+reset
+.include inc/analog_guess.spice
+alterparam clock_delay=81.38n
+reset
+
 save v(xdac.xarray.nca8) v(xdac.xarray.ncb8)
 tran 1n 650n 0 10n
 

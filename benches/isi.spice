@@ -13,9 +13,11 @@ Javel isi: unit charge after a 1 against after a 0
 * The driver nodes are held at their .ic values through the initial operating
 * point, so the latches start in the code's state.
 .include inc/nodeset_static.spice
+.include inc/nodeset_analog.spice
 
 * clock, 6.144 MHz, 200 ps edges through 50 Ohm
-vclk clk_source 0 pulse(0 {vdig} 81.38n 200p 200p 81.18n 162.76n)
+.param clock_delay=81.38n
+vclk clk_source 0 pulse(0 {vdig} {clock_delay} 200p 200p 81.18n 162.76n)
 rclk clk_source clk 50
 
 * static units through 500 Ohm
@@ -48,6 +50,14 @@ rsel8 sel8_source sel8 500
 .options klu
 
 .control
+* The clock stays low through the first solution, which sets the analog
+* nodesets so that the transient's operating point needs no gmin stepping.
+alterparam clock_delay=1
+reset
+.include inc/analog_guess.spice
+alterparam clock_delay=81.38n
+reset
+
 save @m.xdac.xarray.xxspa8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xarray.xxspb8.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdac.xarray.xxsna8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xarray.xxsnb8.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 1n 7.1u 0 10n
