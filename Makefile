@@ -2,16 +2,17 @@
 # Makefile   Javel build, simulation and sign-off targets
 # ------------------------------------------------------------------------------
 
-PYTHON   ?= /usr/bin/python3
-SIGNOFF  ?= signoff
-CONFIG   := signoff/javel.toml
-XSCHEMRC := xschem/xschemrc
+PYTHON    ?= /usr/bin/python3
+SIGNOFF   ?= signoff
+CONFIG    := signoff/javel.toml
+CROSSINGS := benches/crossings/crossings.toml
+XSCHEMRC  := xschem/xschemrc
 
-CELLS    := javel_ref javel_array javel_drivers javel_tia
-NETLISTS := $(CELLS:%=build/spice/%.spice)
-COSIM    := build/cosim/javel_cosim.so
+CELLS     := javel_ref javel_array javel_drivers javel_tia
+NETLISTS  := $(CELLS:%=build/spice/%.spice)
+COSIM     := build/cosim/javel_cosim.so
 
-.PHONY: all netlist cosim probes nodesets generated typ test check clean
+.PHONY: all netlist cosim probes nodesets generated typ test check crossings clean
 
 all: netlist cosim
 
@@ -76,6 +77,19 @@ check: all test
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Crossed corners
+# ------------------------------------------------------------------------------
+# Run once, outside CI, on two cores. The report and the table of figures at
+# every crossing stay in build/crossings; the run's verdict is make's.
+crossings: SHELL := /bin/bash
+crossings: netlist
+	@mkdir -p build/crossings
+	$(SIGNOFF) run -j 2 --out build/crossings $(CROSSINGS) 2>&1 | tee build/crossings.log; \
+	status=$${PIPESTATUS[0]}; \
+	echo "== build/crossings/spec/table.md"; cat build/crossings/spec/table.md; \
+	exit $$status
 
 clean:
 	rm -rf build spec
