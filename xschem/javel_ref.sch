@@ -657,14 +657,14 @@ C {devices/lab_pin.sym} 1120 1500 0 0 {name=l156 lab=vdda}
 T {cascode replica at the array current density} 1160 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 1800 0 0 {name=RM
 W=1
-L=64.0
+L=72.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1100 1770 0 0 {name=l157 lab=dk}
 C {devices/lab_pin.sym} 1100 1830 0 0 {name=l158 lab=vbcas}
 C {devices/lab_pin.sym} 1080 1800 0 1 {name=l159 lab=vssa}
-T {sets source VSD - VDSAT to 64 to 91 mV over the corners} 1160 1780 0 0 0.2 0.2 {}
+T {sets source VSD - VDSAT to 59 to 101 mV; L 64 left 48 mV at slow, low res, 1.62 V, 125 C} 1160 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 2100 0 0 {name=MKS0
 L=8
 W=2
