@@ -2,23 +2,24 @@
 # Makefile   Javel build, simulation and sign-off targets
 # ------------------------------------------------------------------------------
 
-PYTHON   ?= /usr/bin/python3
-SIGNOFF  ?= signoff
-CONFIG   := signoff/javel.toml
-XSCHEMRC := xschem/xschemrc
-PDK_ROOT ?= /opt/pdk
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON    ?= /usr/bin/python3
+SIGNOFF   ?= signoff
+CONFIG    := signoff/javel.toml
+CROSSINGS := benches/crossings/crossings.toml
+XSCHEMRC  := xschem/xschemrc
+PDK_ROOT  ?= /opt/pdk
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-CELLS    := javel_ref javel_array javel_drivers javel_tia
-NETLISTS := $(CELLS:%=build/spice/%.spice)
-COSIM    := build/cosim/javel_cosim.so
-LAYOUT   := build/layout/javel_array.gds
-RAMP     := build/cosim/javel_ramp.so
+CELLS     := javel_ref javel_array javel_drivers javel_tia
+NETLISTS  := $(CELLS:%=build/spice/%.spice)
+COSIM     := build/cosim/javel_cosim.so
+LAYOUT    := build/layout/javel_array.gds
+RAMP      := build/cosim/javel_ramp.so
 
-RUNS     := build/runs
+RUNS      := build/runs
 
-.PHONY: all netlist cosim layout layout-png pex probes nodesets generated typ corners mc test check clean
+.PHONY: all netlist cosim layout layout-png pex probes nodesets generated typ corners mc crossings test check clean
 
 all: netlist cosim layout pex
 
@@ -142,6 +143,19 @@ check: all test
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Crossed corners
+# ------------------------------------------------------------------------------
+# Run once, outside CI, on two cores. The report and the table of figures at
+# every crossing stay in build/crossings; the run's verdict is make's.
+crossings: SHELL := /bin/bash
+crossings: all
+	@mkdir -p build/crossings
+	$(SIGNOFF) run -j 2 --out build/crossings $(CROSSINGS) 2>&1 | tee build/crossings.log; \
+	status=$${PIPESTATUS[0]}; \
+	echo "== build/crossings/spec/table.md"; cat build/crossings/spec/table.md; \
+	exit $$status
 
 clean:
 	rm -rf build spec
