@@ -234,6 +234,35 @@ now such a transient (80 us, from the code's driver state set by .ic), and
 its node values seed the final operating point, which converges directly in
 all 30 samples (0.38% at ss_cold).
 
+5.5 Make-before-break judged on a long bench
+--------------------------------------------
+
+The drain excursion row read the isi transient, so the planted fault that
+removes make-before-break reran 44 clocks at every corner. The excursion now
+has a bench of its own, edges, on four clock edges with unit 8 steering to P
+for one period. It reads 29.9 mV at tt on the extracted array, and 199 mV
+with the overlap generator's cross-coupling removed.
+
+5.6 Transient benches spent their first minute in gmin stepping
+---------------------------------------------------------------
+
+The operating point that starts the isi and edges transients took about
+1700 Newton iterations of dynamic gmin stepping, 70 s at tt, which was half of
+the edges run. Both benches now take the same first solution as the static
+benches (benches/inc/analog_guess.spice) with the clock held low, then restore
+the clock and start the transient from the analog nodesets. The first try
+left the clock running through the 80 us power-up transient, because
+alterparam takes effect only at the next reset, and the run had not finished
+after 10 minutes. A reset after each alterparam fixed it. edges now takes
+53 s at tt against 163 s, and isi 126 s against 325 s.
+
+5.7 isi maximum step
+--------------------
+
+The isi transient was limited to 2 ns steps. At 10 ns, the limit of the typ
+bench, it reads 0.0159% at tt against 0.0167% (both far inside 0.2%, and both
+at the level of the transient's own error), with 20% less CPU time.
+
 6. Array layout
 ===============
 
@@ -265,3 +294,250 @@ faced the previous cell's dump strip while the N drain strip faced an nc
 strip. The dump switch is now two half-width fingers with nc in the middle, so
 each of the P and N strips faces one dump strip at 0.72 um, and the couplings
 are 20.1 fF and 20.6 fF.
+
+6.4 Extracted devices lose their names
+--------------------------------------
+
+Magic numbers the devices of the extraction (X0 to X317), so the benches'
+probes of array devices by schematic name (switch currents, source currents,
+VDSAT margins) found nothing. scripts/pex_netlist.py rewrites the extraction
+under the schematic's names. Each schematic device takes the fingers whose
+gate, body and drain-source pair match it, with their total width, finger
+count and junction areas, and every extracted capacitor is kept. Shorted
+dummies are left out, as LVS leaves them out. The analog configuration of the
+array signs off this netlist (the pex check matches it against the schematic
+and against Magic's capacitance), and the channel configuration simulates it.
+
+6.5 Extraction refused its own output path
+------------------------------------------
+
+With the array's configuration naming the rewritten netlist, ``signoff
+extract`` stopped because that file did not exist yet. The path is an entry of
+[vars], and ``make pex`` extracts with it set empty.
+
+7. Crossed corners
+==================
+
+The four sign-off corners leave out combinations that the process, resistor,
+supply and temperature ranges allow. The op, refloop, loop and startup benches
+were run once at the eight crossings of the following table, all at 1.62 V,
+from benches/crossings/crossings.toml (``make crossings``, outside CI), on the
+schematic array before it was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Temperature
+     - Resistors and capacitors
+   * - ss_lowres_cold
+     - ss
+     - -40 C
+     - low
+   * - ss_lowres_hot
+     - ss
+     - 125 C
+     - low
+   * - ff_hot_highres
+     - ff
+     - 125 C
+     - high
+   * - ff_hot_lowres
+     - ff
+     - 125 C
+     - low
+   * - sf_cold, sf_hot
+     - sf
+     - -40 C, 125 C
+     - typical
+   * - fs_cold, fs_hot
+     - fs
+     - -40 C, 125 C
+     - typical
+
+One row was missed, the stack margin at ss_lowres_hot (7.1). The following
+table gives the figures of the first run, before that fix. The reference
+error stayed within 0.017%, the OTA output at least 229 mV from a rail, and
+every code error under 0.018%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Stack margin (mV)
+     - Reference PM (deg)
+     - TIA PM (deg)
+     - Start-up (us)
+   * - ss_lowres_cold
+     - 52.0
+     - 72.2
+     - 80.3
+     - 44.6
+   * - ss_lowres_hot
+     - 47.5 (missed)
+     - 66.5
+     - 72.0
+     - 48.0
+   * - ff_hot_highres
+     - 76.5
+     - 87.2
+     - 86.4
+     - 46.3
+   * - ff_hot_lowres
+     - 62.1
+     - 68.1
+     - 72.9
+     - 39.9
+   * - sf_cold
+     - 56.4
+     - 81.4
+     - 88.6
+     - 48.6
+   * - sf_hot
+     - 54.4
+     - 74.0
+     - 80.0
+     - 50.2
+   * - fs_cold
+     - 72.7
+     - 85.1
+     - 88.1
+     - 36.7
+   * - fs_hot
+     - 73.2
+     - 76.4
+     - 79.8
+     - 45.7
+
+The reference loop keeps the least phase margin with low resistors
+(66.5 degrees at ss_lowres_hot and 68.1 at ff_hot_lowres, against 82.0 at
+ss_hot). It passes, and its cause was not traced.
+
+7.1 Source margin with slow transistors and low resistors
+---------------------------------------------------------
+
+At ss_lowres_hot the least stack margin was 47.5 mV against the 50 mV row.
+The device is the array source (every one of the 30 alike): 14.78 uA, VSD
+302.2 mV, VDSAT 254.6 mV. It stays saturated, 2.5 mV inside the guard band.
+The stack itself fits in the 0.62 V: the lvt cascode had 268.5 mV across it
+against a VDSAT of 144.8 mV, and a conducting switch 45 mV.
+
+The split between source and cascode is set by the vbcas replica of
+javel_ref. MK1, half a source held at 9/10 of its share of the current, works
+in triode at about 0.81 VDSAT. MK2 adds the cascode's VSG, and RM drops
+vbcas further by its current times RM. The array source is then left with
+
+   VSD - VDSAT = VSD(MK1) - VDSAT + I(RM) x RM - (VSG(cascode) - VSG(MK2))
+
+RM's drop is vref times a ratio of resistors, about 131 mV at every corner.
+The array cascode needs 33 to 43 mV more VSG than MK2, mostly body effect,
+because its source sits below xk. The shortfall of MK1 under VDSAT grows with
+VDSAT, and low resistors raise the source current by a third over ss_hot, so
+at ss_lowres_hot the shortfall grew by 10 mV and the VSG difference by 3 mV
+while RM's drop stayed. The following table gives the terms, from the
+operating point of the op bench at code 7 with the clock high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Source current (uA)
+     - Source VDSAT (mV)
+     - VSD(MK1) (mV)
+     - RM drop (mV)
+     - VSG difference (mV)
+     - Source margin (mV)
+   * - ss_hot
+     - 11.08
+     - 223.7
+     - 186.3
+     - 131.5
+     - 32.8
+     - 61.3
+   * - ss_cold
+     - 12.08
+     - 174.5
+     - 145.9
+     - 130.8
+     - 39.4
+     - 62.7
+   * - ss_lowres_hot
+     - 14.78
+     - 254.6
+     - 207.0
+     - 131.2
+     - 35.9
+     - 47.6
+   * - ss_lowres_cold
+     - 16.12
+     - 199.4
+     - 162.4
+     - 130.3
+     - 41.1
+     - 52.2
+   * - sf_hot
+     - 12.57
+     - 237.0
+     - 195.4
+     - 132.5
+     - 36.4
+     - 54.4
+
+RM was lengthened from 64 um to 72 um (W 1 um). At ss_lowres_hot its drop
+rose from 131.2 to 146.8 mV, the VSG difference rose by 3.7 mV through the
+cascode's body effect, and the source margin is 59.4 mV. The cascode gives up
+the same 12 mV: its least margin over all twelve corners is now 100.0 mV, at
+ff_hot_lowres. The following table gives the least stack margin before and
+after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RM 64 um (mV)
+     - RM 72 um (mV)
+   * - tt
+     - 73.4
+     - 86.0
+   * - ss_hot
+     - 61.2
+     - 73.3
+   * - ss_cold
+     - 62.5
+     - 74.6
+   * - ff_cold
+     - 88.5
+     - 101.4
+   * - ss_lowres_cold
+     - 52.0
+     - 64.1
+   * - ss_lowres_hot
+     - 47.5
+     - 59.4
+   * - ff_hot_highres
+     - 76.5
+     - 88.9
+   * - ff_hot_lowres
+     - 62.1
+     - 74.3
+   * - sf_cold
+     - 56.4
+     - 68.6
+   * - sf_hot
+     - 54.4
+     - 66.5
+   * - fs_cold
+     - 72.7
+     - 85.2
+   * - fs_hot
+     - 73.2
+     - 85.4
+
+With RM at 72 um every row of the crossings held in one ``make crossings``
+run (SIGNOFF PASS). The stack margin rose by 11.9 to 12.5 mV at every
+crossing, the reference phase margin by 0.1 to 0.3 degrees, and the TIA phase
+margin and the start-up time moved by less than 0.02 degrees and 0.04 us.
+
+Both slow, low-resistor corners stay in CI as signoff/javel_crossings.toml,
+with the op bench and its stack margin, reference accuracy and code rows.

@@ -139,10 +139,11 @@ brief, the fix or the state of the part, and the run that covers it.
    * - S5
      - Low resistors raise the source current, so the stack is tightest at
        slow transistors with low resistors, a combination no corner visits.
-     - Still open: the op bench must also run at 1.62 V slow with low
-       resistors at both temperatures.
-     - op at the added combinations
-     - No
+     - Held: at 1.62 V, slow transistors, low resistors and 125 C the source
+       margin was 47.5 mV. The vbcas margin resistor was lengthened from
+       64 um to 72 um, which gives 59.4 mV there on the schematic.
+     - op at ss_lowres_cold and ss_lowres_hot in signoff/javel_crossings.toml
+     - Yes
    * - S6
      - Whole-pattern totals hide charge that arrives one period late, such as
        source B steering by the previous period's data.
@@ -151,3 +152,28 @@ brief, the fix or the state of the part, and the run that covers it.
        half) and reports the worse figure.
      - tests/test_isi_charge.py (slip case); isi
      - Yes
+
+3. Crossed corners
+==================
+
+Beyond the four locked corners, the shortest bench of each block (op, refloop,
+loop, startup) was run once at the crossings that the ranges allow, all at
+1.62 V: slow transistors with low resistors at -40 C and 125 C, fast
+transistors at 125 C with high and with low resistors, and sf and fs at both
+temperatures. The table below lists the one failing case and how it is
+covered; the figures of every crossing are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 25 15
+
+   * - Crossing
+     - Failing case
+     - Fix
+     - Covering run
+   * - ss_lowres_hot
+     - Array source margin 47.5 mV against the 50 mV row, the source still
+       saturated
+     - vbcas margin resistor 72 um long (was 64 um)
+     - op in signoff/javel_crossings.toml, at ss_lowres_hot and
+       ss_lowres_cold
