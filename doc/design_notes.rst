@@ -73,7 +73,8 @@ sink is mirrored 3:1.
 ---------------------------
 
 The vbcas replica first held the source 0 to 20 mV above VDSAT. A margin
-resistor in the vbcas branch sets 64 to 91 mV over the corners.
+resistor in the vbcas branch sets 64 to 91 mV over the corners (73 to 101 mV
+since it was lengthened, see 7.1).
 
 2.7 RC filter from the gate line to the array
 ---------------------------------------------
@@ -314,6 +315,29 @@ and against Magic's capacitance), and the channel configuration simulates it.
 With the array's configuration naming the rewritten netlist, ``signoff
 extract`` stopped because that file did not exist yet. The path is an entry of
 [vars], and ``make pex`` extracts with it set empty.
+
+6.6 Full scale 2% high on the extracted array
+---------------------------------------------
+
+The first whole run on the extracted array missed the function row at
+ff_cold (span error 2.12%) and nearly at tt (1.81%), against 0.06% to 0.17%
+on the schematic. Every level was about 2% high, while the reference itself
+was within 0.005%. The layout draws each source as two 12 um fingers, and the
+kit's model gives a two-finger W/L 24/3.35 device 2.0% more current than a
+one-finger one at the same bias, while the replica in javel_ref stayed one
+finger. The array sources, cascodes and dump switches in the schematic, and
+the replica sources and cascodes of javel_ref, are now two fingers like the
+drawn sources, so the mirror ratio is again that of equal devices.
+
+6.7 Ramp unsettled at ss_cold
+-----------------------------
+
+In the same run the ramp at ss_cold read 4.2%, because the level of code 0
+was 0.627 V against 0.70 V and still moving. The operating point that starts
+the transient had failed by every stepping method, and ngspice's transient
+fallback left the reference unsettled when the ramp began. The ramp bench now
+takes its first solution from the analog guess with the clock held, as the
+isi and edges benches do.
 
 7. Crossed corners
 ==================

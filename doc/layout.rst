@@ -253,8 +253,14 @@ following table gives their places.
 The extracted netlist is flat, with the schematic's port order. The internal
 nets ns<s><i>, nc<s><i> and dump are labelled in the top cell and keep their
 names, and no net is left with a generated name. Devices are numbered by
-Magic (X0 to X317), so no device keeps its schematic name: a bench can probe
-v(x.nsa3) but not @m.x.xxmsa3. The following table lists the devices.
+Magic (X0 to X317), so no device keeps its schematic name. ``make pex``
+therefore rewrites the extraction with scripts/pex_netlist.py into
+build/pex/javel_array.spice, where each schematic device takes its fingers'
+total width, finger count and junction areas under its own name, and every
+extracted capacitor is kept. That netlist is the one that the array's
+configuration signs off and the channel's benches simulate, so a bench can
+probe both v(x.nsa3) and @m.x.xxmsa3. The following table lists the devices
+of Magic's extraction.
 
 .. list-table::
    :header-rows: 1

@@ -8,14 +8,16 @@ mismatch draws are independent and ngspice can probe each device."""
 import sys
 
 UNITS = 15
-SOURCE = (24, 3.35)
-CASCODE = (24, 0.5)
-SWITCH = (4, 0.35)
+# width, length and fingers, as drawn by layout/javel_array.tcl
+SOURCE = (24, 3.35, 2)
+CASCODE = (24, 0.5, 2)
+SWITCH = (4, 0.35, 1)
+DUMP_SWITCH = (4, 0.35, 2)
 
 MOS_TEMPLATE = """C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{name={name}
 L={length}
 W={width}
-nf=1
+nf={fingers}
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -41,8 +43,9 @@ class Sheet:
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
     def mos(self, symbol, name, x, y, size, drain, gate, source, note=""):
-        width, length = size
-        self.lines.append(MOS_TEMPLATE.format(symbol=symbol, name=name, x=x, y=y, width=width, length=length))
+        width, length, fingers = size
+        self.lines.append(MOS_TEMPLATE.format(symbol=symbol, name=name, x=x, y=y, width=width, length=length,
+                                              fingers=fingers))
         self.label(x + 20, y + 30, drain)
         self.label(x - 20, y, gate)
         self.label(x + 20, y - 30, source)
@@ -69,11 +72,13 @@ def main(path):
             first = unit == 0
             node = f"{source}{unit}"
             sheet.mos("pfet_01v8", f"XMS{node.upper()}", x, y, SOURCE, f"ns{node}", "vbp", "vdda",
-                      "source: W/L 24/3.35, 80 um2 for 0.45% unit sigma, VDSAT 0.21 V" if first else "")
+                      "source: W/L 24/3.35, 80 um2 for 0.45% unit sigma, VDSAT 0.21 V; two fingers like the replica"
+                      if first else "")
             sheet.mos("pfet_01v8_lvt", f"XMC{node.upper()}", x + 250, y, CASCODE, f"nc{node}", "vbcas", f"ns{node}",
                       "cascode: lvt keeps vbcas above ground at ss_cold" if first else "")
             for step, (output, switch) in enumerate((("iop", "p"), ("ion", "n"), ("dump", "d"))):
-                sheet.mos("pfet_01v8_lvt", f"XS{switch.upper()}{node.upper()}", x + 500 + 250 * step, y, SWITCH,
+                size = DUMP_SWITCH if switch == "d" else SWITCH
+                sheet.mos("pfet_01v8_lvt", f"XS{switch.upper()}{node.upper()}", x + 500 + 250 * step, y, size,
                           output, f"g{switch}{source}[{unit}]", f"nc{node}",
                           "switch: W/L 4/0.35, about 20 mV on with its gate at 0 V" if first and step == 0 else "")
 

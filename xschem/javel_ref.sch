@@ -15,7 +15,7 @@ T {Replica and R_ref} 0 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MR0
 L=3.35
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l1 lab=rs0}
 C {devices/lab_pin.sym} -20 -300 0 1 {name=l2 lab=vg}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l3 lab=vdda}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdda}
-T {W/L 24/3.35: the array source, 7 own instances for 0.23% sigma} 60 -320 0 0 0.2 0.2 {}
+T {W/L 24/3.35 in two fingers, drawn as the array source: 7 own instances for 0.23% sigma} 60 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MR1
 L=3.35
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 120 -300 0 0 {name=l8 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MR2
 L=3.35
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 220 -300 0 0 {name=l12 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MR3
 L=3.35
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 320 -300 0 0 {name=l16 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MR4
 L=3.35
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 420 -300 0 0 {name=l20 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MR5
 L=3.35
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 520 -300 0 0 {name=l24 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MR6
 L=3.35
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 620 -300 0 0 {name=l28 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MRC0
 L=0.5
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -149,11 +149,11 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l29 lab=vtop}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l30 lab=vbcas}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l31 lab=rs0}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l32 lab=vdda}
-T {W/L 24/0.5 lvt: the array cascode} 60 -20 0 0 0.2 0.2 {}
+T {W/L 24/0.5 lvt in two fingers: the array cascode} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=MRC1
 L=0.5
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 120 0 0 0 {name=l36 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MRC2
 L=0.5
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 220 0 0 0 {name=l40 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MRC3
 L=0.5
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 320 0 0 0 {name=l44 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MRC4
 L=0.5
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l48 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MRC5
 L=0.5
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 520 0 0 0 {name=l52 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MRC6
 L=0.5
 W=24
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -9,11 +9,17 @@
 .include ../../spice/javel_dac.spice
 .include channel_fixture.spice
 
+* The pointer holds code 0 through reset, and the clock starts low.
+.param static_code=0 clock_high=0
+.include nodeset_static.spice
+.include nodeset_analog.spice
+
 * ------------------------------------------------------------------------------
 * Clock and reset
 * ------------------------------------------------------------------------------
 .param period = {1 / 6.144e6}
-vclk clk_source 0 pulse(0 {vdig} 20n 200p 200p {period / 2 - 200p} {period})
+.param clock_delay=20n
+vclk clk_source 0 pulse(0 {vdig} {clock_delay} 200p 200p {period / 2 - 200p} {period})
 rclk clk_source clk 50
 
 vrst rst_source 0 pwl(0 0 {20n + 4.5 * period} 0 {20n + 4.5 * period + 200p} {vdig})
