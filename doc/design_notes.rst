@@ -206,19 +206,24 @@ In this deck ngspice named the integrated plot noise3, not noise2, so
 missing. The bench reads the current plot, which after the analysis is the
 integrated one.
 
-5.3 Make-before-break is invisible to the ISI figure
-----------------------------------------------------
+5.3 Make-before-break barely visible to the ISI figure
+------------------------------------------------------
 
 The planted fault that removes the overlap generator's cross-coupling (both
-clock phases then switch together) leaves isi at 0.014% at tt, against 0.017%
-with the overlap. In the dual return-to-zero cell every transition of a source
-goes between the dump path and a data path, so the charge that a floating gap
-costs is the same after a 1 as after a 0 and the pattern difference cancels
-it. What the fault does show is the cascode drain rising toward vdda in the
-gap: 216 mV of excursion at tt against 43 mV with the overlap. The isi bench
-therefore also prints drain_swing_mv, held to 100 mV by the make_before_break
-row, which catches the fault. The fault entry aimed at spec:isi stays in as a
-listed miss.
+clock phases then switch together) left isi at 0.014% at tt on the schematic
+array, against 0.017% with the overlap. In the dual return-to-zero cell every
+transition of a source goes between the dump path and a data path, so the
+charge that a floating gap costs is nearly the same after a 1 as after a 0,
+and the pattern difference cancels it. What the fault does show is the
+cascode drain rising toward vdda in the gap, so a row holds that excursion
+to 100 mV (5.5).
+
+On the extracted array with two-finger sources (6.6) the same fault reads
+0.237% at tt in the whole-pattern P figure, against 0.005% to 0.036% at the
+other corners, so the isi row now catches it at tt alone and by a narrow
+margin. The fault entry aimed at isi therefore passes, and the drain
+excursion row stays the dependable catch: 178 mV to 225 mV with the fault,
+against 31 mV to 56 mV without.
 
 5.4 Mismatch samples with no operating point at ss_cold
 -------------------------------------------------------
@@ -241,8 +246,10 @@ all 30 samples (0.38% at ss_cold).
 The drain excursion row read the isi transient, so the planted fault that
 removes make-before-break reran 44 clocks at every corner. The excursion now
 has a bench of its own, edges, on four clock edges with unit 8 steering to P
-for one period. It reads 29.9 mV at tt on the extracted array, and 199 mV
-with the overlap generator's cross-coupling removed.
+for one period. It read 29.9 mV at tt on the first extraction, and 199 mV
+with the overlap generator's cross-coupling removed. With two-finger sources
+(6.6) it reads 46 mV at tt and at most 56 mV (ff_cold), and 178 mV to 225 mV
+with the fault.
 
 5.6 Transient benches spent their first minute in gmin stepping
 ---------------------------------------------------------------
@@ -339,6 +346,15 @@ fallback left the reference unsettled when the ramp began. The ramp bench now
 takes its first solution from the analog guess with the clock held, as the
 isi and edges benches do.
 
+6.8 Loop probes in the blocks still to be drawn
+-----------------------------------------------
+
+Tian's loop probe (a 0 V source and a 0 A source) sits inside javel_ref and
+inside javel_tia, where the refloop and loop benches reach it. LVS refuses
+ideal elements, so the probes must move out of both blocks before either is
+drawn. They stay while the two blocks are schematic. The drawn array has no
+probe of its own.
+
 7. Crossed corners
 ==================
 
@@ -434,7 +450,7 @@ every code error under 0.018%.
      - 79.8
      - 45.7
 
-The reference loop keeps the least phase margin with low resistors
+The reference loop has its least phase margin with low resistors
 (66.5 degrees at ss_lowres_hot and 68.1 at ff_hot_lowres, against 82.0 at
 ss_hot). It passes, and its cause was not traced.
 
@@ -442,21 +458,23 @@ ss_hot). It passes, and its cause was not traced.
 ---------------------------------------------------------
 
 At ss_lowres_hot the least stack margin was 47.5 mV against the 50 mV row.
-The device is the array source (every one of the 30 alike): 14.78 uA, VSD
-302.2 mV, VDSAT 254.6 mV. It stays saturated, 2.5 mV inside the guard band.
+The device is an array source. Unit 0's source A carried 14.78 uA with a VSD
+of 302.2 mV against a VDSAT of 254.6 mV, and every source has the same bias.
+It stays saturated, 2.5 mV inside the guard band.
 The stack itself fits in the 0.62 V: the lvt cascode had 268.5 mV across it
 against a VDSAT of 144.8 mV, and a conducting switch 45 mV.
 
 The split between source and cascode is set by the vbcas replica of
 javel_ref. MK1, half a source held at 9/10 of its share of the current, works
-in triode at about 0.81 VDSAT. MK2 adds the cascode's VSG, and RM drops
+in triode at 0.81 to 0.86 VDSAT. MK2 adds the cascode's VSG, and RM drops
 vbcas further by its current times RM. The array source is then left with
+the following margin::
 
    VSD - VDSAT = VSD(MK1) - VDSAT + I(RM) x RM - (VSG(cascode) - VSG(MK2))
 
-RM's drop is vref times a ratio of resistors, about 131 mV at every corner.
-The array cascode needs 33 to 43 mV more VSG than MK2, mostly body effect,
-because its source sits below xk. The shortfall of MK1 under VDSAT grows with
+RM's drop is vref times ratios of resistors and devices, 130 to 135 mV at
+every corner. The array cascode needs 21 to 43 mV more VSG than MK2, mostly
+body effect, because its source sits below xk. The shortfall of MK1 under VDSAT grows with
 VDSAT, and low resistors raise the source current by a third over ss_hot, so
 at ss_lowres_hot the shortfall grew by 10 mV and the VSG difference by 3 mV
 while RM's drop stayed. The following table gives the terms, from the
@@ -511,8 +529,8 @@ operating point of the op bench at code 7 with the clock high.
 RM was lengthened from 64 um to 72 um (W 1 um). At ss_lowres_hot its drop
 rose from 131.2 to 146.8 mV, the VSG difference rose by 3.7 mV through the
 cascode's body effect, and the source margin is 59.4 mV. The cascode gives up
-the same 12 mV: its least margin over all twelve corners is now 100.0 mV, at
-ff_hot_lowres. The following table gives the least stack margin before and
+the same 12 mV, and its least margin is now 100.0 mV at ff_hot_lowres
+(112.6 mV before). The following table gives the least stack margin before and
 after the change.
 
 .. list-table::
@@ -557,6 +575,53 @@ after the change.
    * - fs_hot
      - 73.2
      - 85.4
+
+At the four sign-off corners the change was checked with the benches of the
+channel's sign-off configuration that see vbcas. The following table gives
+the worst figure of each over tt, ss_hot, ss_cold and ff_cold, before and
+after. Every row still holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - RM 64 um
+     - RM 72 um
+     - Where
+   * - Least stack margin (mV)
+     - 61.2
+     - 73.3
+     - ss_hot
+   * - Reference phase margin (deg)
+     - 82.0
+     - 82.1
+     - ss_hot
+   * - TIA phase margin (deg)
+     - 81.9
+     - 81.9
+     - ff_cold
+   * - Start-up (us)
+     - 55.0
+     - 55.0
+     - ss_hot
+   * - Dynamic range (dB)
+     - 95.93
+     - 95.85
+     - ss_hot
+   * - ISI (%)
+     - 0.019
+     - 0.019
+     - ff_cold
+   * - Cascode drain excursion (mV)
+     - 52.9 (ff_cold)
+     - 54.0 (ss_cold)
+     -
+
+The dynamic range fell by 0.08 to 0.12 dB at every sign-off corner because
+the array's noise rose by about 1.5% (6.17 to 6.26 uVrms at tt). The devices
+behind that rise were not split further. At ss_cold the cascode's smaller VSD raised
+the drain excursion from 50.1 to 54.0 mV and the ISI from 0.008% to 0.013%.
+The mismatch and typ benches were not run again.
 
 With RM at 72 um every row of the crossings held in one ``make crossings``
 run (SIGNOFF PASS). The stack margin rose by 11.9 to 12.5 mV at every

@@ -37,66 +37,71 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/javel.toml` of the
-schematic netlists with estimated wire loads (no layout is drawn yet). Each is
-the worst over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C),
-ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), unless the row names
-fewer. The table lists the binding rows of the specification first.
+Every figure below comes from one whole CI run (`bash .ci/run`, which runs
+`signoff run` on each configuration in signoff/) of the last change. The array
+is its extracted layout (capacitance only, from `make pex`), and the reference,
+drivers and TIAs are schematic netlists with estimated wire loads on the
+routes between blocks. Each figure is the worst over the corners tt (1.8 V,
+27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V,
+-40 C), unless the row names fewer. The table lists the rows of the
+specification.
 
 | Row | Limit | Result | Where | State |
 |---|---|---|---|---|
-| Dynamic range, 20 Hz to 20 kHz, .noise estimate at code 7 | >= 92 dB | 95.9 dB (97.5 dB at ff_cold) | ss_hot | met, schematic |
-| ISI, unit charge after a 1 against after a 0 | <= 0.2 % | 0.019 % | ff_cold | met, schematic |
-| Unit current sigma/mean, 30 mismatch samples | <= 0.7 % | 0.38 % (0.30 % at ss_hot) | ss_cold | met, schematic |
-| TIA phase margin, codes 0, 7 and 15, both TIAs | >= 55 deg | 81.9 deg | ff_cold | met, schematic |
-| Supply current playing a -3 dBFS tone | <= 2.8 mA | 1.75 mA | tt | met, schematic |
+| Dynamic range, 20 Hz to 20 kHz, .noise estimate at code 7 | >= 92 dB | 95.9 dB (97.4 dB at ff_cold) | ss_hot | met, extracted array |
+| ISI, unit charge after a 1 against after a 0 | <= 0.2 % | 0.036 % | ss_hot | met, extracted array |
+| Unit current sigma/mean, 30 mismatch samples | <= 0.7 % | 0.38 % (0.30 % at ss_hot) | ss_cold | met, extracted array |
+| TIA phase margin, codes 0, 7 and 15, both TIAs | >= 55 deg | 81.4 deg | ff_cold | met, extracted array |
+| Supply current playing a -3 dBFS tone | <= 2.8 mA | 1.73 mA | tt | met, extracted array |
 | SNDR, 1 kHz at -3 dBFS, model | >= 88 dB | not built | | open |
-| Model against transistors over a code ramp | <= 0.5 % | not built | | open |
-| Tone amplitude error, whole channel with the pointer | <= 2 % | 0.19 % | tt | met, schematic |
-| Code ramp span error | <= 2 % | 0.165 % | ss_hot | met, schematic |
-| Reference loop phase margin | >= 55 deg | 82.0 deg | ss_hot | met, schematic |
-| Start-up to 1 % of vref / R_ref after a 10 us ramp | <= 200 us | 55.0 us | ss_hot | met, schematic |
+| Model against transistors over the code ramp | <= 0.5 % | not built | | open |
+| Tone amplitude error, whole channel with the pointer | <= 2 % | 0.17 % | tt | met, extracted array |
+| Code ramp span error, whole channel with the pointer | <= 2 % | 0.141 % | ss_hot | met, extracted array |
+| Reference loop phase margin | >= 55 deg | 82.3 deg | ss_hot | met, extracted array |
+| Start-up to 1 % of vref / R_ref after a 10 us ramp | <= 200 us | 54.9 us | ss_hot | met, extracted array |
 | Pointer bench, reset test and flow | 0 failures, slack >= 0 | not built | | open |
 | Dynamic range, stretch | >= 98 dB | 95.9 dB | ss_hot | missed (stretch, gates nothing) |
+
+The function tone of the typ bench is -3 dBFS at 48 kHz, the 6.144 MHz clock
+over 128. Two whole cycles then fill the 256 fitted clocks, so the fit is
+coherent and the run stays near 20 CPU-minutes. A 1 kHz tone needs 6144
+clocks a cycle, which only the model can play.
 
 The project's own rows, from the same run, are listed in the following table.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | I(R_ref) x R_ref / vref - 1 | within 1 % | -0.005 % | ff_cold |
-| Reference OTA output from the nearer rail | >= 100 mV | 270 mV | ss_cold |
-| Least stack margin, sources, cascodes and switches, both clock phases | >= 50 mV | 61 mV | ss_hot |
-| I_P, I_N and I_dump against the static code (op, noise, loop, mismatch) | <= 1 % | 0.014 % | ss_hot |
-| Cascode drain excursion through the switching edges | <= 100 mV | 53 mV | ff_cold |
+| Reference OTA output from the nearer rail | >= 100 mV | 272 mV | ss_cold |
+| Least stack margin, sources, cascodes and switches, both clock phases | >= 50 mV | 69.5 mV | ss_hot |
+| The same at 1.62 V, slow transistors, low resistors (signoff/javel_crossings.toml) | >= 50 mV | CROSS_MARGIN mV | CROSS_WHERE |
+| I_P, I_N and I_dump against the static code (op, noise, loop, mismatch) | <= 1 % | 0.010 % | ss_hot |
+| Cascode drain excursion through the switching edges (edges bench) | <= 100 mV | 56.4 mV | ff_cold |
 
-The drain excursion row was added after that run, and the static benches then
-took their first solution from a power-up transient; those two figures and the
-unit current sigma/mean are from `signoff sim signoff/javel.toml isi` and
-`signoff sim signoff/javel.toml mismatch` on the same schematic.
-
-The code ramp bench was also added after that run. Its figure comes from
-`signoff sim signoff/javel.toml ramp` at each corner: 0.083 % at tt, 0.165 % at
-ss_hot, 0.102 % at ss_cold and 0.057 % at ff_cold. Over the last clock of a
-code the level moves by at most 0.032 % of the 0.7 V full scale (ss_hot), and
-a run by hand with 12 clocks a code at ss_hot gave levels within 0.022 % of
-full scale of the 8-clock run.
-
-At tt the noise bench splits the 7.1 uVrms output noise into the array
+At tt the noise bench splits the 7.2 uVrms output noise into the array
 (6.2 uVrms), the TIA input pairs (2.6), the folding sources and mirrors (1.5),
-the feedback resistors (1.5) and the reference (1.0).
+the feedback resistors (1.5) and the reference (1.0). Over the last clock of a
+ramp code the level moves by at most 0.03 % of the 0.7 V full scale.
 
 The drawn array has a configuration of its own, signoff/javel_array.toml, at
-tt, ss_hot and ff_cold. Its one run gives the figures in the following table,
-from the extracted layout without mismatch. The channel configuration above
-still simulates the array's schematic with its estimated wire loads.
+tt, ss_hot and ff_cold. The same CI run gives the figures in the following
+table, from the extracted layout without mismatch.
 
 | Check | Limit | Result | Where |
 |---|---|---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors | 0 | |
 | LVS against the schematic | match | match | |
-| I_P : I_N against 7 : 8 at code 7, array alone | within 1 % | 0.0018 % | ss_hot |
-| iop capacitance at code 7, devices and wiring | printed | 0.447 pF | ss_hot |
+| I_P : I_N against 7 : 8 at code 7, array alone | within 1 % | ARRAY_RATIO % | ARRAY_WHERE |
 | Planted fault: P/N drain strips swapped | caught | caught by LVS | |
+
+The planted faults of the channel configuration are listed in the following
+table with the figures of the same run.
+
+| Fault | Row aimed at | Figure with the fault | State |
+|---|---|---|---|
+| Static benches without their driver nodesets | noise code check (1 %) | 46.7 % to 53.3 % | caught |
+| Make-before-break removed from the drivers | cascode drain excursion (100 mV) | 178 mV to 225 mV | caught |
+| The same, aimed at ISI | isi (0.2 %) | 0.237 % at tt, at most 0.036 % elsewhere | caught at tt only, see the design notes |
 
 Everything not yet met or built is listed, with its reason, in signoff/pending,
 which CI prints.
