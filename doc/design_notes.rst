@@ -629,4 +629,67 @@ crossing, the reference phase margin by 0.1 to 0.3 degrees, and the TIA phase
 margin and the start-up time moved by less than 0.02 degrees and 0.04 us.
 
 Both slow, low-resistor corners stay in CI as signoff/javel_crossings.toml,
-with the op bench and its stack margin, reference accuracy and code rows.
+with the op bench and its stack margin, reference accuracy and code rows. On
+the extracted array with two-finger sources (6.6) the least stack margin there
+is 55.9 mV at ss_lowres_hot and 59.9 mV at ss_lowres_cold.
+
+8. Run cost
+===========
+
+The following table gives the time of each bench in one whole CI run on a
+fresh clone (8 cores, one ngspice thread a run), summed over its corners and
+samples. The runs overlapped, so each is a little longer than alone. The
+whole run took 143 CPU-minutes, 32 minutes of wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - mismatch (30 samples at ss_hot and ss_cold, and the nominal corners)
+     - 64
+     - 35.0
+   * - ramp (135 clocks)
+     - 4
+     - 33.5
+   * - typ (288 clocks, tt)
+     - 1
+     - 19.4
+   * - isi (44 clocks)
+     - 4
+     - 10.5
+   * - startup
+     - 4
+     - 8.7
+   * - loop (codes 0, 7 and 15)
+     - 4
+     - 7.2
+   * - refloop
+     - 4
+     - 2.8
+   * - edges
+     - 4
+     - 2.5
+   * - op
+     - 4
+     - 2.5
+   * - noise
+     - 4
+     - 2.1
+   * - Fault no_make_before_break_isi (isi)
+     - 4
+     - 9.2
+   * - Fault noise_without_nodesets (noise)
+     - 4
+     - 3.9
+   * - Fault no_make_before_break (edges)
+     - 4
+     - 2.4
+   * - signoff/javel_array.toml (DRC, LVS, extraction, array bench, fault)
+     - 3
+     - 0.8
+   * - signoff/javel_crossings.toml (op at two corners)
+     - 2
+     - 1.1

@@ -141,7 +141,8 @@ brief, the fix or the state of the part, and the run that covers it.
        slow transistors with low resistors, a combination no corner visits.
      - Held: at 1.62 V, slow transistors, low resistors and 125 C the source
        margin was 47.5 mV. The vbcas margin resistor was lengthened from
-       64 um to 72 um, which gives 59.4 mV there on the schematic.
+       64 um to 72 um, which gives 59.4 mV there on the schematic and
+       55.9 mV on the extracted array.
      - op at ss_lowres_cold and ss_lowres_hot in signoff/javel_crossings.toml
      - Yes
    * - S6

@@ -326,7 +326,8 @@ diode and a cascode replica, holds iop and ion at 1.0 V through 100 Ohm, and
 sets the gates for code 7 with the clock high. It prints I_P : I_N against
 7 : 8, held within 1% like the code check of the static benches, and the
 capacitance at iop from the admittance at 1 MHz. The following table gives the
-results of one sign-off run; mismatch was not simulated.
+results of the array's configuration in one whole CI run, on the extracted
+layout; mismatch was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -341,13 +342,13 @@ results of one sign-off run; mismatch was not simulated.
      - 0.0018
      - 0.0012
    * - I_P, I_N (uA)
-     - 92.7, 106.0
-     - 92.4, 105.5
-     - 93.1, 106.4
+     - 92.6, 105.8
+     - 92.3, 105.5
+     - 92.9, 106.2
    * - iop capacitance with the devices (pF)
      - 0.403
-     - 0.447
-     - 0.385
+     - 0.448
+     - 0.386
 
 DRC finds no error in the kit's KLayout deck or in Magic's full rules, and LVS
 matches. The planted fault pair_drains_swapped takes the P/N pair's drain strips

@@ -29,7 +29,7 @@ The blocks are listed in the following table.
 | Block | Source | Contents |
 |---|---|---|
 | javel_ref | xschem/javel_ref.sch | Two-stage Miller OTA, replica of 7 source-sized pfet_01v8 with lvt cascodes into R_ref = 3 x 3.5 kOhm, vbcas replica, always-on OTA bias, RC filter, TIA bias outputs |
-| javel_array | xschem/javel_array.sch, layout/javel_array.tcl | 30 pfet_01v8 sources W/L 24/3.35, lvt cascodes 24/0.5, 90 lvt switches 4/0.35, R_dump 4.9 kOhm with 5 pF; drawn in common centroid (see Javel array layout) |
+| javel_array | xschem/javel_array.sch, layout/javel_array.tcl | 30 pfet_01v8 sources W/L 24/3.35 and lvt cascodes 24/0.5, each in two fingers, 90 lvt switches 4/0.35, R_dump 4.9 kOhm with 5 pF; drawn in common centroid (see Javel array layout) |
 | javel_drivers | xschem/javel_drivers.sch | Per unit a falling-edge and a rising-edge flop and NAND gating; a cross-coupled NOR overlap generator for make-before-break |
 | javel_tia | xschem/javel_tia.sch | NMOS-input folded cascode (1000/5 input devices), class-A output, Miller compensation, Rf = 3.5 kOhm, Cf = 45.6 pF; used twice |
 | javel_dac | spice/javel_dac.spice | The channel, with estimated wire loads |
@@ -37,8 +37,10 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-Every figure below comes from one whole CI run (`bash .ci/run`, which runs
-`signoff run` on each configuration in signoff/) of the last change. The array
+Every figure below comes from one whole CI run (`bash .ci/run` on a fresh
+clone, which runs `signoff run` on each configuration in signoff/). It took
+32 minutes on 8 cores and 143 CPU-minutes; the design notes give each bench's
+share. The array
 is its extracted layout (capacitance only, from `make pex`), and the reference,
 drivers and TIAs are schematic netlists with estimated wire loads on the
 routes between blocks. Each figure is the worst over the corners tt (1.8 V,
@@ -74,7 +76,7 @@ The project's own rows, from the same run, are listed in the following table.
 | I(R_ref) x R_ref / vref - 1 | within 1 % | -0.005 % | ff_cold |
 | Reference OTA output from the nearer rail | >= 100 mV | 272 mV | ss_cold |
 | Least stack margin, sources, cascodes and switches, both clock phases | >= 50 mV | 69.5 mV | ss_hot |
-| The same at 1.62 V, slow transistors, low resistors (signoff/javel_crossings.toml) | >= 50 mV | CROSS_MARGIN mV | CROSS_WHERE |
+| The same at 1.62 V, slow transistors, low resistors (signoff/javel_crossings.toml) | >= 50 mV | 55.9 mV | ss_lowres_hot |
 | I_P, I_N and I_dump against the static code (op, noise, loop, mismatch) | <= 1 % | 0.010 % | ss_hot |
 | Cascode drain excursion through the switching edges (edges bench) | <= 100 mV | 56.4 mV | ff_cold |
 
@@ -91,7 +93,7 @@ table, from the extracted layout without mismatch.
 |---|---|---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors | 0 | |
 | LVS against the schematic | match | match | |
-| I_P : I_N against 7 : 8 at code 7, array alone | within 1 % | ARRAY_RATIO % | ARRAY_WHERE |
+| I_P : I_N against 7 : 8 at code 7, array alone | within 1 % | 0.0018 % | ss_hot |
 | Planted fault: P/N drain strips swapped | caught | caught by LVS | |
 
 The planted faults of the channel configuration are listed in the following
@@ -119,7 +121,9 @@ libraries of the pointer with the bench modulator and with the ramp source),
 extracted netlist under schematic device names), `make layout-png` (redraws
 the committed picture doc/javel_array_layout.png), `make corners` and `make mc`
 (every row at the four corners, and the 30-sample mismatch run at ss_hot and
-ss_cold, each recorded in build/runs), `make test` (own tests only) and
+ss_cold, each recorded in build/runs), `make crossings` (op, refloop, loop
+and startup once at the eight crossed corners of the ranges, outside CI),
+`make test` (own tests only) and
 `make generated` (rewrites the array schematic and the bench fragments in
 benches/inc from their generators).
 
