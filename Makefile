@@ -18,6 +18,7 @@ LAYOUT    := build/layout/javel_array.gds
 RAMP      := build/cosim/javel_ramp.so
 
 RUNS      := build/runs
+SAMPLES   := 30
 
 .PHONY: all netlist cosim layout layout-png pex probes nodesets generated typ corners mc crossings test check clean
 
@@ -122,13 +123,14 @@ typ: all
 corners: all
 	@mkdir -p $(RUNS)
 	$(SIGNOFF) run $(CONFIG) > $(RUNS)/corners.log 2>&1; status=$$?; \
-	  cp spec/table.md $(RUNS)/corners.md; tail -n 1 $(RUNS)/corners.log; exit $$status
+	  cp build/signoff/javel/spec/table.md $(RUNS)/corners.md; tail -n 1 $(RUNS)/corners.log; exit $$status
 
 mc: all
 	@mkdir -p $(RUNS)
 	status=0; for corner in ss_hot ss_cold; do \
-	  $(SIGNOFF) sim $(CONFIG) mismatch --corner $$corner --samples 30 > $(RUNS)/mc_$$corner.log 2>&1 || status=1; \
-	  cp spec/table.md $(RUNS)/mc_$$corner.md; tail -n 3 $(RUNS)/mc_$$corner.log; \
+	  $(SIGNOFF) sim --out $(RUNS)/mc_$$corner $(CONFIG) mismatch --corner $$corner --samples $(SAMPLES) \
+	    > $(RUNS)/mc_$$corner.log 2>&1 || status=1; \
+	  cp $(RUNS)/mc_$$corner/spec/table.md $(RUNS)/mc_$$corner.md; tail -n 3 $(RUNS)/mc_$$corner.log; \
 	done; exit $$status
 
 test: all
