@@ -42,28 +42,18 @@ cosim: $(COSIM) $(RAMP)
 
 # vlnggen takes its library name from a .v argument. With .sv sources only it
 # writes .so and _obj_dir, so the library is renamed after the build. The "--"
-# hands the Verilator options past ngspice's own option parser.
-COSIM_SOURCES := benches/sv/javel_cosim.sv rtl/javel_dwa.sv benches/sv/javel_mod2.sv
+# hands the Verilator options past ngspice's own option parser. Each library
+# is built in a folder of its own, so that both can be made at once.
+COSIM_SOURCES := benches/sv/javel_cosim.sv rtl/javel_dwa.sv benches/sv/javel_mod2.sv benches/sv/javel_ramp.sv
+RAMP_cosim    := 0
+RAMP_ramp     := 1
 
-$(COSIM): $(COSIM_SOURCES)
-	@mkdir -p $(dir $@)
-	rm -rf $(dir $@)_obj_dir $(dir $@).so
-	cd $(dir $@) && ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- \
-	  --top-module javel_cosim $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
-	mv $(dir $@).so $@
-	@test -s $@
-
-# The ramp library is built in a folder of its own, so that both libraries
-# can be made at once.
-RAMP_SOURCES := benches/sv/javel_ramp_cosim.sv rtl/javel_dwa.sv benches/sv/javel_ramp.sv
-RAMP_WORK    := build/cosim/ramp
-
-$(RAMP): $(RAMP_SOURCES)
-	@mkdir -p $(RAMP_WORK)
-	rm -rf $(RAMP_WORK)/_obj_dir $(RAMP_WORK)/.so
-	cd $(RAMP_WORK) && ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- \
-	  --top-module javel_ramp_cosim $(abspath $(RAMP_SOURCES)) > vlnggen.log 2>&1
-	mv $(RAMP_WORK)/.so $@
+build/cosim/javel_%.so: $(COSIM_SOURCES)
+	@mkdir -p build/cosim/$*
+	rm -rf build/cosim/$*/_obj_dir build/cosim/$*/.so
+	cd build/cosim/$* && ngspice -b /usr/local/share/ngspice/scripts/vlnggen -- \
+	  --top-module javel_cosim -GRAMP=$(RAMP_$*) $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
+	mv build/cosim/$*/.so $@
 	@test -s $@
 
 # ------------------------------------------------------------------------------
