@@ -8,10 +8,9 @@ total width, finger count and junction areas, and every extracted capacitor is
 kept, so the benches can probe devices as in the schematic."""
 
 import argparse
+import re
 import sys
 from collections import defaultdict
-
-GEOMETRY = ("w", "l", "nf", "ad", "as", "pd", "ps")
 
 
 class NetlistError(ValueError):
@@ -62,13 +61,17 @@ def split_parameters(words):
         name, _, rest = rest.partition("=")
         rest = rest.lstrip()
         if rest[:1] in ("'", '"'):
-            quote = rest[0]
-            end = rest.index(quote, 1)
+            end = rest.find(rest[0], 1)
+            if end < 0:
+                raise NetlistError(f"unterminated quote in {' '.join(words)!r}")
             value, rest = rest[: end + 1], rest[end + 1 :].lstrip()
         else:
             value, _, rest = rest.partition(" ")
             rest = rest.lstrip()
-        parameters[name.strip().lower()] = value
+        name = name.strip().lower()
+        if not re.fullmatch(r"[a-z_]\w*", name) or not value:
+            raise NetlistError(f"unreadable parameters in {' '.join(words)!r}")
+        parameters[name] = value
     return head, parameters
 
 

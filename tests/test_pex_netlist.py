@@ -81,6 +81,12 @@ def test_garbled_capacitor_fails(tmp_path):
     assert status == 1
 
 
+def test_unterminated_quote_fails(tmp_path):
+    text = (CASES / "schematic.spice").read_text().replace("nrd='0.29 / W'", "nrd='0.29 / W")
+    status, _ = run(tmp_path, schematic_text=text)
+    assert status == 1
+
+
 def test_missing_file_fails(tmp_path):
     status = pex_netlist.main(["pair", str(tmp_path / "none.spice"), str(CASES / "extracted.spice"),
                                str(tmp_path / "out.spice")])
