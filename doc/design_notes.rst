@@ -639,7 +639,7 @@ is 55.9 mV at ss_lowres_hot and 59.9 mV at ss_lowres_cold.
 The following table gives the time of each bench in one whole CI run on a
 fresh clone (8 cores, one ngspice thread a run), summed over its corners and
 samples. The runs overlapped, so each is a little longer than alone. The
-whole run took 143 CPU-minutes, 32 minutes of wall time.
+whole run took 149 CPU-minutes, 33 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -650,40 +650,40 @@ whole run took 143 CPU-minutes, 32 minutes of wall time.
      - Minutes
    * - mismatch (30 samples at ss_hot and ss_cold, and the nominal corners)
      - 64
-     - 35.0
+     - 36.0
    * - ramp (135 clocks)
      - 4
-     - 33.5
+     - 35.9
    * - typ (288 clocks, tt)
      - 1
-     - 19.4
+     - 19.8
    * - isi (44 clocks)
      - 4
-     - 10.5
+     - 11.2
    * - startup
      - 4
-     - 8.7
+     - 9.0
    * - loop (codes 0, 7 and 15)
      - 4
-     - 7.2
+     - 7.3
    * - refloop
      - 4
-     - 2.8
+     - 2.9
    * - edges
      - 4
-     - 2.5
+     - 2.9
    * - op
      - 4
-     - 2.5
+     - 2.8
    * - noise
      - 4
-     - 2.1
+     - 2.4
    * - Fault no_make_before_break_isi (isi)
      - 4
-     - 9.2
+     - 8.7
    * - Fault noise_without_nodesets (noise)
      - 4
-     - 3.9
+     - 4.0
    * - Fault no_make_before_break (edges)
      - 4
      - 2.4
