@@ -86,6 +86,25 @@ proc stack {x y from to} {
     }
 }
 
+# strap every other strip of a device (parity 0 or 1) to a metal2 bar at y
+# that reaches the anchor, and via the anchor up to metal3
+proc strap {x y strip_offsets parity anchor} {
+    set low $anchor
+    set high $anchor
+    set index 0
+    foreach offset $strip_offsets {
+        if {$index % 2 == $parity} {
+            set sx [expr {$x + $offset}]
+            stack $sx $y 1 2
+            set low [expr {min($low, $sx)}]
+            set high [expr {max($high, $sx)}]
+        }
+        incr index
+    }
+    rect metal2 [expr {$low - 0.16}] [expr {$y - 0.16}] [expr {$high + 0.16}] [expr {$y + 0.16}]
+    stack $anchor $y 2 3
+}
+
 proc mcon {x y} {
     square locali $x $y 0.17
     square metal1 $x $y 0.35
@@ -295,20 +314,7 @@ for {set j 0} {$j < 4} {incr j} {
         set track [expr {$x + $half * $column_pitch / 4.0}]
         set track_x($source$unit) $track
         set dy [expr {$y + $d_offset}]
-        set index 0
-        set low $track
-        set high $track
-        foreach offset $source_strips {
-            if {$index % 2 == 1} {
-                set sx [expr {$x + $offset}]
-                stack $sx $dy 1 2
-                set low [expr {min($low, $sx)}]
-                set high [expr {max($high, $sx)}]
-            }
-            incr index
-        }
-        rect metal2 [expr {$low - 0.16}] [expr {$dy - 0.16}] [expr {$high + 0.16}] [expr {$dy + 0.16}]
-        stack $track $dy 2 3
+        strap $x $dy $source_strips 1 $track
         set track_top($source$unit) $dy
     }
 
@@ -363,20 +369,7 @@ for {set unit 0} {$unit < $units} {incr unit} {
 
         # ns from the source grid to the cascode's sources
         rect metal3 [expr {$x - 0.2}] $ns_y [expr {$x + 0.2}] $track_top($source$unit)
-        set low $x
-        set high $x
-        set index 0
-        foreach offset $cascode_strips {
-            if {$index % 2 == 0} {
-                set sx [expr {$x + $offset}]
-                stack $sx $ns_y 1 2
-                set low [expr {min($low, $sx)}]
-                set high [expr {max($high, $sx)}]
-            }
-            incr index
-        }
-        rect metal2 [expr {$low - 0.16}] [expr {$ns_y - 0.16}] [expr {$high + 0.16}] [expr {$ns_y + 0.16}]
-        stack $x $ns_y 2 3
+        strap $x $ns_y $cascode_strips 0 $x
         tag ns$source$unit metal3 [expr {$x - 0.2}] [expr {$vbcas_y + 0.6}] [expr {$x + 0.2}] [expr {$vbcas_y + 1.0}]
 
         # nc from the cascode drains to the three switch sources
