@@ -8,15 +8,9 @@ Javel ramp: whole channel stepping through codes 0 to 15
 .include inc/ramp_channel.spice
 
 .control
-* The clock stays low through the first solution, which sets the analog
-* nodesets; at ss_cold the operating point otherwise fails every stepping
-* method and ngspice falls back to a transient that leaves the channel
-* unsettled at code 0.
-alterparam clock_delay=1
-reset
-.include inc/analog_guess.spice
-alterparam clock_delay=20n
-reset
+* At ss_cold the operating point otherwise fails every stepping method, and
+* ngspice's transient fallback leaves the channel unsettled at code 0.
+.include inc/held_clock_guess.spice
 
 save v(outp) v(outn)
 tran 1n 21.992656e-6 0 10n

@@ -18,8 +18,8 @@
 * Clock and reset
 * ------------------------------------------------------------------------------
 .param period = {1 / 6.144e6}
-.param clock_delay=20n
-vclk clk_source 0 pulse(0 {vdig} {clock_delay} 200p 200p {period / 2 - 200p} {period})
+.param clock_start=20n clock_held=0
+vclk clk_source 0 pulse(0 {vdig} {clock_held ? 1 : clock_start} 200p 200p {period / 2 - 200p} {period})
 rclk clk_source clk 50
 
 vrst rst_source 0 pwl(0 0 {20n + 4.5 * period} 0 {20n + 4.5 * period + 200p} {vdig})
