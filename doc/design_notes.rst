@@ -638,8 +638,9 @@ is 55.9 mV at ss_lowres_hot and 59.9 mV at ss_lowres_cold.
 
 The following table gives the time of each bench in one whole CI run on a
 fresh clone (8 cores, one ngspice thread a run), summed over its corners and
-samples. The runs overlapped, so each is a little longer than alone. The
-whole run took 149 CPU-minutes, 33 minutes of wall time.
+samples. The runs overlapped, so each is a little longer than alone. An
+earlier run beside other simulations took 149 CPU-minutes. The
+whole run took 128 CPU-minutes, 29 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -650,37 +651,37 @@ whole run took 149 CPU-minutes, 33 minutes of wall time.
      - Minutes
    * - mismatch (30 samples at ss_hot and ss_cold, and the nominal corners)
      - 64
-     - 36.0
+     - 28.3
    * - ramp (135 clocks)
      - 4
-     - 35.9
+     - 30.9
    * - typ (288 clocks, tt)
      - 1
-     - 19.8
+     - 17.6
    * - isi (44 clocks)
      - 4
-     - 11.2
+     - 9.5
    * - startup
      - 4
-     - 9.0
+     - 7.7
    * - loop (codes 0, 7 and 15)
      - 4
-     - 7.3
+     - 5.4
    * - refloop
      - 4
-     - 2.9
+     - 2.4
    * - edges
      - 4
-     - 2.9
+     - 2.6
    * - op
      - 4
-     - 2.8
+     - 2.5
    * - noise
      - 4
      - 2.4
    * - Fault no_make_before_break_isi (isi)
      - 4
-     - 8.7
+     - 8.5
    * - Fault noise_without_nodesets (noise)
      - 4
      - 4.0

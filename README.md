@@ -39,7 +39,7 @@ The blocks are listed in the following table.
 
 Every figure below comes from one whole CI run (`bash .ci/run` on a fresh
 clone, which runs `signoff run` on each configuration in signoff/). It took
-33 minutes on 8 cores and 149 CPU-minutes; the design notes give each bench's
+29 minutes on 8 cores and 128 CPU-minutes; the design notes give each bench's
 share. The array
 is its extracted layout (capacitance only, from `make pex`), and the reference,
 drivers and TIAs are schematic netlists with estimated wire loads on the
