@@ -1,0 +1,75 @@
+Javel model blocks: TIA transfer, closed-loop pole and noise of the channel
+* ------------------------------------------------------------------------------
+* model_blocks.spice   Static parameters of the channel model
+* ------------------------------------------------------------------------------
+* The whole channel at its operating point, clock high. Each TIA's transfer
+* is swept over the whole array current by a test current drawn from its
+* virtual ground, with the array, the dump node and the output load attached.
+
+.include ../spice/javel_dac.spice
+.include inc/channel_fixture.spice
+.param static_code=7 clock_high=1
+.include inc/static_inputs.spice
+.include inc/nodeset_static.spice
+.include inc/nodeset_analog.spice
+
+* test currents out of the virtual grounds
+itestp xdac.vgp vssa dc 0 ac 0
+itestn xdac.vgn vssa dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* ------------------------------------------------------------------------------
+* Code 7
+* ------------------------------------------------------------------------------
+.include inc/analog_guess.spice
+op
+let code = 7
+.include inc/array_currents.spice
+echo code_error_pct = $&code_error
+echo array_p_a = $&i_p
+echo array_n_a = $&i_n
+
+* transfer of each TIA, input over the whole array current and beyond
+dc itestp -115u 115u 5u
+wrdata tia_p.dat v(outp)
+dc itestn -115u 115u 5u
+wrdata tia_n.dat v(outn)
+
+* closed-loop response of each TIA to its input current
+alter itestp acmag = 1
+ac dec 40 1k 100meg
+wrdata ac_p.dat v(outp)
+alter itestp acmag = 0
+alter itestn acmag = 1
+ac dec 40 1k 100meg
+wrdata ac_n.dat v(outn)
+alter itestn acmag = 0
+
+* output noise, device parts integrated over the band
+alter @vvref[acmag] = 1
+noise v(outp, outn) vvref dec 20 20 20k 1
+print all > noise_code7.txt
+alter @vvref[acmag] = 0
+
+* ------------------------------------------------------------------------------
+* Code 15
+* ------------------------------------------------------------------------------
+* Reference noise cancels at mid-scale. At code 15 every unit steers into P,
+* so it scales the whole full-scale output.
+alterparam static_code = 15
+.include inc/analog_guess.spice
+op
+let code = 15
+.include inc/array_currents.spice
+echo code_error_code15_pct = $&code_error
+let full_scale = v(outp) - v(outn)
+echo output_code15_v = $&full_scale
+
+alter @vvref[acmag] = 1
+noise v(outp, outn) vvref dec 20 20 20k 1
+print all > noise_code15.txt
+.endc
+.end

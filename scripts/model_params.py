@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_params.py   Channel model parameters from the block runs
+# ------------------------------------------------------------------------------
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+import isi_charge
+from wrdata import TableError, read_table
+
+UNITS = 15
+FULL_SCALE_A = 200e-6
+BAND = (20.0, 20e3)
+TIA_ORDER = 5
+
+# Units 0 to 6 play the complement of the isi sequence, so their P path sees
+# the N patterns of the sequence and their N path the P patterns.
+COMPLEMENT_UNITS = range(0, 7)
+COMPLEMENT_FRAMES = {
+    "p_single": (24, "000100"),
+    "p_double": (32, "001100"),
+    "n_single": (4, "111011"),
+    "n_double": (12, "110011"),
+}
+COMPLEMENT_PERIODS = {
+    "p_after_zero": 34,
+    "p_after_one": 35,
+    "n_after_zero": 14,
+    "n_after_one": 15,
+}
+
+# The lone 1 of the single P pattern, in array periods from --first
+SINGLE_PERIOD = {"sequence": 7, "complement": 27}
+
+NOISE_LINE = re.compile(r"^(\S+) = (\S+)$")
+MOSFET_PART = re.compile(r"^onoise_total\.m\.(.+)\.msky130_fd_pr__\w+\.(\w+)$")
+RESISTOR_PART = re.compile(r"^onoise_total_r\.?(.+)_(thermal|1overf)$")
+REFERENCE = "xdac.xref."
+
+
+# ------------------------------------------------------------------------------
+# TIA transfer
+# ------------------------------------------------------------------------------
+def tia_polynomial(test_current, output, array_current):
+    """Coefficients c0..c5 of the output against x = input / 200 uA, and the
+    largest fit residual. The test current is drawn from the virtual ground,
+    so the TIA's input is the array current less it."""
+    if len(output) < 3 * TIA_ORDER:
+        raise TableError(f"{len(output)} sweep points are too few for order {TIA_ORDER}")
+    x = (array_current - test_current) / FULL_SCALE_A
+    if x.min() > 0.02 or x.max() < 0.98:
+        raise TableError(f"the sweep covers {x.min():.3f} to {x.max():.3f} of full scale, not 0 to 1")
+    coefficients = np.polynomial.polynomial.polyfit(x, output, TIA_ORDER)
+    residual = output - np.polynomial.polynomial.polyval(x, coefficients)
+    return coefficients, float(np.max(np.abs(residual)))
+
+
+# ------------------------------------------------------------------------------
+# Closed-loop pole
+# ------------------------------------------------------------------------------
+def read_response(path):
+    """Frequency and complex response from a wrdata table of one complex vector."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.array([line.split() for line in handle if line.strip()], dtype=float)
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from None
+    except ValueError:
+        raise TableError(f"{path}: a row is not numeric") from None
+    if len(header) != 3 or header[0] != "frequency" or data.ndim != 2 or data.shape[1] != 3:
+        raise TableError(f"{path}: expected frequency and one complex vector")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise TableError(f"{path}: frequency does not rise or a value is not finite")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def pole(frequency, response):
+    """Time constant from the -3 dB frequency, and the delay of the phase in
+    excess of a single pole there."""
+    gain = np.abs(response / response[0])
+    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
+    if not len(below) or below[0] == 0:
+        raise TableError("the response does not fall through -3 dB inside the sweep")
+    index = below[0]
+    # interpolate in log frequency
+    low, high = np.log(frequency[index - 1]), np.log(frequency[index])
+    share = (gain[index - 1] - 1 / math.sqrt(2)) / (gain[index - 1] - gain[index])
+    corner = math.exp(low + share * (high - low))
+    phase = np.unwrap(np.angle(response / response[0]))
+    phase_corner = float(np.interp(math.log(corner), np.log(frequency), phase))
+    omega = 2 * math.pi * corner
+    return 1 / omega, (-phase_corner - math.pi / 4) / omega
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+def read_noise(path):
+    """White and flicker output power over the band, V^2, for the whole channel
+    and for the reference alone, from ngspice's 'print all' of the integrated plot."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from None
+    power = {"white": 0.0, "flicker": 0.0, "reference_white": 0.0, "reference_flicker": 0.0}
+    total = None
+    for line in filter(None, (line.strip() for line in lines)):
+        match = NOISE_LINE.match(line)
+        if not match:
+            raise TableError(f"{path}: unparsed line '{line}'")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise TableError(f"{path}: '{text}' is not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise TableError(f"{path}: {name} is {text}")
+        if name == "onoise_total":
+            total = value
+            continue
+        part = MOSFET_PART.match(name) or RESISTOR_PART.match(name)
+        if not part:
+            continue
+        kind = "flicker" if part[2] == "1overf" else "white"
+        power[kind] += value ** 2
+        if part[1].startswith(REFERENCE):
+            power["reference_" + kind] += value ** 2
+    if total is None or power["white"] == 0:
+        raise TableError(f"{path}: no onoise_total or no device parts")
+    summed = math.sqrt(power["white"] + power["flicker"])
+    if abs(summed / total - 1) > 0.01:
+        raise TableError(f"{path}: the parts add to {summed:.4g} V, the total is {total:.4g} V")
+    return power
+
+
+def densities(white_power, flicker_power):
+    """White density (per Hz) and flicker coefficient (density x f) from the
+    band's integrated powers."""
+    return white_power / (BAND[1] - BAND[0]), flicker_power / math.log(BAND[1] / BAND[0])
+
+
+# ------------------------------------------------------------------------------
+# Unit charges
+# ------------------------------------------------------------------------------
+def centroid_delay(time, current, edge, period):
+    """Charge centroid of one period's pulse, less that of a pulse filling the period."""
+    keep = (time >= edge - period / 4) & (time <= edge + 5 * period / 4)
+    if np.count_nonzero(keep) < 4:
+        raise TableError(f"fewer than 4 samples around the edge at {edge:.4g} s")
+    t, i = time[keep], current[keep]
+    weight = np.sum((i[1:] + i[:-1]) / 2 * np.diff(t))
+    moment = np.sum((i[1:] * t[1:] + i[:-1] * t[:-1]) / 2 * np.diff(t))
+    if weight <= 0:
+        raise TableError(f"no charge in the period at {edge:.4g} s")
+    return moment / weight - (edge + period / 2)
+
+
+def unit_parameters(time, currents, unit, first, period):
+    """Current, signed ISI on P and N (fractions) and delay of one unit."""
+    if unit in COMPLEMENT_UNITS:
+        frames, periods, single = COMPLEMENT_FRAMES, COMPLEMENT_PERIODS, SINGLE_PERIOD["complement"]
+    else:
+        frames, periods, single = isi_charge.FRAMES, isi_charge.PERIODS, SINGLE_PERIOD["sequence"]
+    figures = isi_charge.measure(time, currents, first, period, frames, periods)
+    charge = 0.0
+    for path in "pn":
+        total = currents[f"i_{path}a"] + currents[f"i_{path}b"]
+        charge += isi_charge.frame_charge(time, total, first, period, frames[f"{path}_single"])
+    pulse = currents["i_pa"] + currents["i_pb"]
+    return {
+        "current": charge / 2 / period,
+        "isi_p": figures["isi_whole_p_pct"] / 100,
+        "isi_n": figures["isi_whole_n_pct"] / 100,
+        "delay": centroid_delay(time, pulse, first + single * period, period),
+    }
+
+
+def read_charges(path, first, period):
+    names = ["time"] + [f"i_{path}{unit}" for unit in range(UNITS) for path in ("pa", "pb", "na", "nb")]
+    columns = dict(zip(names, read_table(path, names)))
+    units = []
+    for unit in range(UNITS):
+        currents = {f"i_{path}": columns[f"i_{path}{unit}"] for path in ("pa", "pb", "na", "nb")}
+        units.append(unit_parameters(columns["time"], currents, unit, first, period))
+    return units
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+def parameters(blocks, charges, array_p, array_n, code15_output, period, first, latency):
+    """Every model parameter, and figures that show the quality of each fit."""
+    values = {"period_s": period, "latency_clocks": latency}
+    figures = {}
+
+    units = read_charges(charges, first, period)
+    switch_delay = float(np.mean([unit["delay"] for unit in units]))
+    for unit, found in enumerate(units):
+        values[f"unit_current_a_{unit}"] = found["current"]
+        values[f"unit_isi_p_{unit}"] = found["isi_p"]
+        values[f"unit_isi_n_{unit}"] = found["isi_n"]
+    mean = np.mean([unit["current"] for unit in units])
+    figures["unit_spread_pct"] = 100 * float(np.std([unit["current"] for unit in units]) / mean)
+    figures["unit_isi_worst_pct"] = 100 * max(max(abs(unit["isi_p"]), abs(unit["isi_n"])) for unit in units)
+
+    for side, array_current in (("p", array_p), ("n", array_n)):
+        test_current, output = read_table(f"{blocks}/tia_{side}.dat", ["i-sweep", f"v(out{side})"])
+        coefficients, residual = tia_polynomial(test_current, output, array_current)
+        for index, coefficient in enumerate(coefficients):
+            values[f"tia_{side}_c{index}"] = float(coefficient)
+        figures[f"tia_{side}_fit_uv"] = 1e6 * residual
+
+        tau, excess = pole(*read_response(f"{blocks}/ac_{side}.dat"))
+        values[f"tau_{side}_s"] = tau
+        figures[f"pole_excess_{side}_ns"] = 1e9 * excess
+
+    # The TIA's phase lag beyond its pole acts as a delay at audio and ramp
+    # frequencies, so it adds to the switches' delay.
+    values["delay_s"] = switch_delay + 1e-9 * (figures["pole_excess_p_ns"] + figures["pole_excess_n_ns"]) / 2
+    figures["switch_delay_ns"] = 1e9 * switch_delay
+    if not 0 <= values["delay_s"] < period:
+        raise TableError(f"the delay of {values['delay_s']:.4g} s is not within one period")
+
+    middle = read_noise(f"{blocks}/noise_code7.txt")
+    full = read_noise(f"{blocks}/noise_code15.txt")
+    if not abs(code15_output) > 0.1:
+        raise TableError(f"the code 15 output is {code15_output} V")
+    # The reference's share at mid-scale is left out of the output noise,
+    # because the model multiplies the array current by it.
+    white, flicker = densities(middle["white"] - middle["reference_white"],
+                               middle["flicker"] - middle["reference_flicker"])
+    values["noise_white_v2_per_hz"] = white
+    values["noise_flicker_v2"] = flicker
+    reference_white, reference_flicker = densities(full["reference_white"], full["reference_flicker"])
+    values["ref_white_per_hz"] = reference_white / code15_output ** 2
+    values["ref_flicker"] = reference_flicker / code15_output ** 2
+    figures["noise_code7_uv"] = 1e6 * math.sqrt(middle["white"] + middle["flicker"])
+    figures["reference_code15_uv"] = 1e6 * math.sqrt(full["reference_white"] + full["reference_flicker"])
+    return values, figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks", required=True, help="folder of the model_blocks run")
+    parser.add_argument("--charges", required=True, help="charges.dat of the model_charges run")
+    parser.add_argument("--array-p", type=float, required=True, help="P array current at code 7, A")
+    parser.add_argument("--array-n", type=float, required=True, help="N array current at code 7, A")
+    parser.add_argument("--code15-output", type=float, required=True, help="outp - outn at code 15, V")
+    parser.add_argument("--period", type=float, required=True, help="clock period, s")
+    parser.add_argument("--first", type=float, required=True, help="rising edge of array period 0 of the charges run, s")
+    parser.add_argument("--latency", type=int, default=1, help="clocks from the pointer's register to the array")
+    parser.add_argument("--out", required=True, help="parameter file to write")
+    args = parser.parse_args(argv)
+    try:
+        values, figures = parameters(args.blocks, args.charges, args.array_p, args.array_n,
+                                     args.code15_output, args.period, args.first, args.latency)
+    except TableError as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        return 1
+    with open(args.out, "w") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} {value:.10e}\n" if isinstance(value, float) else f"{name} {value}\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
