@@ -20,7 +20,7 @@ RAMP      := build/cosim/javel_ramp.so
 RUNS      := build/runs
 SAMPLES   := 30
 
-.PHONY: all netlist cosim layout layout-png pex probes nodesets generated typ corners mc crossings test check clean
+.PHONY: all netlist cosim logic flow layout layout-png pex probes nodesets generated typ corners mc crossings test check clean
 
 all: netlist cosim layout pex
 
@@ -55,6 +55,18 @@ build/cosim/javel_%.so: $(COSIM_SOURCES)
 	  --top-module javel_cosim -GRAMP=$(RAMP_$*) $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
 	mv build/cosim/$*/.so $@
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Pointer bench, reset test and flow
+# ------------------------------------------------------------------------------
+# Each script builds from the sources into a folder of its own, build/logic and
+# build/flow here, and prints its figures. signoff runs the same scripts into
+# its run folders. The flow is not part of all.
+logic:
+	scripts/logic_bench.sh
+
+flow:
+	scripts/flow_bench.sh
 
 # ------------------------------------------------------------------------------
 # Array layout

@@ -694,3 +694,145 @@ whole run took 128 CPU-minutes, 29 minutes of wall time.
    * - signoff/javel_crossings.toml (op at two corners)
      - 2
      - 1.1
+
+9. Pointer logic
+================
+
+The pointer (rtl/javel_dwa.sv) has a self-checking Verilator bench, an Icarus
+reset test and a run through the stock OpenROAD flow. The logic and flow
+benches of the channel configuration run them once, at tt only, and
+``make logic`` and ``make flow`` run the same scripts into build/. Both build
+from the sources of the tree they run in, so a patched copy is what gets
+tested.
+
+9.1 Self-checking bench
+-----------------------
+
+benches/sv/javel_dwa_tb.sv drives 20,760 clocks. It starts with runs of 45
+clocks at codes 0, 15, 14 and 1 and a run alternating 0 and 15. It then
+applies every code from every pointer position, which covers every run that
+wraps past unit 14, and 20,000 codes from a fixed-seed xorshift generator.
+Reset is asserted twice between clock edges, with the pointer away from
+unit 0, and held for three clocks with random codes at the input. The bench
+keeps its own pointer, and after every clock edge it makes the checks of the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Check
+     - Failure when
+   * - Unit count
+     - The number of units set in sel differs from the code
+   * - Run position
+     - sel differs from the code's units counted from the bench's pointer, modulo 15
+   * - Equal use
+     - The summed codes since reset are a multiple of 15, and some unit's use count differs from the number of whole turns
+   * - Reset
+     - sel is not zero while reset is held
+
+The equal-use check was reached 1,539 times, and the bench found no failure.
+
+9.2 Reset test
+--------------
+
+benches/sv/javel_dwa_reset_tb.sv runs in Icarus. From the first assertion of
+reset on, it checks sel with ``$isunknown`` at every change and every
+sixteenth of a period, and checks that sel is zero while reset is held.
+Reset is asserted three times. The first comes in the clock's low phase after
+power-up, with sel still unknown, the second is a short pulse in the high
+phase that spans no clock edge, and the third falls with a rising edge. While
+reset is held the code input is X, then Z, then random, and 64 clocks of
+random codes follow each release. The test took 3,350 samples and found no
+unknown output.
+
+9.3 Flow
+--------
+
+flow/javel_dwa/run_flow.sh takes the pointer through the kit's stock
+OpenROAD flow on sky130hd at 6.144 MHz, on one thread, and writes only under
+the folder given to it. The flow repairs and times at two corners with a 5%
+early and late derate on cells and nets and a hold margin of 0.1 ns. The slow
+corner is ss at 1.60 V and 100 C and the fast corner ff at 1.95 V and -40 C.
+The kit's Liberty goes no further, so 1.62 V at 125 C and 1.98 V are not
+timed. The port constraints are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Port
+     - Constraint
+     - Source
+   * - clk
+     - Period 162.76 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold, driven by clkbuf_4
+     - Clock buffer
+   * - code[3:0], rst_n
+     - Arrive 0.2 ns to 65.1 ns (40% of the period) after the rising edge, driven by buf_2
+     - Modulator registers and logic
+   * - sel[14:0]
+     - Due 2.0 ns before the falling edge, 25 fF load
+     - The drivers' first flop, which takes sel on the falling edge
+
+The figures are read from the flow's own metrics, the final report's
+slacks after extraction and the detailed router's last violation count. They
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Result
+     - Limit
+   * - Setup slack, worst of slow and fast
+     - 77.21 ns
+     - >= 0
+   * - Hold slack, worst of slow and fast
+     - 0.297 ns
+     - >= 0
+   * - Routing violations
+     - 0
+     - 0
+   * - Die
+     - 71.9 um x 71.9 um
+     -
+   * - Cells, without taps and fill
+     - 174
+     -
+
+The setup slack is that of sel, which leaves on the rising edge and is due at
+the drivers half a period later. The worst hold path runs from code[0] to the
+register pointer[0] at the fast corner. Besides 19 registers and 124 gates,
+the flow placed 20 port buffers, 6 buffers in placement, one hold delay on
+rst_n and 4 clock buffers. A separate OpenSTA session on the final
+database, SDC and extracted parasitics gave the same two slacks, and 0.325 ns
+of hold slack with the derate set to 1, so the derate is applied.
+
+9.4 Planted fault
+-----------------
+
+tests/faults/dwa_modulo_16.patch makes the pointer wrap modulo 16. Run by hand
+on a patched copy, the bench counted 38,248 failures and the reset test none,
+and the script printed the sum with a normal exit, so the logic failures row
+fails on its figure rather than on a crash. The Verilator build leaves out
+``-Wall``, because this patch leaves a parameter and a bit unused, and a
+build stopped by lint would not count as a catch.
+
+9.5 Run cost
+------------
+
+The following table gives the CPU time of each bench in one ``signoff sim``
+run at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15
+
+   * - Bench
+     - CPU seconds
+   * - logic (Verilator build about 15 s, both simulations under 1 s)
+     - 17
+   * - flow (pin access in global and detailed routing about 95 s)
+     - 171
