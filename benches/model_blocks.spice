@@ -33,9 +33,9 @@ echo array_p_a = $&i_p
 echo array_n_a = $&i_n
 
 * transfer of each TIA, input over the whole array current and beyond
-dc itestp -115u 115u 5u
+dc itestp -140u 140u 5u
 wrdata tia_p.dat v(outp)
-dc itestn -115u 115u 5u
+dc itestn -140u 140u 5u
 wrdata tia_n.dat v(outn)
 
 * closed-loop response of each TIA to its input current

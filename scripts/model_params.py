@@ -45,15 +45,18 @@ REFERENCE = "xdac.xref."
 # ------------------------------------------------------------------------------
 # TIA transfer
 # ------------------------------------------------------------------------------
-def tia_polynomial(test_current, output, array_current):
+def tia_polynomial(test_current, output, array_current, full_scale):
     """Coefficients c0..c5 of the output against x = input / 200 uA, and the
     largest fit residual. The test current is drawn from the virtual ground,
-    so the TIA's input is the array current less it."""
+    so the TIA's input is the array current less it. The sweep must cover the
+    corner's own full-scale current, which follows the resistor corner."""
     if len(output) < 3 * TIA_ORDER:
         raise TableError(f"{len(output)} sweep points are too few for order {TIA_ORDER}")
-    x = (array_current - test_current) / FULL_SCALE_A
-    if x.min() > 0.02 or x.max() < 0.98:
-        raise TableError(f"the sweep covers {x.min():.3f} to {x.max():.3f} of full scale, not 0 to 1")
+    current = array_current - test_current
+    if current.min() > 0.01 * full_scale or current.max() < 1.01 * full_scale:
+        raise TableError(f"the sweep covers {1e6 * current.min():.1f} to {1e6 * current.max():.1f} uA, "
+                         f"not 0 to {1e6 * full_scale:.1f} uA")
+    x = current / FULL_SCALE_A
     coefficients = np.polynomial.polynomial.polyfit(x, output, TIA_ORDER)
     residual = output - np.polynomial.polynomial.polyval(x, coefficients)
     return coefficients, float(np.max(np.abs(residual)))
@@ -210,7 +213,7 @@ def parameters(blocks, charges, array_p, array_n, code15_output, period, first, 
 
     for side, array_current in (("p", array_p), ("n", array_n)):
         test_current, output = read_table(f"{blocks}/tia_{side}.dat", ["i-sweep", f"v(out{side})"])
-        coefficients, residual = tia_polynomial(test_current, output, array_current)
+        coefficients, residual = tia_polynomial(test_current, output, array_current, array_p + array_n)
         for index, coefficient in enumerate(coefficients):
             values[f"tia_{side}_c{index}"] = float(coefficient)
         figures[f"tia_{side}_fit_uv"] = 1e6 * residual

@@ -18,26 +18,33 @@ COMPLEMENT = "".join("1" if bit == "0" else "0" for bit in isi_charge.SEQUENCE)
 # TIA transfer
 # ------------------------------------------------------------------------------
 def test_polynomial_recovers_a_known_cubic():
-    test_current = np.arange(-115e-6, 115e-6 + 1e-12, 5e-6)
+    test_current = np.arange(-140e-6, 140e-6 + 1e-12, 5e-6)
     x = (93.3e-6 - test_current) / 200e-6
     output = 1.0 - 0.7 * x + 2e-4 * x ** 2 - 1e-4 * x ** 3
-    coefficients, residual = model_params.tia_polynomial(test_current, output, 93.3e-6)
+    coefficients, residual = model_params.tia_polynomial(test_current, output, 93.3e-6, 200e-6)
     assert coefficients[:4] == pytest.approx([1.0, -0.7, 2e-4, -1e-4], abs=1e-9)
     assert residual < 1e-9
 
 
 def test_polynomial_follows_the_test_current_sign():
     # current drawn from the virtual ground lowers the TIA's input
-    test_current = np.arange(-115e-6, 115e-6 + 1e-12, 5e-6)
+    test_current = np.arange(-140e-6, 140e-6 + 1e-12, 5e-6)
     output = 1.0 - 3500 * (93.3e-6 - test_current)
-    coefficients, _ = model_params.tia_polynomial(test_current, output, 93.3e-6)
+    coefficients, _ = model_params.tia_polynomial(test_current, output, 93.3e-6, 200e-6)
     assert coefficients[1] == pytest.approx(-0.7, rel=1e-6)
+
+
+def test_polynomial_needs_the_corner_full_scale():
+    # low resistors raise the full-scale current above 200 uA
+    test_current = np.arange(-115e-6, 115e-6 + 1e-12, 5e-6)
+    with pytest.raises(TableError, match="covers"):
+        model_params.tia_polynomial(test_current, 1 - 3500 * (107e-6 - test_current), 107e-6, 230e-6)
 
 
 def test_polynomial_needs_the_whole_range():
     test_current = np.arange(-50e-6, 50e-6 + 1e-12, 5e-6)
     with pytest.raises(TableError, match="covers"):
-        model_params.tia_polynomial(test_current, 1 - 3500 * (93.3e-6 - test_current), 93.3e-6)
+        model_params.tia_polynomial(test_current, 1 - 3500 * (93.3e-6 - test_current), 93.3e-6, 200e-6)
 
 
 # ------------------------------------------------------------------------------
