@@ -16,13 +16,14 @@ NETLISTS  := $(CELLS:%=build/spice/%.spice)
 COSIM     := build/cosim/javel_cosim.so
 LAYOUT    := build/layout/javel_array.gds
 RAMP      := build/cosim/javel_ramp.so
+MODEL     := build/model/javel_model
 
 RUNS      := build/runs
 SAMPLES   := 30
 
-.PHONY: all netlist cosim layout layout-png pex probes nodesets generated typ corners mc crossings test check clean
+.PHONY: all netlist cosim model layout layout-png pex probes nodesets generated typ corners mc crossings test check clean
 
-all: netlist cosim layout pex
+all: netlist cosim model layout pex
 
 # ------------------------------------------------------------------------------
 # Schematics to SPICE
@@ -55,6 +56,20 @@ build/cosim/javel_%.so: $(COSIM_SOURCES)
 	  --top-module javel_cosim -GRAMP=$(RAMP_$*) $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
 	mv build/cosim/$*/.so $@
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Channel model
+# ------------------------------------------------------------------------------
+MODEL_SOURCES := $(sort $(wildcard model/*.sv)) rtl/javel_dwa.sv benches/sv/javel_ramp.sv
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	@mkdir -p $(dir $@)
+	rm -rf build/model/obj_dir $@
+	verilator --binary -j 2 --top-module javel_model_tb -Mdir build/model/obj_dir -o javel_model \
+	  $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj_dir/javel_model $@
 
 # ------------------------------------------------------------------------------
 # Array layout

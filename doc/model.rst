@@ -1,0 +1,169 @@
+.. ------------------------------------------------------------------------------
+.. model.rst   Real-number model of the Javel channel
+.. ------------------------------------------------------------------------------
+
+===================
+Javel channel model
+===================
+
+1. Design
+=========
+
+The channel model (model/javel_model.sv) is a clocked SystemVerilog model in
+real arithmetic. It instantiates rtl/javel_dwa.sv unchanged, so the pointer is
+the one that the transistor benches run. Every rising edge ends one clock
+period, and the model computes the differential output at that edge from the
+units that played during the period.
+
+The array plays sel after ``latency_clocks`` more edges, one for the drivers'
+flops. Unit k carries its own current I_k. Because of the dual return-to-zero
+cell the charge of a period is I_k T, and the residual ISI scales it by
+1 + isi_p_k into P when the unit was on P in the period before, or by
+1 + isi_n_k into N when it was on N before. A reference and bias noise r[n]
+multiplies every unit current by 1 + r[n].
+
+Each virtual-ground current passes the closed-loop pole of its TIA. The step
+arrives ``delay_s`` after the edge, and the pole is discretised exactly for
+that piecewise-constant input, with a = exp(-T/tau) and
+a_d = exp(-(T - delay)/tau)::
+
+    y[n] = a y[n-1] + (1 - a_d) x[n] + (a_d - a) x[n-1]
+
+Each TIA output is a fifth-order polynomial of its filtered current over
+200 uA, and the model prints outp - outn plus the output noise.
+
+Both noise sources (model/javel_noise.sv) have a one-sided density of
+white + flicker / f. The white part is a Gaussian sample of variance
+white x fs / 2 each clock. The flicker part is a bank of 15 first-order
+filters, one pole an octave from 2.5 Hz to 41 kHz, whose sum follows 1/f
+within 0.2 dB over 20 Hz to 20 kHz. The samples come from seeded splitmix64
+generators through Box-Muller, so a run is repeatable for a given seed and
+exact with the noise off. The bank starts from its stationary spread.
+
+2. Parameter file
+=================
+
+The parameter file holds one ``name value`` pair a line. A missing, unknown or
+repeated name, or a value that is not a plain decimal number, stops the run
+with an error. The following table lists the names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 54
+
+   * - Name
+     - Unit
+     - Meaning
+   * - period_s
+     - s
+     - Clock period T
+   * - latency_clocks
+     - clocks
+     - Edges from sel to the array, 0 to 4 (1 for the drivers' flops)
+   * - delay_s
+     - s
+     - Current step after the edge, 0 to below T
+   * - tau_p_s, tau_n_s
+     - s
+     - Closed-loop time constant of each TIA
+   * - unit_current_a_0 to unit_current_a_14
+     - A
+     - Current of each unit
+   * - unit_isi_p_0 to unit_isi_p_14
+     - 1
+     - Share of charge added into P after a period on P
+   * - unit_isi_n_0 to unit_isi_n_14
+     - 1
+     - Share of charge added into N after a period on N
+   * - tia_p_c0 to tia_p_c5, tia_n_c0 to tia_n_c5
+     - V
+     - Polynomial of each TIA output against its input current over 200 uA
+   * - noise_white_v2_per_hz, noise_flicker_v2
+     - V2/Hz, V2
+     - Output noise density white + flicker / f, differential
+   * - ref_white_per_hz, ref_flicker
+     - 1/Hz, 1
+     - Fractional density of r[n], white + flicker / f
+
+tests/cases/model/params_nominal.txt holds an ideal channel: 13.333 uA units,
+no ISI, 1.0 V - 0.7 V x I / 200 uA at each TIA, 160 ns poles, a 1 ns delay and
+no noise.
+
+3. Runs
+=======
+
+The harness (model/javel_model_tb.sv) releases reset in the low half before
+rising edge 5, as the transistor ramp does, and writes one line an edge,
+``edge code volts``. The output is the one at the edge, and the code is the
+one that the source presents after it. The following table lists the modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Mode
+     - Code source
+     - Noise
+   * - ramp
+     - benches/sv/javel_ramp.sv with 8 clocks a code. Code k is set at edge
+       8k + 4 and played from edge 8k + 6 to edge 8k + 14
+     - Off
+   * - tone
+     - Second-order 4-bit error-feedback modulator with NTF (1 - z^-1)^2,
+       1 kHz at -3 dBFS (6144 clocks a cycle)
+     - On, seeded by +seed
+
+``make model`` builds build/model/javel_model with Verilator. It runs 320,000
+edges of the tone with every noise source on in about 1.2 s. The commands are::
+
+    build/model/javel_model +mode=ramp +params=PARAMS +out=ramp.txt +edges=140
+    build/model/javel_model +mode=tone +params=PARAMS +out=tone.txt +edges=320000 +seed=1
+
+4. Measurements
+===============
+
+scripts/sndr.py takes the tone run after its settling edges. It removes the
+window-weighted mean, applies a 4-term Blackman-Harris window and sums the
+bins whose centres lie from 20 Hz to 20 kHz. The signal is the tone's 7 bins,
+the noise under them is taken from the 10 bins on either side, and THD sums
+harmonics 2 to 9 inside the band. With 307,200 samples the bins are 20 Hz wide
+and the tone falls in bin 50::
+
+    python3 scripts/sndr.py tone.txt --settle 12800 --samples 307200
+
+scripts/agree.py reads the transistor ramp record (time, v(outp), v(outn)),
+interpolates it at each rising edge and prints the largest difference from the
+model as a share of 0.7 V, with the edge where it lies::
+
+    python3 scripts/agree.py ramp.txt ramp.dat --period 162.760417e-9 \
+      --first-edge-time 20e-9 --from-edge 6 --to-edge 134
+
+One run's in-band flicker noise scatters by about 1 dB, because half of it
+lies below 630 Hz in a few bins. White noise scatters by about 0.2 dB.
+
+5. Checks
+=========
+
+tests/test_model.py builds the model and runs it. The following table lists
+its checks with the nominal parameters unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check
+     - Result
+   * - Settled ramp levels against 0.7 V x (7.5 - k) / 7.5
+     - within 0.1 mV
+   * - Step of code 1 through the pole and delay, three edges
+     - within 1 nV of the exact step
+   * - One unit 1 % high, ISI, TIA curvature, latency 0 and 2, fast pole
+     - within 1 nV of a prediction from the pointer rules and the codes
+   * - Tone without noise
+     - SNDR 119.2 dB, -3.0008 dBFS
+   * - White output noise, 4 seeds
+     - -0.01 dB from density x 20 kHz
+   * - Flicker output noise, 32 seeds
+     - +0.14 dB from coefficient x ln(1000)
+   * - White reference noise, 4 seeds
+     - -0.13 dB from density x mean square output x 20 kHz

@@ -1,0 +1,182 @@
+// ------------------------------------------------------------------------------
+// javel_model.sv   Real-number model of one Javel channel
+// ------------------------------------------------------------------------------
+
+// The output is the differential voltage at each rising edge, which ends the
+// clock period that began at the edge before.
+
+module javel_model #(
+  parameter int UNITS       = 15,
+  parameter int LATENCY_MAX = 4,
+  parameter int ORDER       = 5
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [3:0]  code,
+  input  logic        noise_enable,
+  input  logic [63:0] seed,
+
+  // timing
+  input  real         period,                       // s
+  input  int          latency_clocks,               // 0 to LATENCY_MAX
+  input  real         delay,                        // s after the edge
+  input  real         tau_p,                        // s
+  input  real         tau_n,                        // s
+
+  // units
+  input  real         unit_current [UNITS],         // A
+  input  real         isi_p        [UNITS],
+  input  real         isi_n        [UNITS],
+
+  // amplifiers, volts against input current over FULL_SCALE
+  input  real         tia_p        [ORDER + 1],
+  input  real         tia_n        [ORDER + 1],
+
+  // noise
+  input  real         noise_white,                  // V^2/Hz
+  input  real         noise_flicker,                // V^2
+  input  real         ref_white,                    // 1/Hz
+  input  real         ref_flicker,
+
+  output real         differential                  // V
+);
+
+  localparam real FULL_SCALE = 200e-6;
+
+  // ------------------------------------------------------------------------------
+  // Pointer and drivers
+  // ------------------------------------------------------------------------------
+  logic [14:0] sel;
+
+  javel_dwa dwa (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .code  (code),
+    .sel   (sel)
+  );
+
+  logic [14:0] pipeline [LATENCY_MAX];
+  logic [14:0] played;         // units on P in the period that ends at the next edge
+  logic [14:0] played_last;    // the same one period earlier
+
+  assign played = (latency_clocks == 0) ? sel : pipeline[latency_clocks - 1];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int stage = 0; stage < LATENCY_MAX; stage++)
+        pipeline[stage] <= '0;
+      played_last <= '0;
+    end else begin
+      pipeline[0] <= sel;
+      for (int stage = 1; stage < LATENCY_MAX; stage++)
+        pipeline[stage] <= pipeline[stage - 1];
+      played_last <= played;
+    end
+  end
+
+  // ------------------------------------------------------------------------------
+  // Noise sources
+  // ------------------------------------------------------------------------------
+  real reference;    // r[n], fractional
+  real output_noise; // V
+
+  javel_noise reference_noise (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .enable  (noise_enable),
+    .seed    (seed),
+    .period  (period),
+    .white   (ref_white),
+    .flicker (ref_flicker),
+    .sample  (reference)
+  );
+
+  javel_noise amplifier_noise (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .enable  (noise_enable),
+    .seed    (~seed ^ 64'h5851_f42d_4c95_7f2d),
+    .period  (period),
+    .white   (noise_white),
+    .flicker (noise_flicker),
+    .sample  (output_noise)
+  );
+
+  // ------------------------------------------------------------------------------
+  // Array currents
+  // ------------------------------------------------------------------------------
+  // Mean currents over the period: I_k (1 + r) into P with (1 + isi_p_k) when
+  // the unit was on P before, into N with (1 + isi_n_k) when it was on N.
+  real current_p, current_n;
+  real settled_n;    // every unit on N for ever, as in reset
+
+  always_comb begin
+    current_p = 0.0;
+    current_n = 0.0;
+    settled_n = 0.0;
+    for (int unit = 0; unit < UNITS; unit++) begin
+      if (played[unit])
+        current_p += unit_current[unit] * (1.0 + (played_last[unit] ? isi_p[unit] : 0.0));
+      else
+        current_n += unit_current[unit] * (1.0 + (played_last[unit] ? 0.0 : isi_n[unit]));
+      settled_n += unit_current[unit] * (1.0 + isi_n[unit]);
+    end
+    current_p *= 1.0 + reference;
+    current_n *= 1.0 + reference;
+  end
+
+  // ------------------------------------------------------------------------------
+  // Closed-loop pole
+  // ------------------------------------------------------------------------------
+  // Exact for a current that steps delay after the edge:
+  // y[n] = a y[n-1] + (1 - a_d) x[n] + (a_d - a) x[n-1]
+  real pole_p, pole_p_delayed, pole_n, pole_n_delayed;  // a, a_d
+  real filtered_p, filtered_n;                          // y[n-1]
+  real current_p_last, current_n_last;                  // x[n-1]
+  real filtered_p_next, filtered_n_next;                // y[n]
+
+  always_comb begin
+    filtered_p_next = pole_p * filtered_p + (1.0 - pole_p_delayed) * current_p
+                    + (pole_p_delayed - pole_p) * current_p_last;
+    filtered_n_next = pole_n * filtered_n + (1.0 - pole_n_delayed) * current_n
+                    + (pole_n_delayed - pole_n) * current_n_last;
+  end
+
+  // ------------------------------------------------------------------------------
+  // Amplifier transfer
+  // ------------------------------------------------------------------------------
+  function automatic real transfer(input real current, input real coefficient [ORDER + 1]);
+    real ratio, voltage;
+    ratio   = current / FULL_SCALE;
+    voltage = 0.0;
+    for (int power = ORDER; power >= 0; power--)
+      voltage = voltage * ratio + coefficient[power];
+    return voltage;
+  endfunction
+
+  // ------------------------------------------------------------------------------
+  // Output at the edge
+  // ------------------------------------------------------------------------------
+  // The pole is taken while reset is held, so the period, delay and time
+  // constants must not change after reset.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pole_p         <= $exp(-period / tau_p);
+      pole_n         <= $exp(-period / tau_n);
+      pole_p_delayed <= $exp(-(period - delay) / tau_p);
+      pole_n_delayed <= $exp(-(period - delay) / tau_n);
+      filtered_p     <= 0.0;
+      filtered_n     <= settled_n;
+      current_p_last <= 0.0;
+      current_n_last <= settled_n;
+      differential   <= transfer(0.0, tia_p) - transfer(settled_n, tia_n);
+    end else begin
+      filtered_p     <= filtered_p_next;
+      filtered_n     <= filtered_n_next;
+      current_p_last <= current_p;
+      current_n_last <= current_n;
+      differential   <= transfer(filtered_p_next, tia_p) - transfer(filtered_n_next, tia_n) + output_noise;
+    end
+  end
+
+endmodule

@@ -117,6 +117,8 @@ make check    # build from source, own tests, then signoff run on each configura
 
 Other targets: `make netlist` (xschem to build/spice), `make cosim` (the d_cosim
 libraries of the pointer with the bench modulator and with the ramp source),
+`make model` (the real-number channel model, build/model/javel_model, described
+in Javel channel model),
 `make layout` (the array's Magic layout in build/layout), `make pex` (its
 extracted netlist under schematic device names), `make layout-png` (redraws
 the committed picture doc/javel_array_layout.png), `make corners` and `make mc`
@@ -136,7 +138,7 @@ The project needs the following tools, all on PATH:
 | signoff | The project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending |
 | ngspice 45 | Every bench, with XSPICE d_cosim and its vlnggen script |
 | xschem | Netlists the leaf schematics |
-| Verilator | Builds the pointer, the bench modulator and the ramp source for d_cosim |
+| Verilator | Builds the pointer, the bench modulator and the ramp source for d_cosim, and the channel model |
 | Python 3 with numpy and pytest | Measurements (scripts/) and their tests (tests/) |
 | Magic 8.3 | Draws the array from the kit's device generators |
 | KLayout with its Python module ($PYTHON_EXE) | Draws the layout picture |
