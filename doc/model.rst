@@ -167,3 +167,34 @@ its checks with the nominal parameters unless a row says otherwise.
      - +0.14 dB from coefficient x ln(1000)
    * - White reference noise, 4 seeds
      - -0.13 dB from density x mean square output x 20 kHz
+
+6. Against the transistors
+==========================
+
+The ramp bench was run once at tt (extracted array, schematic reference,
+drivers and TIAs) and compared with the model over edges 6 to 134. The
+following table gives the result for the nominal parameters and for a delay
+and time constant fitted by hand to the first two edges after a code step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameters
+     - delay_s
+     - tau_p_s, tau_n_s
+     - agree_pct
+   * - Nominal
+     - 1 ns
+     - 160 ns
+     - 1.71 % at edge 127
+   * - Fitted step
+     - 58.6 ns
+     - 145 ns
+     - 0.078 % at edge 17
+
+The worst edge is the first one after a code step in both cases. On the
+transistors that edge reaches 51 % of the step and the next one 84 %, against
+64 % and 87 % for the nominal pole, so delay_s and the time constants must
+come from the channel's own step response. The settled levels differ by
+0.3 mV to 0.5 mV with ideal units and an ideal TIA line.
