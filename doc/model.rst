@@ -174,7 +174,7 @@ its checks with the nominal parameters unless a row says otherwise.
 The ramp bench was run once at tt (extracted array, schematic reference,
 drivers and TIAs) and compared with the model over edges 6 to 134. The
 following table gives the result for the nominal parameters and for a delay
-and time constant fitted by hand to the first two edges after a code step.
+and time constant fitted to the first two edges after a code step.
 
 .. list-table::
    :header-rows: 1
