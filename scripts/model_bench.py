@@ -30,9 +30,12 @@ RAMP_EDGES = 135
 RAMP_SPAN = 1.4
 
 # Tone: 1 kHz is bin 50 of 307200 samples (20 Hz bins). The pole, the
-# modulator and the flicker generators settle in the edges before.
+# modulator and the flicker generators settle in the edges before. The power
+# spectra of four records are averaged, because one record's in-band flicker
+# noise scatters by about 1 dB from seed to seed.
 TONE_SETTLE = 8192
 TONE_SAMPLES = 307200
+TONE_RECORDS = 4
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -138,9 +141,9 @@ def run_model(folder, mode, edges, seed):
 
 def sndr(folder, header, netlist, seed):
     figures = parameters(folder, header, netlist)
-    run_model(folder, "tone", TONE_SETTLE + TONE_SAMPLES, seed)
+    run_model(folder, "tone", TONE_SETTLE + TONE_RECORDS * TONE_SAMPLES, seed)
     figures.update(script(folder, ["sndr.py", "model.dat", "--settle", str(TONE_SETTLE),
-                                   "--samples", str(TONE_SAMPLES)]))
+                                   "--samples", str(TONE_SAMPLES), "--records", str(TONE_RECORDS)]))
     need(figures, "sndr_db")
     return figures
 

@@ -50,15 +50,19 @@ def tia_polynomial(test_current, output, array_current, full_scale):
     largest fit residual. The test current is drawn from the virtual ground,
     so the TIA's input is the array current less it. The sweep must cover the
     corner's own full-scale current, which follows the resistor corner."""
-    if len(output) < 3 * TIA_ORDER:
-        raise TableError(f"{len(output)} sweep points are too few for order {TIA_ORDER}")
     current = array_current - test_current
     if current.min() > 0.01 * full_scale or current.max() < 1.01 * full_scale:
         raise TableError(f"the sweep covers {1e6 * current.min():.1f} to {1e6 * current.max():.1f} uA, "
                          f"not 0 to {1e6 * full_scale:.1f} uA")
-    x = current / FULL_SCALE_A
-    coefficients = np.polynomial.polynomial.polyfit(x, output, TIA_ORDER)
-    residual = output - np.polynomial.polynomial.polyval(x, coefficients)
+
+    # Fit the working range only, because an output stage that saturates
+    # beyond it would bend the polynomial inside it.
+    keep = (current >= -0.05 * full_scale) & (current <= 1.05 * full_scale)
+    if np.count_nonzero(keep) < 3 * TIA_ORDER:
+        raise TableError(f"{np.count_nonzero(keep)} sweep points in the working range are too few")
+    x = current[keep] / FULL_SCALE_A
+    coefficients = np.polynomial.polynomial.polyfit(x, output[keep], TIA_ORDER)
+    residual = output[keep] - np.polynomial.polynomial.polyval(x, coefficients)
     return coefficients, float(np.max(np.abs(residual)))
 
 
@@ -223,11 +227,15 @@ def parameters(blocks, charges, array_p, array_n, code15_output, period, first, 
         figures[f"pole_excess_{side}_ns"] = 1e9 * excess
 
     # The TIA's phase lag beyond its pole acts as a delay at audio and ramp
-    # frequencies, so it adds to the switches' delay.
-    values["delay_s"] = switch_delay + 1e-9 * (figures["pole_excess_p_ns"] + figures["pole_excess_n_ns"]) / 2
+    # frequencies, so it adds to the switches' delay. Whole periods of it go
+    # into the latency.
+    delay = switch_delay + 1e-9 * (figures["pole_excess_p_ns"] + figures["pole_excess_n_ns"]) / 2
+    if not 0 <= delay < 3 * period:
+        raise TableError(f"the delay of {delay:.4g} s is negative or over three periods")
+    values["latency_clocks"] = latency + int(delay // period)
+    values["delay_s"] = delay % period
     figures["switch_delay_ns"] = 1e9 * switch_delay
-    if not 0 <= values["delay_s"] < period:
-        raise TableError(f"the delay of {values['delay_s']:.4g} s is not within one period")
+    figures["delay_ns"] = 1e9 * delay
 
     middle = read_noise(f"{blocks}/noise_code7.txt")
     full = read_noise(f"{blocks}/noise_code15.txt")

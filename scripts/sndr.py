@@ -36,8 +36,11 @@ def lobe(centre):
 
 
 def measure(signal, rate, tone, low, high, full_scale):
-    """sndr_db, signal_dbfs and thd_db over the bins whose centres lie from low to high."""
-    count = len(signal)
+    """sndr_db, signal_dbfs and thd_db over the bins whose centres lie from low to high.
+    A two-dimensional signal holds consecutive records, whose power spectra are
+    averaged, so the in-band flicker noise is estimated with less scatter."""
+    records = np.atleast_2d(signal)
+    count = records.shape[1]
     resolution = rate / count
     tone_bin = round(tone / resolution)
     if abs(tone_bin * resolution - tone) > 1e-6 * resolution:
@@ -46,7 +49,7 @@ def measure(signal, rate, tone, low, high, full_scale):
     if not 1 <= first <= tone_bin - LOBE and tone_bin + LOBE <= last < count // 2:
         raise TableError(f"the tone's bins or the band do not fit in {count} samples")
 
-    power = power_spectrum(signal)
+    power = np.mean([power_spectrum(row) for row in records], axis=0)
     band = np.zeros(len(power), dtype=bool)
     band[first:last + 1] = True
     signal_bins = np.zeros_like(band)
@@ -79,14 +82,15 @@ def measure(signal, rate, tone, low, high, full_scale):
     }
 
 
-def record(path, settle, samples):
-    """The samples that follow the settling edges."""
-    if samples < 1:
+def record(path, settle, samples, records=1):
+    """Consecutive records of samples that follow the settling edges, one a row."""
+    if samples < 1 or records < 1:
         raise TableError("no samples asked for")
     _, _, volts = read_output(path)
-    if len(volts) < settle + samples:
-        raise TableError(f"{path}: {len(volts)} edges, fewer than {settle} settling and {samples} samples")
-    return volts[settle:settle + samples]
+    if len(volts) < settle + records * samples:
+        raise TableError(f"{path}: {len(volts)} edges, fewer than {settle} settling and "
+                         f"{records} records of {samples} samples")
+    return volts[settle:settle + records * samples].reshape(records, samples)
 
 
 def count(text):
@@ -100,7 +104,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", help="model output, 'edge code volts' a line")
     parser.add_argument("--settle", type=count, required=True, help="edges dropped at the start")
-    parser.add_argument("--samples", type=count, required=True, help="edges in the spectrum")
+    parser.add_argument("--samples", type=count, required=True, help="edges in one record's spectrum")
+    parser.add_argument("--records", type=count, default=1, help="consecutive records averaged")
     parser.add_argument("--rate", type=float, default=6.144e6, help="clock frequency, Hz")
     parser.add_argument("--tone", type=float, default=1e3, help="tone frequency, Hz")
     parser.add_argument("--low", type=float, default=20.0, help="band start, Hz")
@@ -108,7 +113,7 @@ def main(argv=None):
     parser.add_argument("--full-scale", type=float, default=0.7, help="peak differential output at full scale, V")
     args = parser.parse_args(argv)
     try:
-        signal = record(args.file, args.settle, args.samples)
+        signal = record(args.file, args.settle, args.samples, args.records)
         figures = measure(signal, args.rate, args.tone, args.low, args.high, args.full_scale)
     except TableError as error:
         print(f"sndr: {error}", file=sys.stderr)

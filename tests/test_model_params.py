@@ -26,6 +26,15 @@ def test_polynomial_recovers_a_known_cubic():
     assert residual < 1e-9
 
 
+def test_polynomial_ignores_saturation_beyond_full_scale():
+    test_current = np.arange(-140e-6, 140e-6 + 1e-12, 5e-6)
+    current = 88e-6 - test_current
+    output = np.maximum(1.0 - 3500 * current, 0.2)
+    coefficients, residual = model_params.tia_polynomial(test_current, output, 88e-6, 166e-6)
+    assert coefficients[:2] == pytest.approx([1.0, -0.7], abs=1e-9)
+    assert residual < 1e-9
+
+
 def test_polynomial_follows_the_test_current_sign():
     # current drawn from the virtual ground lowers the TIA's input
     test_current = np.arange(-140e-6, 140e-6 + 1e-12, 5e-6)

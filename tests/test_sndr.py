@@ -57,6 +57,39 @@ def test_white_noise_gives_its_sndr():
     assert figures["signal_dbfs"] == pytest.approx(20 * math.log10(0.7079), abs=0.01)
 
 
+def test_averaged_records_give_the_sndr_of_white_noise():
+    # Four records of the usual length, averaged, hold the same noise density
+    records = 4
+    sigma = 2e-4
+    noise = np.random.default_rng(5).normal(0, sigma, records * SAMPLES)
+    expected = 10 * math.log10((AMPLITUDE ** 2 / 2) / (sigma ** 2 * 2 * 20e3 / RATE))
+    signal = (tone(records * SAMPLES) + noise).reshape(records, SAMPLES)
+    figures = measure(signal)
+    assert figures["sndr_db"] == pytest.approx(expected, abs=0.2)
+    assert figures["signal_dbfs"] == pytest.approx(20 * math.log10(0.7079), abs=0.01)
+
+
+def test_averaging_keeps_a_louder_record_louder():
+    # a record with four times the noise power of the other averages to 2.5 times
+    quiet = np.random.default_rng(6).normal(0, 1e-4, SAMPLES)
+    loud = np.random.default_rng(7).normal(0, 2e-4, SAMPLES)
+    alone = measure(tone() + quiet)["sndr_db"]
+    for pair in ((quiet, loud), (loud, quiet)):
+        averaged = measure(np.stack([tone() + pair[0], tone() + pair[1]]))["sndr_db"]
+        assert alone - averaged == pytest.approx(10 * math.log10(2.5), abs=0.15)
+
+
+def test_file_in_records(tmp_path, capsys):
+    path = tmp_path / "model.dat"
+    write(path, tone(2 * SAMPLES), settle=100)
+    status = sndr.main([str(path), "--settle", "100", "--samples", str(SAMPLES), "--records", "2"])
+    assert status == 0
+    assert "sndr_db" in capsys.readouterr().out
+    status = sndr.main([str(path), "--settle", "100", "--samples", str(SAMPLES), "--records", "3"])
+    assert status == 1
+    assert "3 records" in capsys.readouterr().err
+
+
 def test_noise_twice_the_power_reads_3_db_lower():
     noise = np.random.default_rng(4).normal(0, 2e-4, SAMPLES)
     first = measure(tone() + noise)["sndr_db"]
@@ -113,7 +146,7 @@ def test_file_after_settling(tmp_path, capsys):
     noise = np.random.default_rng(6).normal(0, 2e-4, SAMPLES)
     signal = tone(harmonics=((2, -70.0),)) + noise
     write(tmp_path / "tone.txt", signal, settle=settle)
-    assert sndr.record(tmp_path / "tone.txt", settle, SAMPLES) == pytest.approx(signal, abs=1e-12)
+    assert sndr.record(tmp_path / "tone.txt", settle, SAMPLES)[0] == pytest.approx(signal, abs=1e-12)
 
     status, figures = run(tmp_path / "tone.txt", capsys, settle=settle)
     assert status == 0
