@@ -55,6 +55,11 @@ foreach code 0 7 15
     let loop = (tv * ti - 1) / (tv + ti + 2)
     let loop_db = db(loop)
     let loop_deg = 180 / pi * cph(loop)
+    if $code = 7
+      set wr_singlescale
+      set wr_vecnames
+      wrdata loop_{$side}.dat loop_db loop_deg
+    end
     meas ac loop_gain_db find loop_db at=10
     meas ac crossing_hz when loop_db=0 fall=1
     meas ac crossing_deg find loop_deg when loop_db=0 fall=1

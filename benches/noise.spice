@@ -31,5 +31,11 @@ let dr = 20 * log10(0.7 / sqrt(2) / onoise_total)
 echo dr_db = $&dr
 let total_uv = onoise_total * 1e6
 echo noise_total_uv = $&total_uv
+
+* output density, from the spectral plot before the integrated one
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat onoise_spectrum
 .endc
 .end

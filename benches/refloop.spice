@@ -45,5 +45,9 @@ meas ac phase_ugf find loop_deg at=ugf_hz
 meas ac dc_gain_db find loop_db at=10
 let pm_deg = 180 + phase_ugf
 print pm_deg
+
+set wr_singlescale
+set wr_vecnames
+wrdata refloop.dat loop_db loop_deg
 .endc
 .end
