@@ -19,8 +19,9 @@ RAMP      := build/cosim/javel_ramp.so
 
 RUNS      := build/runs
 SAMPLES   := 30
+RUN       ?= build/signoff/javel
 
-.PHONY: all netlist cosim layout layout-png pex probes nodesets generated typ corners mc crossings test check clean
+.PHONY: all netlist cosim layout layout-png pex probes nodesets generated typ corners mc crossings plots test check clean
 
 all: netlist cosim layout pex
 
@@ -125,6 +126,28 @@ mc: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+# Drawn into doc/ from the files that the benches of a signoff run leave in
+# RUN. A curve whose files are missing stops the target; make -k draws the rest.
+plots: doc/noise.png doc/loop.png doc/spectrum.png doc/ramp.png
+
+doc/noise.png: FORCE
+	$(PYTHON) scripts/plots.py noise $(RUN)/spec/noise/tt/noise_density.dat --out $@
+
+doc/loop.png: FORCE
+	$(PYTHON) scripts/plots.py loop $(RUN)/spec/loop/tt/loop_p.dat $(RUN)/spec/loop/tt/loop_n.dat \
+	  $(RUN)/spec/refloop/tt/refloop.dat --out $@
+
+doc/spectrum.png: FORCE
+	$(PYTHON) scripts/plots.py spectrum $(RUN)/spec/sndr/ss_hot_sample_1/model.dat --out $@
+
+doc/ramp.png: FORCE
+	$(PYTHON) scripts/plots.py ramp $(RUN)/spec/ramp/tt/ramp.dat $(RUN)/spec/ramp/tt/model.dat --out $@
+
+FORCE:
 
 # ------------------------------------------------------------------------------
 # Sign-off
