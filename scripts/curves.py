@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+import sndr
+from model_output import read_output
 from wrdata import TableError, read_table
 
 CLOCK_HZ = 6.144e6
@@ -12,42 +14,11 @@ FIRST_EDGE = 20e-9
 FULL_SCALE = 0.7
 SPECTRUM_POINTS = 307200
 BAND_HZ = 20e3
-BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 
 
 # ------------------------------------------------------------------------------
 # Model output
 # ------------------------------------------------------------------------------
-
-def read_model(path):
-    """Edge numbers, codes and differential outputs of a model file (lines 'm code v')."""
-    edges, codes, outputs = [], [], []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                if not line.strip() or line.lstrip().startswith("#"):
-                    continue
-                fields = line.split()
-                try:
-                    if len(fields) != 3:
-                        raise ValueError
-                    edge, code, output = int(fields[0]), int(fields[1]), float(fields[2])
-                except ValueError:
-                    raise TableError(f"{path}:{number}: not 'm code v'") from None
-                if not 0 <= code <= 15 or not math.isfinite(output):
-                    raise TableError(f"{path}:{number}: code {code} or output {output} out of range")
-                edges.append(edge)
-                codes.append(code)
-                outputs.append(output)
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from None
-    if len(edges) < 2:
-        raise TableError(f"{path}: fewer than 2 clock edges")
-    edges = np.array(edges)
-    if np.any(np.diff(edges) != 1):
-        raise TableError(f"{path}: clock edges are not consecutive")
-    return edges, np.array(codes), np.array(outputs)
-
 
 def edge_time(edges):
     return FIRST_EDGE + edges / CLOCK_HZ
@@ -106,17 +77,13 @@ def unity_crossing(frequency, magnitude_db, phase_deg):
 # Output spectrum
 # ------------------------------------------------------------------------------
 
-def blackman_harris(points):
-    phase = 2 * math.pi * np.arange(points) / points
-    return sum((-1) ** order * weight * np.cos(order * phase) for order, weight in enumerate(BLACKMAN_HARRIS))
-
-
 def spectrum(output, points=SPECTRUM_POINTS, rate=CLOCK_HZ, full_scale=FULL_SCALE):
-    """Windowed spectrum of the last points samples, in dB against a full-scale sine's peak."""
+    """Windowed spectrum of the last points samples, in dB against a full-scale sine's peak,
+    with the window of the SNDR measurement."""
     if len(output) < points:
         raise TableError(f"{len(output)} samples, fewer than the {points} of the spectrum")
     record = output[-points:]
-    window = blackman_harris(points)
+    window = sndr.window(points)
     amplitude = 2 * np.abs(np.fft.rfft((record - np.mean(record)) * window)) / np.sum(window)
     frequency = np.arange(len(amplitude)) * rate / points
     level = 20 * np.log10(np.maximum(amplitude / full_scale, 1e-15))

@@ -73,7 +73,7 @@ def draw_loop(args):
 
 
 def draw_spectrum(args):
-    _, _, output = curves.read_model(args.model)
+    _, _, output = curves.read_output(args.model)
     try:
         frequency, level = curves.spectrum(output)
     except TableError as error:
@@ -95,7 +95,7 @@ def draw_spectrum(args):
 
 def draw_ramp(args):
     time, positive, negative = read_table(args.transistor, ["time", "v(outp)", "v(outn)"])
-    edges, _, model_output = curves.read_model(args.model)
+    edges, _, model_output = curves.read_output(args.model)
     times, _, model, difference = curves.ramp_comparison(time, positive - negative, edges, model_output)
 
     figure, (output_axis, difference_axis) = plt.subplots(

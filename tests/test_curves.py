@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 import curves
+from model_output import read_output
 from wrdata import TableError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -44,34 +45,34 @@ def tone(points, level_dbfs=TONE_DBFS, frequency=TONE_HZ, offset=0.0):
 def test_model_file_read_past_its_header(tmp_path):
     path = tmp_path / "model.dat"
     write_model(path, [0.7, -0.7, 0.1], first=5)
-    edges, codes, output = curves.read_model(path)
+    edges, codes, output = read_output(path)
     assert list(edges) == [5, 6, 7]
     assert list(codes) == [15, 0, 9]
     assert output == pytest.approx([0.7, -0.7, 0.1])
 
 
 def test_garbled_model_file_fails():
-    with pytest.raises(TableError, match="not 'm code v'"):
-        curves.read_model(CASES / "model_garbled.dat")
+    with pytest.raises(TableError, match="not 'edge code volts'"):
+        read_output(CASES / "model_garbled.dat")
 
 
 def test_missing_model_file_fails(tmp_path):
     with pytest.raises(TableError):
-        curves.read_model(tmp_path / "absent.dat")
+        read_output(tmp_path / "absent.dat")
 
 
 def test_model_with_a_skipped_edge_fails(tmp_path):
     path = tmp_path / "model.dat"
     path.write_text("0 7 0.0\n1 7 0.0\n3 7 0.0\n")
-    with pytest.raises(TableError, match="consecutive"):
-        curves.read_model(path)
+    with pytest.raises(TableError, match="follows edge"):
+        read_output(path)
 
 
 def test_model_code_out_of_range_fails(tmp_path):
     path = tmp_path / "model.dat"
     path.write_text("0 7 0.0\n1 16 0.0\n")
     with pytest.raises(TableError, match="out of range"):
-        curves.read_model(path)
+        read_output(path)
 
 
 # ------------------------------------------------------------------------------
