@@ -82,8 +82,23 @@ since it was lengthened, see 7.1).
 A filter corner near 100 Hz made more noise than it removed, because the
 filter resistor's own noise reaches the array sources unfiltered below the
 corner (about 5 uVrms on vbp with 33 MOhm, against 3.6 uVrms with 3.5 kOhm).
-The filter is one R_ref unit with 5 pF, which keeps switching kickback off the
-gate line and adds little noise.
+The filter was one R_ref unit with 5 pF, which keeps switching kickback off the
+gate line. Its resistor later became a quarter unit (see 2.8).
+
+2.8 Reference noise at full signal
+----------------------------------
+
+The first SNDR runs on the model gave 88.4 dB to 88.7 dB at ss_hot over three
+mismatch samples, against the 88 dB row. Reference noise cancels at mid-scale
+but multiplies the whole output at full signal, and at code 15 the reference
+put 20.6 uVrms on the output at ss_hot, against 8.0 uVrms of all other noise
+at code 7. The OTA input pair's thermal noise (9.1 uVrms from each device)
+and the filter resistor (6.9 uVrms) led. The OTA tail current was raised
+fourfold, to about 3.6 uA, and the filter became a quarter R_ref unit with
+20 pF, which keeps the corner above 4 MHz. The reference then gave
+14.3 uVrms at code 15, and the reference loop kept 65.6 degrees or more.
+A fourfold tail with the old filter kept 78.5 degrees, and an eightfold tail
+fell to 61.9 degrees at ff_cold.
 
 3. Transimpedance amplifier
 ===========================

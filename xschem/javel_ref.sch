@@ -360,7 +360,7 @@ C {devices/lab_pin.sym} 3320 -30 0 0 {name=l84 lab=vdda}
 C {devices/lab_pin.sym} 3320 0 0 0 {name=l85 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=M5
 L=8
-W=2.2
+W=8.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -375,7 +375,7 @@ C {devices/lab_pin.sym} 2220 570 0 0 {name=l86 lab=tail}
 C {devices/lab_pin.sym} 2180 600 0 1 {name=l87 lab=vbo}
 C {devices/lab_pin.sym} 2220 630 0 0 {name=l88 lab=vssa}
 C {devices/lab_pin.sym} 2220 600 0 0 {name=l89 lab=vssa}
-T {tail about 0.9 uA: low gm1 keeps the loop crossover near 300 kHz} 2260 580 0 0 0.2 0.2 {}
+T {tail about 3.6 uA: the pair's thermal noise multiplies the full-scale output; crossover 1.3 MHz at tt} 2260 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 0 0 0 {name=M6
 L=2.0
 W=14.4
@@ -859,18 +859,18 @@ T {OTA bias diode, W 8 to keep M7 current noise low} 3360 1480 0 0 0.2 0.2 {}
 T {Filter and bias outputs} 5500 1080 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 5500 1200 0 0 {name=RF
 W=4
-L=41.84
+L=10.46
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5500 1170 0 0 {name=l204 lab=vg}
 C {devices/lab_pin.sym} 5500 1230 0 0 {name=l205 lab=vbp}
 C {devices/lab_pin.sym} 5480 1200 0 1 {name=l206 lab=vssa}
-T {one R_ref unit: a 100 Hz corner would put its own kT/C noise, about 5 uV, in band} 5560 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5500 1500 0 0 {name=CF model=cap_mim_m3_1 W=50.0 L=50.0 MF=1 spiceprefix=X}
+T {a quarter R_ref unit: its thermal noise reaches the array unfiltered in band} 5560 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5500 1500 0 0 {name=CF model=cap_mim_m3_1 W=100.0 L=100.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5500 1470 0 0 {name=l207 lab=vdda}
 C {devices/lab_pin.sym} 5500 1530 0 0 {name=l208 lab=vbp}
-T {5 pF to vdda, with about 20 pF of array gate: corner near 2 MHz} 5560 1480 0 0 0.2 0.2 {}
+T {20 pF to vdda, with about 20 pF of array gate: corner near 4.5 MHz} 5560 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6600 1200 0 0 {name=MTP0
 L=3.35
 W=24
