@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 import isi_charge
+import noise_split
 from wrdata import TableError, read_table
 
 UNITS = 15
@@ -36,7 +37,6 @@ COMPLEMENT_PERIODS = {
 # The lone 1 of the single P pattern, in array periods from --first
 SINGLE_PERIOD = {"sequence": 7, "complement": 27}
 
-NOISE_LINE = re.compile(r"^(\S+) = (\S+)$")
 MOSFET_PART = re.compile(r"^onoise_total\.m\.(.+)\.msky130_fd_pr__\w+\.(\w+)$")
 RESISTOR_PART = re.compile(r"^onoise_total_r\.?(.+)_(thermal|1overf)$")
 REFERENCE = "xdac.xref."
@@ -110,33 +110,22 @@ def pole(frequency, response):
 def read_noise(path):
     """White and flicker output power over the band, V^2, for the whole channel
     and for the reference alone, from ngspice's 'print all' of the integrated plot."""
-    try:
-        lines = open(path).read().split("\n")
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from None
     power = {"white": 0.0, "flicker": 0.0, "reference_white": 0.0, "reference_flicker": 0.0}
     total = None
-    for line in filter(None, (line.strip() for line in lines)):
-        match = NOISE_LINE.match(line)
-        if not match:
-            raise TableError(f"{path}: unparsed line '{line}'")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise TableError(f"{path}: '{text}' is not a number") from None
-        if not math.isfinite(value) or value < 0:
-            raise TableError(f"{path}: {name} is {text}")
-        if name == "onoise_total":
-            total = value
-            continue
-        part = MOSFET_PART.match(name) or RESISTOR_PART.match(name)
-        if not part:
-            continue
-        kind = "flicker" if part[2] == "1overf" else "white"
-        power[kind] += value ** 2
-        if part[1].startswith(REFERENCE):
-            power["reference_" + kind] += value ** 2
+    try:
+        for name, value in noise_split.vectors(path):
+            if name == "onoise_total":
+                total = value
+                continue
+            part = MOSFET_PART.match(name) or RESISTOR_PART.match(name)
+            if not part:
+                continue
+            kind = "flicker" if part[2] == "1overf" else "white"
+            power[kind] += value ** 2
+            if part[1].startswith(REFERENCE):
+                power["reference_" + kind] += value ** 2
+    except noise_split.NoiseError as error:
+        raise TableError(str(error)) from None
     if total is None or power["white"] == 0:
         raise TableError(f"{path}: no onoise_total or no device parts")
     summed = math.sqrt(power["white"] + power["flicker"])

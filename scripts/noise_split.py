@@ -18,13 +18,12 @@ class NoiseError(ValueError):
     pass
 
 
-def read(path):
-    """Device totals (V rms over the band) and the overall total from ngspice's 'print all' of noise2."""
+def vectors(path):
+    """Every 'name = value' of ngspice's 'print all' of the integrated noise plot."""
     try:
         lines = open(path).read().split("\n")
     except OSError as error:
         raise NoiseError(f"{path}: {error.strerror}") from None
-    devices, total = {}, None
     for line in filter(None, (line.strip() for line in lines)):
         match = LINE.match(line)
         if not match:
@@ -36,6 +35,13 @@ def read(path):
             raise NoiseError(f"{path}: '{text}' is not a number") from None
         if not math.isfinite(value) or value < 0:
             raise NoiseError(f"{path}: {name} is {text}")
+        yield name, value
+
+
+def read(path):
+    """Device totals (V rms over the band) and the overall total from ngspice's 'print all' of noise2."""
+    devices, total = {}, None
+    for name, value in vectors(path):
         if name == "onoise_total":
             total = value
         elif name.startswith("inoise_total") or MOSFET_PART.match(name) or RESISTOR_PART.match(name):
