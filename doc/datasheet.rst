@@ -189,21 +189,18 @@ transistors and at their low corner with fast transistors.
 4. Electrical characteristics
 =============================
 
-The figures come from two runs of the same tree. The CI run is one whole
-``bash .ci/run`` on a fresh clone, which runs ``signoff run`` on every
-configuration. It recorded the worst corner of each row and a few other
-corners. The tt runs are single benches run by ``signoff sim signoff/javel.toml
-BENCH --corner tt`` (noise, loop, refloop, op, startup, isi, edges and ramp).
-Every transistor figure is simulated with the array as its extracted layout
-(capacitance only) and the reference, drivers and TIAs as schematic netlists
-with estimated wire loads. The typ and ramp benches run javel_dwa, built by
-Verilator, in the loop.
+Every figure of this section comes from one whole CI run of the same tree
+(``bash .ci/run`` on a fresh clone, which runs ``signoff run`` on every
+configuration in signoff/). Every transistor figure is simulated with the array
+as its extracted layout (capacitance only) and the reference, drivers and TIAs
+as schematic netlists with estimated wire loads. The typ and ramp benches run
+javel_dwa, built by Verilator, in the loop. The SNDR comes from the
+real-number model, whose parameters that run took from block simulations of
+the same netlists at the same corner and mismatch sample.
 
-The rows of the specification are given in the following table. The tt column
-is from the tt runs, except the supply current and the tone amplitude error,
-which are from the CI run. Every other column is from the CI run. "met" marks
-a corner that the CI run judged and passed without recording its figure, and
-"n/a" a corner at which the specification does not judge the row.
+The rows of the specification are given in the following table. "n/a" marks
+a corner at which the specification does not judge the row. The SNDR columns
+give the least and greatest of three mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +219,7 @@ a corner that the CI run judged and passed without recording its figure, and
      - >= 92
      - 96.8
      - 95.9
-     - met
+     - 96.7
      - 97.4
      - Transistors
      - Met
@@ -230,8 +227,8 @@ a corner that the CI run judged and passed without recording its figure, and
      - <= 0.2
      - 0.010
      - 0.036
-     - met
-     - met
+     - 0.024
+     - 0.011
      - Transistors
      - Met
    * - Unit current sigma/mean, 30 mismatch samples (%)
@@ -245,9 +242,9 @@ a corner that the CI run judged and passed without recording its figure, and
    * - TIA phase margin, codes 0, 7 and 15, both TIAs (deg)
      - >= 55
      - 84.6
-     - met
-     - met
-     - 81.4
+     - 85.2
+     - 94.0
+     - 81.3
      - Transistors
      - Met
    * - Supply current playing a -3 dBFS tone (mA)
@@ -261,22 +258,22 @@ a corner that the CI run judged and passed without recording its figure, and
    * - SNDR, 1 kHz at -3 dBFS, with mismatch (dB)
      - >= 88
      - n/a
-     - open
-     - open
+     - 90.2 to 90.3
+     - 91.3 to 91.4
      - n/a
      - Model
-     - Not yet met, model not built
+     - Met
    * - Model against transistors over the code ramp (% of 0.7 V)
      - <= 0.5
-     - open
-     - open
-     - open
-     - open
+     - 0.157
+     - 0.141
+     - 0.107
+     - 0.139
      - Model and transistors
-     - Not yet met, model not built
+     - Met
    * - Tone amplitude error, whole channel with the pointer (%)
      - <= 2
-     - 0.17
+     - 0.27
      - n/a
      - n/a
      - n/a
@@ -284,81 +281,92 @@ a corner that the CI run judged and passed without recording its figure, and
      - Met
    * - Code ramp span error, whole channel with the pointer (%)
      - <= 2
-     - 0.065
-     - 0.141
-     - met
-     - met
+     - 0.167
+     - 0.263
+     - 0.158
+     - 0.146
      - Transistors
      - Met
    * - Reference loop phase margin (deg)
      - >= 55
-     - 87.3
-     - 82.3
-     - met
-     - met
+     - 68.8
+     - 66.9
+     - 69.1
+     - 65.6
      - Transistors
      - Met
    * - Start-up to within 1% of vref / R_ref after a 10 us supply ramp (us)
      - <= 200
-     - 33.3
-     - 54.9
-     - met
-     - met
+     - 14.6
+     - 20.9
+     - 18.3
+     - 11.7
      - Transistors
      - Met
-   * - Pointer bench and reset test failures
-     - 0
-     - open
-     - n/a
-     - n/a
-     - n/a
-     - Logic
-     - Not yet met, bench not built
-   * - Pointer logic setup and hold slack, slow and fast with 5% derate (ns)
-     - >= 0
-     - open
-     - n/a
-     - n/a
-     - n/a
-     - Logic flow
-     - Not yet met, flow not built
-   * - Pointer logic routing violations
-     - 0
-     - open
-     - n/a
-     - n/a
-     - n/a
-     - Logic flow
-     - Not yet met, flow not built
    * - Dynamic range, stretch (dB)
      - >= 98
      - 96.8
      - 95.9
-     - not recorded
+     - 96.7
      - 97.4
      - Transistors
      - Missed, gates nothing
    * - SNDR, stretch (dB)
      - >= 95
      - n/a
-     - open
-     - open
+     - 90.2 to 90.3
+     - 91.3 to 91.4
      - n/a
      - Model
-     - Not yet met, model not built
+     - Missed, gates nothing
+
+The pointer logic is judged once, since no analog corner bears on it. Its
+figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Row
+     - Limit
+     - Result
+     - Source
+   * - Self-checking Verilator bench and Icarus reset test, failures
+     - 0
+     - 0
+     - RTL
+   * - Setup slack, sky130hd slow and fast corners, 5% derate (ns)
+     - >= 0
+     - 77.2
+     - Routed, OpenROAD
+   * - Hold slack, sky130hd slow and fast corners, 5% derate (ns)
+     - >= 0
+     - 0.297
+     - Routed, OpenROAD
+   * - Routing violations
+     - 0
+     - 0
+     - Routed, OpenROAD
+
+The slow Liberty corner of the flow is ss at 1.60 V and 100 C and the fast one
+ff at 1.95 V and -40 C, the furthest that the kit's sky130_fd_sc_hd Liberty
+goes, so 1.62 V at 125 C and 1.98 V are not timed. The routed block is
+71.9 um by 71.9 um with 174 cells.
 
 The dynamic range is a static .noise estimate at code 7 with the clock held
 high, because ngspice has no periodic noise analysis and its devices are
 silent in transient. One source of each unit then conducts all the time,
-which is 3 dB pessimistic for flicker noise. At tt the 7.16 uVrms of output
-noise splits into the array (6.24 uVrms), the TIA input pairs (2.60), the
+which is 3 dB pessimistic for flicker noise. At tt the 7.14 uVrms of output
+noise splits into the array (6.23 uVrms), the TIA input pairs (2.60), the
 folding sources and mirrors (1.53), the feedback resistors (1.52) and the
-reference (1.01). The tone of the typ bench is -3 dBFS at 48 kHz, which fills
-the 256 fitted clocks with two whole cycles. A 1 kHz tone is left to the
-model.
+reference (0.81). The reference's noise multiplies the whole output at full
+signal, and at code 15 it adds 14.3 uVrms at ss_hot and 12.1 uVrms at ss_cold,
+which the model carries into the SNDR. The tone of the typ bench is -3 dBFS
+at 48 kHz, which fills the 256 fitted clocks with two whole cycles. A 1 kHz
+tone is left to the model.
 
-The project holds the operating point to the rows of the following table. The
-tt column is from the tt runs, and the worst corner from the CI run.
+The project holds the operating point to the rows of the following table,
+from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -371,19 +379,19 @@ tt column is from the tt runs, and the worst corner from the CI run.
      - Where
    * - I(R_ref) x R_ref / vref - 1 (%)
      - within 1
-     - -0.004
-     - -0.005
-     - ff_cold
+     - -0.104
+     - -0.120
+     - ss_hot
    * - Reference OTA output from the nearer rail (mV)
      - >= 100
-     - 534
+     - 535
      - 272
      - ss_cold
    * - Least stack margin, sources, cascodes and switches, both clock phases
        (mV)
      - >= 50
      - 81.7
-     - 69.5
+     - 69.4
      - ss_hot
    * - I_P, I_N and I_dump against the static code (%)
      - <= 1
@@ -392,40 +400,48 @@ tt column is from the tt runs, and the worst corner from the CI run.
      - ss_hot
    * - Cascode drain excursion through the switching edges (mV)
      - <= 100
-     - 46.0
-     - 56.4
+     - 46.8
+     - 57.3
      - ff_cold
 
 5. Typical performance curves
 =============================
 
-The curves below are drawn by scripts/plots.py from the files that the benches
-write, with ``make plots RUN=FOLDER``, where FOLDER holds a ``signoff`` run.
-The script needs matplotlib (Debian's python3-matplotlib).
-Both were drawn from one ``signoff sim`` run of the noise, loop and refloop
-benches at tt, on the extracted array.
+The curves below are drawn by scripts/plots.py (``make plots RUN=FOLDER``,
+which needs Debian's python3-matplotlib) from the files that the benches of
+the CI run of section 4 wrote.
 
 .. figure:: noise.png
    :width: 80%
 
    Differential output noise density at code 7 with the clock held high, from
-   the .noise analysis of the noise bench (``signoff sim`` at tt, extracted
-   array). The total in the legend is the density integrated over 20 Hz to
-   20 kHz.
+   the .noise analysis of the noise bench at tt (extracted array). The total
+   in the legend is the density integrated over 20 Hz to 20 kHz.
 
 .. figure:: loop.png
    :width: 80%
 
    Loop gain of both TIAs at code 7, by Tian's probe with the array and the
    output loads attached, and of the reference loop with the channel at
-   code 7, from the loop and refloop benches (``signoff sim`` at tt, extracted
-   array). The dots mark the first fall through 0 dB, and the dotted lines the
-   phase margin above -180 degrees.
+   code 7, from the loop and refloop benches at tt (extracted array). The dots
+   mark the first fall through 0 dB, and the dotted lines the phase margin
+   above -180 degrees.
 
-The output spectrum of the model's 1 kHz tone and the code ramp on the
-transistors against the model are not drawn, because the model is not built.
-``make plots`` draws them from model.dat of the sndr bench at ss_hot and of
-the ramp bench at tt once those benches write it.
+.. figure:: spectrum.png
+   :width: 80%
+
+   Output spectrum of the model playing 1 kHz at -3 dBFS, last of the four
+   records of the sndr bench at ss_hot, mismatch sample 1 (model with
+   parameters from the extracted array and schematic blocks at that corner
+   and sample). The modulator's shaped quantization noise rises above 20 kHz.
+
+.. figure:: ramp.png
+   :width: 80%
+
+   Code ramp at tt, 8 clocks a code: the transistor output of the ramp bench
+   (extracted array, pointer in the loop) against the model at each clock
+   edge, and their difference. The largest differences fall on the first
+   edge after each code step.
 
 6. Layout
 =========
@@ -468,8 +484,8 @@ the buses are described in *Javel array layout*, sections 1 to 3.
 7. Not yet met
 ==============
 
-The following table lists what is not yet met or not yet built. Each item
-stands in the project's pending list, which CI prints.
+Every binding row of the specification is met. The following table lists
+what is not met or not built.
 
 .. list-table::
    :header-rows: 1
@@ -477,19 +493,12 @@ stands in the project's pending list, which CI prints.
 
    * - Item
      - State
-   * - SNDR, 1 kHz at -3 dBFS, and its stretch row
-     - Open. The SystemVerilog real-number model and the sndr bench are not
-       built.
-   * - Model against transistors over the code ramp
-     - Open. The ramp bench prints no agreement figure until the model exists.
-   * - Pointer bench, reset test, setup and hold slack, routing violations
-     - Open. The self-checking Verilator bench, the Icarus reset test and the
-       OpenROAD flow of javel_dwa are not built.
-   * - Planted faults in the model and in javel_dwa
-     - Not built.
    * - Dynamic range, stretch
-     - Missed, 95.9 dB at ss_hot against 98 dB. It gates nothing.
-   * - Output spectrum and code ramp curves
-     - Not drawn, waiting for the model.
+     - Missed, 95.9 dB at ss_hot against 98 dB. It gates nothing. The array's
+       flicker noise with sources near 80 um2 of gate sets it.
+   * - SNDR, stretch
+     - Missed, 90.2 dB at ss_hot against 95 dB. It gates nothing. The
+       output noise at mid-scale and the reference noise at full signal set
+       it.
    * - Reference, drivers and TIAs
      - Not drawn. They are simulated as schematics with estimated wire loads.

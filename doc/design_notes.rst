@@ -96,8 +96,9 @@ at code 7. The OTA input pair's thermal noise (9.1 uVrms from each device)
 and the filter resistor (6.9 uVrms) led. The OTA tail current was raised
 fourfold, to about 3.6 uA, and the filter became a quarter R_ref unit with
 20 pF, which keeps the corner above 4 MHz. The reference then gave
-14.3 uVrms at code 15, and the reference loop kept 65.6 degrees or more.
-A fourfold tail with the old filter kept 78.5 degrees, and an eightfold tail
+14.3 uVrms at code 15, SNDR rose to 90.2 dB to 90.3 dB at ss_hot and 91.3 dB
+to 91.4 dB at ss_cold, and the reference loop kept 65.6 degrees or more. A
+fourfold tail with the old filter kept 78.5 degrees, and an eightfold tail
 fell to 61.9 degrees at ff_cold.
 
 3. Transimpedance amplifier
@@ -234,11 +235,11 @@ cascode drain rising toward vdda in the gap, so a row holds that excursion
 to 100 mV (5.5).
 
 On the extracted array with two-finger sources (6.6) the same fault reads
-0.237% at tt in the whole-pattern P figure, against 0.005% to 0.036% at the
-other corners, so the isi row now catches it at tt alone and by a narrow
-margin. The fault entry aimed at isi therefore passes, and the drain
-excursion row stays the dependable catch: 178 mV to 225 mV with the fault,
-against 31 mV to 56 mV without.
+0.237% at tt in the whole-pattern P figure, against 0.007% to 0.038% at the
+other corners, so the isi row catches it at tt alone and by a narrow margin.
+The fault entry aimed at isi therefore passes, and the drain excursion row
+stays the dependable catch: 178 mV to 225 mV with the fault, against 32 mV to
+57 mV without (figures of the last whole CI run).
 
 5.4 Mismatch samples with no operating point at ss_cold
 -------------------------------------------------------
@@ -651,11 +652,11 @@ is 55.9 mV at ss_lowres_hot and 59.9 mV at ss_lowres_cold.
 8. Run cost
 ===========
 
-The following table gives the time of each bench in one whole CI run on a
+The following table gives the time of each bench in the last whole CI run on a
 fresh clone (8 cores, one ngspice thread a run), summed over its corners and
-samples. The runs overlapped, so each is a little longer than alone. An
-earlier run beside other simulations took 149 CPU-minutes. The
-whole run took 128 CPU-minutes, 29 minutes of wall time.
+samples and read from the times of the files in each run folder. The runs
+overlapped, so each is a little longer than alone. The whole run took 129
+CPU-minutes (user and system time of .ci/run), 43 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -664,51 +665,71 @@ whole run took 128 CPU-minutes, 29 minutes of wall time.
    * - Bench
      - Runs
      - Minutes
+   * - ramp (135 clocks, then the model's block runs and the model)
+     - 4
+     - 27.5
+   * - sndr (block runs and four records of the model, 3 samples)
+     - 6
+     - 20.2
    * - mismatch (30 samples at ss_hot and ss_cold, and the nominal corners)
      - 64
-     - 28.3
-   * - ramp (135 clocks)
-     - 4
-     - 30.9
+     - 16.3
    * - typ (288 clocks, tt)
      - 1
-     - 17.6
+     - 8.5
    * - isi (44 clocks)
      - 4
-     - 9.5
-   * - startup
-     - 4
-     - 7.7
+     - 4.2
    * - loop (codes 0, 7 and 15)
      - 4
-     - 5.4
-   * - refloop
+     - 3.5
+   * - startup
      - 4
-     - 2.4
-   * - edges
-     - 4
-     - 2.6
+     - 3.3
+   * - flow (the pointer through OpenROAD)
+     - 1
+     - 3.0
    * - op
      - 4
-     - 2.5
+     - 1.5
+   * - edges
+     - 4
+     - 1.3
+   * - refloop
+     - 4
+     - 1.3
    * - noise
      - 4
-     - 2.4
+     - 1.1
+   * - logic (Verilator bench and Icarus reset test, with their builds)
+     - 1
+     - 0.3
+   * - Fault tia_pullup_half (sndr)
+     - 6
+     - 25.9
    * - Fault no_make_before_break_isi (isi)
      - 4
-     - 8.5
+     - 8.2
    * - Fault noise_without_nodesets (noise)
      - 4
      - 4.0
    * - Fault no_make_before_break (edges)
      - 4
-     - 2.4
+     - 2.3
+   * - Fault dwa_modulo_16 (logic)
+     - 1
+     - 0.3
    * - signoff/javel_array.toml (DRC, LVS, extraction, array bench, fault)
      - 3
-     - 0.8
+     - under 0.5
    * - signoff/javel_crossings.toml (op at two corners)
      - 2
-     - 1.1
+     - 0.5
+
+signoff ran the six runs of the sndr fault one after another, 26 minutes of
+wall time beside the other faults. Two cores need at least 65 minutes for the
+same CPU time, and that serial chain adds at most its own 26, which stays
+inside CI's 120 minutes. The run was not repeated on a 2-core machine.
 
 9. Pointer logic
 ================
@@ -835,19 +856,85 @@ fails on its figure rather than on a crash. The Verilator build leaves out
 ``-Wall``, because this patch leaves a parameter and a bit unused, and a
 build stopped by lint would not count as a catch.
 
-9.5 Run cost
-------------
+10. Channel model
+=================
 
-The following table gives the CPU time of each bench in one ``signoff sim``
-run at tt.
+The model (model/javel_model.sv, described in *Javel channel model*) takes
+every parameter from two block runs at the corner and mismatch sample of the
+bench that calls it, through scripts/model_bench.py. The following table
+lists where each parameter comes from.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15
+   :widths: 30 70
 
-   * - Bench
-     - CPU seconds
-   * - logic (Verilator build about 15 s, both simulations under 1 s)
-     - 17
-   * - flow (pin access in global and detailed routing about 95 s)
-     - 171
+   * - Parameter
+     - Run and reading
+   * - Unit currents, ISI on P and N
+     - benches/model_charges.spice: units 7 to 14 play the isi sequence and
+       units 0 to 6 its complement, each unit's switch currents integrated
+       per pattern as in the isi bench
+   * - Delay and latency
+     - The same run's charge centroid after the clock edge, plus the TIA's
+       phase lag beyond its pole from .ac; whole periods go into the latency
+   * - TIA transfer
+     - benches/model_blocks.spice: a test current drawn from each virtual
+       ground, -140 uA to 140 uA, fitted over -5% to 105% of the corner's
+       full-scale current
+   * - Closed-loop pole
+     - The same run's .ac of each output against its test current, at its
+       -3 dB frequency
+   * - Output noise
+     - .noise at code 7, white and flicker parts integrated over 20 Hz to
+       20 kHz, without the reference's share
+   * - Reference and bias noise
+     - .noise at code 15, the reference's devices, as a share of the code 15
+       output
+
+10.1 Step response slower than the pole
+---------------------------------------
+
+With the switch delay alone (1 ns) and a 160 ns pole, the model missed the
+transistor ramp at tt by 1.7% of full scale at the first edge after each code
+step. Each TIA's closed-loop magnitude follows one pole
+(145 ns at tt), but its phase lags a single pole by 53 ns at tt and 84 ns
+at ss_hot, from 100 kHz up to the corner. That lag is taken as a delay, and
+the agreement became 0.16% at tt, 0.14% at ss_hot and ff_cold and 0.11% at
+ss_cold (last whole CI run).
+
+10.2 TIA sweep short of full scale
+----------------------------------
+
+The first sweep assumed 200 uA of full scale. With high resistors the array
+carries 166 uA (ss_hot) and with low resistors about 240 uA (ff_cold), since
+only the output voltage is held by the resistor ratio. The sweep now spans
+-140 uA to 140 uA about the operating point, and the fit fails unless it
+covers the corner's own full-scale current.
+
+10.3 Output saturation bent the fit
+-----------------------------------
+
+At ss_hot the N TIA's output reaches 35 mV at 229 uA, beyond the working
+range. Fitted over the whole sweep, the polynomial missed by up to 206 uV
+inside the range and gave -95 dB of harmonics that the circuit does not
+make. The fit is now taken over -5% to 105% of the corner's full scale, with
+residuals under 0.02 uV.
+
+10.4 SNDR scatter from one record
+---------------------------------
+
+One record of 307,200 clocks gave SNDR from 88.1 dB to 89.3 dB at ss_hot over
+six seeds (one mismatch sample, before the reference change of 2.8), because
+half of the in-band flicker noise lies in a few bins below 630 Hz. The power
+spectra of four consecutive records are averaged, which took the same six
+seeds to 88.5 dB to 89.0 dB. Each sample keeps its fixed seed.
+
+10.5 Planted fault for the model
+--------------------------------
+
+A pull-up source of a tenth of its width collapsed the TIA outputs at code 15,
+so the bench could not scale the reference noise and stopped, which does not
+count as a catch. The fault kept is the same source at half width
+(tests/faults/tia_pullup_half.patch). In the last whole CI run it gave
+63.3 dB to 70.2 dB of SNDR at ss_hot, with -63 dB to -70 dB of harmonics, and
+left ss_cold at 91.4 dB. The model sees it only through the TIA sweep.

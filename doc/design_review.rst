@@ -87,9 +87,10 @@ plan, and the run that covers it. "Exists" says whether that run is in CI yet.
      - Medium
      - Eight clocks per code, and the model carries latency and the Rf Cf pole.
      - ramp bench at every corner (``settle_pct``, the level's move over the
-       last clock of a code); 8 against 12 clocks per code at ss_hot, run
-       once by hand (levels within 0.022% of full scale); agree bench
-     - Ramp yes, agree no
+       last clock of a code, and ``agree_pct``, the model against the
+       transistors at every clock edge); 8 against 12 clocks per code at
+       ss_hot, run once by hand (levels within 0.022% of full scale)
+     - Yes
 
 2. Findings of the second review
 ================================
@@ -110,18 +111,26 @@ brief, the fix or the state of the part, and the run that covers it.
    * - S1
      - A model that takes the TIA as a linear gain adds no harmonic, so TIA
        distortion at ss_hot can pass the SNDR row while the product misses it.
-     - The model must take each TIA's output against input current from a DC
-       sweep over the whole array current, with the load, at the same corner.
-       The model is not built yet.
-     - sndr and agree
-     - No
+     - The model takes each TIA's output against input current from a DC
+       sweep of the whole channel (array, dump node and load attached) past
+       the corner's full-scale current, as a fifth-order polynomial fitted
+       over the working range.
+     - sndr at ss_hot and ss_cold, 3 samples, and ramp at every corner
+       (benches/model_blocks.spice); the planted fault ``tia_pullup_half``
+       (half-width output pull-up) drops SNDR to 63 dB to 70 dB at ss_hot
+       through that sweep
+     - Yes
    * - S2
      - Reference noise measured at code 7 nearly cancels; at full signal it
        multiplies the tone and is left out of the SNDR.
-     - The model must multiply the array current by the reference and bias
-       noise, taken from .noise at code 15. The model is not built yet.
-     - noise at code 15; sndr
-     - No
+     - The model multiplies every unit current by the reference and bias
+       noise, taken from .noise at code 15 (the reference's devices, as a
+       share of the code 15 output). This showed the reference to be the
+       largest noise at full signal, and the reference OTA and its filter
+       were changed (design notes, 2.8).
+     - .noise at codes 7 and 15 in benches/model_blocks.spice; sndr at
+       ss_hot and ss_cold, 3 samples
+     - Yes
    * - S3
      - The TIA's output-stage current changes severalfold over the swing, so a
        mid-scale loop run can show a phase margin that code 0 does not have.

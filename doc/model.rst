@@ -127,9 +127,10 @@ window-weighted mean, applies a 4-term Blackman-Harris window and sums the
 bins whose centres lie from 20 Hz to 20 kHz. The signal is the tone's 7 bins,
 the noise under them is taken from the 10 bins on either side, and THD sums
 harmonics 2 to 9 inside the band. With 307,200 samples the bins are 20 Hz wide
-and the tone falls in bin 50::
+and the tone falls in bin 50. With ``--records`` the power spectra of that
+many consecutive records are averaged before the sums::
 
-    python3 scripts/sndr.py tone.txt --settle 12800 --samples 307200
+    python3 scripts/sndr.py tone.txt --settle 8192 --samples 307200 --records 4
 
 scripts/agree.py reads the transistor ramp record (time, v(outp), v(outn)),
 interpolates it at each rising edge and prints the largest difference from the
@@ -138,8 +139,9 @@ model as a share of 0.7 V, with the edge where it lies::
     python3 scripts/agree.py ramp.txt ramp.dat --period 162.760417e-9 \
       --first-edge-time 20e-9 --from-edge 6 --to-edge 134
 
-One run's in-band flicker noise scatters by about 1 dB, because half of it
-lies below 630 Hz in a few bins. White noise scatters by about 0.2 dB.
+One record's in-band flicker noise scatters by about 1 dB, because half of it
+lies below 630 Hz in a few bins, so the sndr bench averages four records.
+White noise scatters by about 0.2 dB in one record.
 
 5. Checks
 =========
@@ -168,33 +170,17 @@ its checks with the nominal parameters unless a row says otherwise.
    * - White reference noise, 4 seeds
      - -0.13 dB from density x mean square output x 20 kHz
 
-6. Against the transistors
-==========================
+6. Benches
+==========
 
-The ramp bench was run once at tt (extracted array, schematic reference,
-drivers and TIAs) and compared with the model over edges 6 to 134. The
-following table gives the result for the nominal parameters and for a delay
-and time constant fitted to the first two edges after a code step.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Parameters
-     - delay_s
-     - tau_p_s, tau_n_s
-     - agree_pct
-   * - Nominal
-     - 1 ns
-     - 160 ns
-     - 1.71 % at edge 127
-   * - Fitted step
-     - 58.6 ns
-     - 145 ns
-     - 0.078 % at edge 17
-
-The worst edge is the first one after a code step in both cases. On the
-transistors that edge reaches 51 % of the step and the next one 84 %, against
-64 % and 87 % for the nominal pole, so delay_s and the time constants must
-come from the channel's own step response. The settled levels differ by
-0.3 mV to 0.5 mV with ideal units and an ideal TIA line.
+Two command benches of signoff/javel.toml run the model
+(scripts/model_bench.py). Each first runs benches/model_blocks.spice and
+benches/model_charges.spice through ngspice at the corner and mismatch sample
+that signoff sets, and scripts/model_params.py turns those runs into the
+parameter file (*Javel design notes*, section 10, lists which run gives which
+parameter). The sndr bench then plays the tone for 8192 settling edges and four
+records of 307,200, with the sample's seed, and prints ``sndr_db``. The ramp
+bench first runs the transistor ramp (benches/ramp.spice), prints its
+``span_error_pct``, then runs the model over the same codes and prints
+``agree_pct`` over edges 6 to 134. Each run folder keeps the parameter file
+(params.txt), the model's output (model.dat) and the logs.
