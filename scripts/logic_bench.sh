@@ -30,7 +30,7 @@ failures_of() {
 # out, because a patched design that leaves a parameter or a bit unused must
 # fail the checks, not the build.
 rm -rf "$work/verilator"
-verilator --binary --build-jobs 1 --top-module javel_dwa_tb \
+verilator --binary --build-jobs 1 --top-module javel_dwa_tb -Ibenches/sv \
     --Mdir "$work/verilator" -o javel_dwa_tb \
     benches/sv/javel_dwa_tb.sv rtl/javel_dwa.sv > "$work/verilator_build.log" 2>&1 \
     || { tail -20 "$work/verilator_build.log" >&2; die "Verilator build failed"; }
@@ -43,7 +43,7 @@ bench=$(failures_of javel_dwa_tb "$work/javel_dwa_tb.log" $status) || exit 1
 # ------------------------------------------------------------------------------
 # Icarus reset test
 # ------------------------------------------------------------------------------
-iverilog -g2012 -s javel_dwa_reset_tb -o "$work/javel_dwa_reset_tb.vvp" \
+iverilog -g2012 -I benches/sv -s javel_dwa_reset_tb -o "$work/javel_dwa_reset_tb.vvp" \
     benches/sv/javel_dwa_reset_tb.sv rtl/javel_dwa.sv > "$work/iverilog_build.log" 2>&1 \
     || { cat "$work/iverilog_build.log" >&2; die "Icarus build failed"; }
 

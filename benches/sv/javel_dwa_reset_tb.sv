@@ -34,12 +34,7 @@ module javel_dwa_reset_tb;
   // Checks
   // ------------------------------------------------------------------------------
 
-  function automatic logic [3:0] next_random();
-    random_state ^= random_state << 13;
-    random_state ^= random_state >> 17;
-    random_state ^= random_state << 5;
-    return 4'(random_state % 32'd16);
-  endfunction
+  `include "javel_dwa_random.svh"
 
   function automatic void fail(string what);
     failures++;
