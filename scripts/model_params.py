@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import math
-import re
 import sys
 
 import numpy as np
@@ -18,28 +17,23 @@ FULL_SCALE_A = 200e-6
 BAND = (20.0, 20e3)
 TIA_ORDER = 5
 
-# Units 0 to 6 play the complement of the isi sequence, so their P path sees
-# the N patterns of the sequence and their N path the P patterns.
-COMPLEMENT_UNITS = range(0, 7)
-COMPLEMENT_FRAMES = {
-    "p_single": (24, "000100"),
-    "p_double": (32, "001100"),
-    "n_single": (4, "111011"),
-    "n_double": (12, "110011"),
-}
-COMPLEMENT_PERIODS = {
-    "p_after_zero": 34,
-    "p_after_one": 35,
-    "n_after_zero": 14,
-    "n_after_one": 15,
-}
-
-# The lone 1 of the single P pattern, in array periods from --first
-SINGLE_PERIOD = {"sequence": 7, "complement": 27}
-
-MOSFET_PART = re.compile(r"^onoise_total\.m\.(.+)\.msky130_fd_pr__\w+\.(\w+)$")
-RESISTOR_PART = re.compile(r"^onoise_total_r\.?(.+)_(thermal|1overf)$")
 REFERENCE = "xdac.xref."
+
+
+def other_path(name):
+    return {"p": "n", "n": "p"}[name[0]] + name[1:]
+
+
+def inverted(pattern):
+    return pattern.translate(str.maketrans("01", "10"))
+
+
+# Units 0 to 6 play the complement of the isi sequence, so their P path sees
+# the N patterns of the sequence, inverted, and their N path the P patterns.
+COMPLEMENT_UNITS = range(0, 7)
+COMPLEMENT_FRAMES = {other_path(name): (offset, inverted(pattern))
+                     for name, (offset, pattern) in isi_charge.FRAMES.items()}
+COMPLEMENT_PERIODS = {other_path(name): period for name, period in isi_charge.PERIODS.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -117,7 +111,7 @@ def read_noise(path):
             if name == "onoise_total":
                 total = value
                 continue
-            part = MOSFET_PART.match(name) or RESISTOR_PART.match(name)
+            part = noise_split.MOSFET_PART.match(name) or noise_split.RESISTOR_PART.match(name)
             if not part:
                 continue
             kind = "flicker" if part[2] == "1overf" else "white"
@@ -159,10 +153,14 @@ def centroid_delay(time, current, edge, period):
 def unit_parameters(time, currents, unit, first, period):
     """Current, signed ISI on P and N (fractions) and delay of one unit."""
     if unit in COMPLEMENT_UNITS:
-        frames, periods, single = COMPLEMENT_FRAMES, COMPLEMENT_PERIODS, SINGLE_PERIOD["complement"]
+        frames, periods = COMPLEMENT_FRAMES, COMPLEMENT_PERIODS
     else:
-        frames, periods, single = isi_charge.FRAMES, isi_charge.PERIODS, SINGLE_PERIOD["sequence"]
+        frames, periods = isi_charge.FRAMES, isi_charge.PERIODS
     figures = isi_charge.measure(time, currents, first, period, frames, periods)
+
+    # the lone 1 of the single P pattern, in array periods from first
+    offset, pattern = frames["p_single"]
+    single = offset + pattern.index("1")
     charge = 0.0
     for path in "pn":
         total = currents[f"i_{path}a"] + currents[f"i_{path}b"]
@@ -204,6 +202,7 @@ def parameters(blocks, charges, array_p, array_n, code15_output, period, first, 
     figures["unit_spread_pct"] = 100 * float(np.std([unit["current"] for unit in units]) / mean)
     figures["unit_isi_worst_pct"] = 100 * max(max(abs(unit["isi_p"]), abs(unit["isi_n"])) for unit in units)
 
+    excess_delays = []
     for side, array_current in (("p", array_p), ("n", array_n)):
         test_current, output = read_table(f"{blocks}/tia_{side}.dat", ["i-sweep", f"v(out{side})"])
         coefficients, residual = tia_polynomial(test_current, output, array_current, array_p + array_n)
@@ -213,12 +212,13 @@ def parameters(blocks, charges, array_p, array_n, code15_output, period, first, 
 
         tau, excess = pole(*read_response(f"{blocks}/ac_{side}.dat"))
         values[f"tau_{side}_s"] = tau
+        excess_delays.append(excess)
         figures[f"pole_excess_{side}_ns"] = 1e9 * excess
 
     # The TIA's phase lag beyond its pole acts as a delay at audio and ramp
     # frequencies, so it adds to the switches' delay. Whole periods of it go
     # into the latency.
-    delay = switch_delay + 1e-9 * (figures["pole_excess_p_ns"] + figures["pole_excess_n_ns"]) / 2
+    delay = switch_delay + float(np.mean(excess_delays))
     if not 0 <= delay < 3 * period:
         raise TableError(f"the delay of {delay:.4g} s is negative or over three periods")
     values["latency_clocks"] = latency + int(delay // period)

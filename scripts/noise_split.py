@@ -9,8 +9,9 @@ import sys
 
 LINE = re.compile(r"^(\S+) = (\S+)$")
 MOSFET = re.compile(r"^onoise_total\.m\.(.+)\.msky130_fd_pr__\w+$")
-MOSFET_PART = re.compile(r"^onoise_total\.m\..+\.msky130_fd_pr__\w+\.\w+$")
-RESISTOR_PART = re.compile(r"^onoise_total_r.+_(thermal|1overf)$")
+# device path and part (thermal, 1overf, id, rd, ...) of one contribution
+MOSFET_PART = re.compile(r"^onoise_total\.m\.(.+)\.msky130_fd_pr__\w+\.(\w+)$")
+RESISTOR_PART = re.compile(r"^onoise_total_r\.?(.+)_(thermal|1overf)$")
 RESISTOR = re.compile(r"^onoise_total_r(?:\.)?(.+)$")
 
 
