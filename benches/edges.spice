@@ -10,6 +10,7 @@ Javel edges: cascode drain excursion through the switching edges
 
 * unit 8 selected for one period, 100 ps edges 1 ns after the clock
 vsel8 sel8_source 0 pwl(0 0 245.14n 0 245.24n {vdig} 407.90n {vdig} 408.00n 0)
+rsel8 sel8_source sel8 500
 
 .control
 .include inc/held_clock_guess.spice
