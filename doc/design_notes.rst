@@ -656,8 +656,9 @@ The following table gives the time of each bench in the last whole CI run on a
 fresh clone (8 cores, one ngspice thread a run), summed over its corners and
 samples and read from the times of the files in each run folder. The runs
 overlapped, so each is a little longer than alone. The whole run took 129
-CPU-minutes (user and system time of .ci/run), 43 minutes of wall time, and a
-second run on the final tree 122 CPU-minutes and 41 minutes.
+CPU-minutes (user and system time of .ci/run), 43 minutes of wall time. The
+last whole run, on the final tree, gave the same figures in 118 CPU-minutes
+and 40 minutes.
 
 .. list-table::
    :header-rows: 1

@@ -45,8 +45,8 @@ The blocks are listed in the following table.
 Every figure below comes from one whole CI run (`bash .ci/run` on a fresh
 clone, which runs `signoff run` on each configuration in signoff/). It took
 43 minutes on 8 cores and 129 CPU-minutes; the design notes give each
-bench's share. A second whole run on the final tree gave the same figures in
-41 minutes and 122 CPU-minutes. The array is its extracted layout (capacitance only, from
+bench's share. Two later whole runs, the last on the final tree, gave the same
+figures, the last in 40 minutes and 118 CPU-minutes. The array is its extracted layout (capacitance only, from
 `make pex`), and the reference, drivers and TIAs are schematic netlists with
 estimated wire loads on the routes between blocks. Each figure is the worst
 over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V,
