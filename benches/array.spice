@@ -13,13 +13,13 @@ vssa vssa 0 0
 
 * vbp: the unit current into a source-sized diode
 ibias vbp vssa {unit}
-xdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=24 L=3.35 nf=1
+xdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_hvt W=24 L=3.35 nf=1
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * vbcas: a replica source held just out of saturation by 90% of its current,
 * its cascode as a diode, and below that about 10 kOhm, which adds some 0.1 V
 * to every array source's VSD
-xreplica replica vbp vdda vdda sky130_fd_pr__pfet_01v8 W=24 L=3.35 nf=1
+xreplica replica vbp vdda vdda sky130_fd_pr__pfet_01v8_hvt W=24 L=3.35 nf=1
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
 xreplica_cascode cascode cascode replica vdda sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=1
 + ad=6.96 as=6.96 pd=48.58 ps=48.58

@@ -8,7 +8,7 @@
 # ------------------------------------------------------------------------------
 # Sizes
 # ------------------------------------------------------------------------------
-set source_w       24.0      ;# pfet_01v8 source, total width
+set source_w       24.0      ;# pfet_01v8_hvt source, total width
 set source_l       3.35
 set source_nf      2         ;# even, so both outer strips are the source
 set cascode_w      24.0      ;# pfet_01v8_lvt cascode, total width
@@ -242,7 +242,7 @@ foreach old [glob -nocomplain *.mag *.gds *.ext] {
 snap internal
 load javel_array -force
 
-set source_cell  [device sky130_fd_pr__pfet_01v8 w $source_finger l $source_l nf $source_nf \
+set source_cell  [device sky130_fd_pr__pfet_01v8_hvt w $source_finger l $source_l nf $source_nf \
                       guard 0 topc 1 botc 0]
 set cascode_cell [device sky130_fd_pr__pfet_01v8_lvt w $cascode_finger l $cascode_l nf $cascode_nf \
                       guard 0 topc 1 botc 0]

@@ -71,8 +71,8 @@ def main(path):
             y = 400 * unit
             first = unit == 0
             node = f"{source}{unit}"
-            sheet.mos("pfet_01v8", f"XMS{node.upper()}", x, y, SOURCE, f"ns{node}", "vbp", "vdda",
-                      "source: W/L 24/3.35, 80 um2 for 0.45% unit sigma, VDSAT 0.21 V; two fingers like the replica"
+            sheet.mos("pfet_01v8_hvt", f"XMS{node.upper()}", x, y, SOURCE, f"ns{node}", "vbp", "vdda",
+                      "source: hvt W/L 24/3.35, 80 um2 for 0.45% unit sigma, VDSAT 0.21 V, flicker 4.7 dB under pfet_01v8; two fingers like the replica"
                       if first else "")
             sheet.mos("pfet_01v8_lvt", f"XMC{node.upper()}", x + 250, y, CASCODE, f"nc{node}", "vbcas", f"ns{node}",
                       "cascode: lvt keeps vbcas above ground at ss_cold" if first else "")

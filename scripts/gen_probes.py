@@ -8,7 +8,7 @@ import sys
 
 UNITS = 15
 ARRAY = "xdac.xarray"
-PFET = "msky130_fd_pr__pfet_01v8"
+PFET = "msky130_fd_pr__pfet_01v8_hvt"
 PFET_LVT = "msky130_fd_pr__pfet_01v8_lvt"
 
 

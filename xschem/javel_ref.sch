@@ -12,7 +12,7 @@ C {devices/opin.sym} -400 -320 0 0 {name=p5 lab=vbcas}
 C {devices/opin.sym} -400 -300 0 0 {name=p6 lab=ibtp}
 C {devices/opin.sym} -400 -280 0 0 {name=p7 lab=ibtn}
 T {Replica and R_ref} 0 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MR0
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -300 0 0 {name=MR0
 L=3.35
 W=24
 nf=2
@@ -23,14 +23,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l1 lab=rs0}
 C {devices/lab_pin.sym} -20 -300 0 1 {name=l2 lab=vg}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l3 lab=vdda}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdda}
 T {W/L 24/3.35 in two fingers, drawn as the array source: 7 own instances for 0.23% sigma} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MR1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -300 0 0 {name=MR1
 L=3.35
 W=24
 nf=2
@@ -41,13 +41,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -270 0 0 {name=l5 lab=rs1}
 C {devices/lab_pin.sym} 80 -300 0 1 {name=l6 lab=vg}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l7 lab=vdda}
 C {devices/lab_pin.sym} 120 -300 0 0 {name=l8 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MR2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -300 0 0 {name=MR2
 L=3.35
 W=24
 nf=2
@@ -58,13 +58,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l9 lab=rs2}
 C {devices/lab_pin.sym} 180 -300 0 1 {name=l10 lab=vg}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l11 lab=vdda}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l12 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MR3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -300 0 0 {name=MR3
 L=3.35
 W=24
 nf=2
@@ -75,13 +75,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l13 lab=rs3}
 C {devices/lab_pin.sym} 280 -300 0 1 {name=l14 lab=vg}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l15 lab=vdda}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l16 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MR4
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -300 0 0 {name=MR4
 L=3.35
 W=24
 nf=2
@@ -92,13 +92,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l17 lab=rs4}
 C {devices/lab_pin.sym} 380 -300 0 1 {name=l18 lab=vg}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l19 lab=vdda}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l20 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MR5
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -300 0 0 {name=MR5
 L=3.35
 W=24
 nf=2
@@ -109,13 +109,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -270 0 0 {name=l21 lab=rs5}
 C {devices/lab_pin.sym} 480 -300 0 1 {name=l22 lab=vg}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l23 lab=vdda}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=l24 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MR6
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -300 0 0 {name=MR6
 L=3.35
 W=24
 nf=2
@@ -126,7 +126,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l25 lab=rs6}
 C {devices/lab_pin.sym} 580 -300 0 1 {name=l26 lab=vg}
@@ -430,7 +430,7 @@ C {sky130_fd_pr/cap_mim_m3_2.sym} 5500 600 0 0 {name=CC2 model=cap_mim_m3_2 W=10
 C {devices/lab_pin.sym} 5500 570 0 0 {name=l103 lab=cz}
 C {devices/lab_pin.sym} 5500 630 0 0 {name=l104 lab=vg}
 T {Bias and vbcas} 0 1080 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MB1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1200 0 0 {name=MB1
 L=3.35
 W=12.0
 nf=1
@@ -441,7 +441,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l105 lab=vbk}
 C {devices/lab_pin.sym} -20 1200 0 1 {name=l106 lab=vg}
@@ -619,7 +619,7 @@ C {devices/lab_pin.sym} 920 1470 0 0 {name=l145 lab=vbk}
 C {devices/lab_pin.sym} 880 1500 0 1 {name=l146 lab=vbk}
 C {devices/lab_pin.sym} 920 1530 0 0 {name=l147 lab=vssa}
 C {devices/lab_pin.sym} 920 1500 0 0 {name=l148 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1200 0 0 {name=MK1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 1200 0 0 {name=MK1
 L=3.35
 W=12.0
 nf=1
@@ -630,7 +630,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1230 0 0 {name=l149 lab=xk}
 C {devices/lab_pin.sym} 1080 1200 0 1 {name=l150 lab=vg}
@@ -871,7 +871,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5500 1500 0 0 {name=CF model=cap_mim_m3_1 W=10
 C {devices/lab_pin.sym} 5500 1470 0 0 {name=l207 lab=vdda}
 C {devices/lab_pin.sym} 5500 1530 0 0 {name=l208 lab=vbp}
 T {20 pF to vdda, with about 20 pF of array gate: corner near 4.5 MHz} 5560 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 1200 0 0 {name=MTP0
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 6600 1200 0 0 {name=MTP0
 L=3.35
 W=24
 nf=1
@@ -882,14 +882,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 6620 1230 0 0 {name=l209 lab=tp0}
 C {devices/lab_pin.sym} 6580 1200 0 1 {name=l210 lab=vbp}
 C {devices/lab_pin.sym} 6620 1170 0 0 {name=l211 lab=vdda}
 C {devices/lab_pin.sym} 6620 1200 0 0 {name=l212 lab=vdda}
 T {two source-sized devices, 26.67 uA} 6660 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6700 1200 0 0 {name=MTP1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 6700 1200 0 0 {name=MTP1
 L=3.35
 W=24
 nf=1
@@ -900,7 +900,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 6720 1230 0 0 {name=l213 lab=tp1}
 C {devices/lab_pin.sym} 6680 1200 0 1 {name=l214 lab=vbp}
@@ -940,7 +940,7 @@ C {devices/lab_pin.sym} 6720 1530 0 0 {name=l221 lab=ibtp}
 C {devices/lab_pin.sym} 6680 1500 0 1 {name=l222 lab=vbcas}
 C {devices/lab_pin.sym} 6720 1470 0 0 {name=l223 lab=tp1}
 C {devices/lab_pin.sym} 6720 1500 0 0 {name=l224 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 7700 1200 0 0 {name=MTN0
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 7700 1200 0 0 {name=MTN0
 L=3.35
 W=24
 nf=1
@@ -951,13 +951,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 7720 1230 0 0 {name=l225 lab=tn0}
 C {devices/lab_pin.sym} 7680 1200 0 1 {name=l226 lab=vbp}
 C {devices/lab_pin.sym} 7720 1170 0 0 {name=l227 lab=vdda}
 C {devices/lab_pin.sym} 7720 1200 0 0 {name=l228 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 7800 1200 0 0 {name=MTN1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 7800 1200 0 0 {name=MTN1
 L=3.35
 W=24
 nf=1
@@ -968,7 +968,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 7820 1230 0 0 {name=l229 lab=tn1}
 C {devices/lab_pin.sym} 7780 1200 0 1 {name=l230 lab=vbp}
