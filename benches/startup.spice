@@ -32,9 +32,15 @@ cloadn outn vssa 20p
 * clock held low, code 7
 .param static_code=7 clock_high=0
 .include inc/static_inputs.spice
+.include inc/nodeset_static.spice
+.include inc/nodeset_analog.spice
 
 .control
 * healthy operating point
+* Plain Newton finds none at ss_cold with hvt sources, and ngspice's transient
+* fallback leaves the array off, so the op starts from the static benches'
+* first solution.
+.include inc/analog_guess.spice
 op
 let code = 7
 .include inc/array_currents.spice
@@ -45,6 +51,8 @@ set op_ratio = "$&op_ratio"
 echo op_ratio = $&op_ratio
 
 * from all nodes at zero, 2500 fixed steps
+alterparam driver_ic = 0
+reset
 .include inc/array_source_saves.spice
 save v(xdac.xref.vtop) v(vref)
 tran 0.1u 250u 0 0.1u uic
