@@ -91,3 +91,64 @@ def test_missing_file_fails(tmp_path):
     status = pex_netlist.main(["pair", str(tmp_path / "none.spice"), str(CASES / "extracted.spice"),
                                str(tmp_path / "out.spice")])
     assert status == 1
+
+
+def run_mim(tmp_path, extracted_text=None):
+    schematic = tmp_path / "schematic.spice"
+    extracted = tmp_path / "extracted.spice"
+    schematic.write_text((CASES / "mim_schematic.spice").read_text())
+    extracted.write_text(extracted_text or (CASES / "mim_extracted.spice").read_text())
+    output = tmp_path / "node.spice"
+    status = pex_netlist.main(["node", str(schematic), str(extracted), str(output)])
+    return status, output.read_text() if output.exists() else ""
+
+
+def capacitor(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    return float(line.split()[3])
+
+
+def test_mim_overlap_taken_from_plates(tmp_path):
+    status, text = run_mim(tmp_path)
+    assert status == 0
+    # two pieces of 20 x 20 um at 84.03 aF/um2 take 67.224 fF from the 100 fF
+    assert capacitor(text, "Cw0") == pytest.approx(32.776e-15, rel=1e-5)
+    assert capacitor(text, "Cw1") == pytest.approx(5e-15)
+    assert capacitor(text, "Cw2") == pytest.approx(2e-15)
+    assert "67.22 fF of metal4 over metal3" in text
+    assert "XCD dump vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=2 m=2" in text
+    assert "XRD vssa dump vssa sky130_fd_pr__res_high_po_2p85 L=42.07" in text
+
+
+def test_mim_overlap_taken_from_the_larger_in_either_order(tmp_path):
+    text = (CASES / "mim_extracted.spice").read_text()
+    text = text.replace("Cw0 dump vssa 1e-13", "Cw0 dump vssa 5e-15").replace("Cw1 vssa dump 5e-15", "Cw1 vssa dump 1e-13")
+    status, output = run_mim(tmp_path, extracted_text=text)
+    assert status == 0
+    assert capacitor(output, "Cw0") == pytest.approx(5e-15)
+    assert capacitor(output, "Cw1") == pytest.approx(32.776e-15, rel=1e-5)
+
+
+def test_plates_below_overlap_fail(tmp_path):
+    text = (CASES / "mim_extracted.spice").read_text().replace("Cw0 dump vssa 1e-13", "Cw0 dump vssa 6e-14")
+    status, _ = run_mim(tmp_path, extracted_text=text)
+    assert status == 1
+
+
+def test_plates_without_capacitance_fail(tmp_path):
+    text = (CASES / "mim_extracted.spice").read_text()
+    text = text.replace("Cw0 dump vssa 1e-13\n", "").replace("Cw1 vssa dump 5e-15\n", "")
+    status, _ = run_mim(tmp_path, extracted_text=text)
+    assert status == 1
+
+
+def test_mim_missing_piece_fails(tmp_path):
+    text = (CASES / "mim_extracted.spice").read_text().replace("X2 dump vssa sky130_fd_pr__cap_mim_m3_1 l=20 w=20\n", "")
+    status, _ = run_mim(tmp_path, extracted_text=text)
+    assert status == 1
+
+
+def test_fixed_width_resistor_length_checked(tmp_path):
+    text = (CASES / "mim_extracted.spice").read_text().replace("l=42.07", "l=30")
+    status, _ = run_mim(tmp_path, extracted_text=text)
+    assert status == 1
