@@ -22,7 +22,7 @@ RUNS      := build/runs
 SAMPLES   := 30
 RUN       ?= build/signoff/javel
 
-.PHONY: all netlist cosim model logic flow layout layout-png pex probes nodesets generated typ corners mc crossings plots test check clean
+.PHONY: all netlist cosim model logic flow layout layout-png pex couplings probes nodesets generated typ corners mc crossings plots test check clean
 
 all: netlist cosim model layout pex
 
@@ -130,6 +130,10 @@ build/pex/javel_array.spice: build/extracted/javel_array.spice scripts/pex_netli
 	@mkdir -p $(dir $@)
 	$(PYTHON) scripts/pex_netlist.py javel_array build/spice/javel_array.spice $< $@
 
+# switch gate coupling to iop, ion and dump per unit, each within 5% over the units
+couplings: build/pex/javel_array.spice
+	$(PYTHON) scripts/gate_coupling.py $< --max-spread 5
+
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
@@ -179,7 +183,7 @@ FORCE:
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-check: all test
+check: all test couplings
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
