@@ -16,19 +16,20 @@ set cascode_l      0.5
 set cascode_nf     2
 set switch_w       4.0       ;# pfet_01v8_lvt switches P, N and dump
 set switch_l       0.35
-set dump_res_w     4.0       ;# res_high_po R_dump
-set dump_res_l     59.04
-set dump_cap_w     50.0      ;# cap_mim_m3_1 dump decoupling
-set dump_cap_l     50.0
+set dump_res_w     2.85      ;# res_high_po_2p85 R_dump, a width the kit offers
+set dump_res_l     42.07     ;# 14.76 squares, 4.94 kOhm for dump near 1.0 V
+set dump_cap_w     25.0      ;# cap_mim_m3_1 dump decoupling, 2 x 2 array of
+set dump_cap_l     25.0      ;# 25 um MIMs for 5 pF within the 30 um limit
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 # Column of each unit's source a, units 0 to 14. Source a sits in row
 # (column mod 2) and source b in the other row at column 14 - column, so every
-# unit is point-symmetric about the array centre. Consecutive units, which the
-# pointer selects together, alternate between the two ends of the rows, so the
-# A sources of any run of units are balanced as well.
+# unit is point-symmetric about the array centre. Consecutive units alternate
+# between the two ends of the rows. The A sources of a run of k units are not
+# balanced: their centre lies up to 7/k column pitches off the array centre
+# along the rows (runs through unit 0 or across the wrap from 14 to 0).
 set units          15
 set unit_column    {7 0 14 1 13 2 12 3 11 4 10 5 9 6 8}
 
@@ -204,8 +205,8 @@ proc column_x {k} {
 }
 set grid_left      [expr {[column_x 0] - $source_half}]
 set grid_right     [expr {[column_x [expr {$columns - 1}]] + $source_half}]
-set bank_left      [expr {[column_x 1] - $column_pitch / 2.0}]
-set bank_right     [expr {[column_x $units] + $column_pitch / 2.0}]
+set bank_left      [column_x 0]
+set bank_right     [column_x [expr {$columns - 1}]]
 set rail_right     [expr {$grid_right + 1.8}]
 
 # y: gate tails, bus channel, switches, cascodes, then four source rows
@@ -250,12 +251,10 @@ set pair_cell    [device sky130_fd_pr__pfet_01v8_lvt w $switch_w l $switch_l nf 
                       guard 0 topc 0 botc 1]
 set dump_cell    [device sky130_fd_pr__pfet_01v8_lvt w [expr {$switch_w / 2.0}] l $switch_l nf 2 \
                       guard 0 topc 0 botc 1]
-# The fixed-width res_high_po generators take any width once their limits are
-# lifted. The layout then extracts as the generic res_high_po of the schematic.
-set res_cell     [device sky130_fd_pr__res_high_po_5p73 w $dump_res_w l $dump_res_l \
-                      wmin $dump_res_w wmax $dump_res_w]
-set cap_cell     [device sky130_fd_pr__cap_mim_m3_1 w $dump_cap_w l $dump_cap_l \
-                      wmax $dump_cap_w lmax $dump_cap_l]
+set dummy_pair   [device sky130_fd_pr__pfet_01v8_lvt w $switch_w l $switch_l nf 2 \
+                      guard 0 topc 1 botc 0]
+set res_cell     [device sky130_fd_pr__res_high_po_2p85 w $dump_res_w l $dump_res_l]
+set cap_cell     [device sky130_fd_pr__cap_mim_m3_1 w $dump_cap_w l $dump_cap_l nx 2 ny 2]
 
 # ------------------------------------------------------------------------------
 # Source grid
@@ -346,7 +345,12 @@ rect metal2 [expr {$vbp_x - 0.2}] [expr {$vbp_bar(1) - 0.16}] [expr {$vbp_x + 0.
 # ------------------------------------------------------------------------------
 # One cell under each source track: the cascode, the P/N pair sharing nc, and
 # the dump switch. Every drain line crosses the whole channel and drops a via
-# only on its own bus, so the three buses see the same crossings.
+# only on its own bus, so the three buses see the same crossings. The dump gate
+# line runs under the dump drain line, midway between this cell's ion line and
+# the next cell's iop line, so it couples to iop and ion alike.
+#
+# A dummy cell at each end gives the end cells the neighbours that every other
+# cell has. Each of its devices has every terminal on one net, so LVS drops it.
 set cascode_strips [strips $cascode_nf $cascode_l]
 set pair_strips    [strips 2 $switch_l]
 set pair_gates     [fingers 2 $switch_l]
@@ -354,28 +358,56 @@ set gate_pad_y     [expr {$switch_bottom - $pad_low - 0.115}]
 set drain_via_y    [expr {$switch_bottom + 0.4}]
 set dump_via_y     [expr {$switch_y - $switch_w / 4.0 + 0.4}]
 set dump_pad_y     [expr {$switch_y - $switch_w / 4.0 - $pad_low - 0.115}]
+set dump_top       [expr {$switch_y + $switch_w / 4.0}]
 set ns_y           [expr {$cascode_y + $cascode_finger / 2.0 - 0.8}]
 set cascode_bottom [expr {$cascode_y - $cascode_finger / 2.0}]
 foreach name {iop ion dump} {
     set bus($name) [bus_y [lsearch $channel $name]]
 }
 
+set bank_cells [list dummy_left [expr {[column_x 0] + $column_pitch / 4.0}]]
 for {set unit 0} {$unit < $units} {incr unit} {
     foreach source {a b} {
-        set x $track_x($source$unit)
-        put $cascode_cell cascode_$source$unit $x [expr {$cascode_y + $one_side}]
-        put $pair_cell switch_pn_$source$unit $x [expr {$switch_y - $one_side}]
-        put $dump_cell switch_d_$source$unit [expr {$x + $dump_offset}] [expr {$switch_y - $one_side}]
+        lappend bank_cells $source$unit $track_x($source$unit)
+    }
+}
+lappend bank_cells dummy_right [expr {[column_x [expr {$columns - 1}]] - $column_pitch / 4.0}]
+set dummy_stub [dict create dummy_left iop dummy_right ion]
+foreach {cell x} $bank_cells {
+    if {![dict exists $dummy_stub $cell]} {
+        dict set dummy_stub $cell ""
+    }
+}
 
-        # ns from the source grid to the cascode's sources
-        rect metal3 [expr {$x - 0.2}] $ns_y [expr {$x + 0.2}] $track_top($source$unit)
+foreach {cell x} $bank_cells {
+    set real [expr {![string match dummy* $cell]}]
+    set dump_x [expr {$x + $dump_offset}]
+    put $cascode_cell cascode_$cell $x [expr {$cascode_y + $one_side}]
+    if {$real} {
+        put $pair_cell switch_pn_$cell $x [expr {$switch_y - $one_side}]
+    } else {
+        put $dummy_pair switch_pn_$cell $x [expr {$switch_y + $one_side}]
+    }
+    put $dump_cell switch_d_$cell $dump_x [expr {$switch_y - $one_side}]
+
+    # ns from the source grid to the cascode's sources; a dummy's on its drain
+    if {$real} {
+        rect metal3 [expr {$x - 0.2}] $ns_y [expr {$x + 0.2}] $track_top($cell)
         strap $x $ns_y $cascode_strips 0 $x
-        tag ns$source$unit metal3 [expr {$x - 0.2}] [expr {$vbcas_y + 0.6}] [expr {$x + 0.2}] [expr {$vbcas_y + 1.0}]
+        tag ns$cell metal3 [expr {$x - 0.2}] [expr {$vbcas_y + 0.6}] [expr {$x + 0.2}] [expr {$vbcas_y + 1.0}]
+    } else {
+        foreach offset $cascode_strips {
+            stack [expr {$x + $offset}] $ns_y 1 2
+        }
+        rect metal2 [expr {$x + [lindex $cascode_strips 0] - 0.16}] [expr {$ns_y - 0.16}] \
+                    [expr {$x + [lindex $cascode_strips end] + 0.16}] [expr {$ns_y + 0.16}]
+    }
 
-        # nc from the cascode drains to the three switch sources
-        set pair_nc  [expr {$x + [lindex $pair_strips 1]}]
+    # nc from the cascode drains to the three switch sources; a dummy cascode's
+    # outer strip rises into its gate bar on vdda instead
+    set pair_nc  [expr {$x + [lindex $pair_strips 1]}]
+    if {$real} {
         set nc_left  $pair_nc
-        set nc_right [expr {$x + $dump_offset}]
         set index 0
         foreach offset $cascode_strips {
             if {$index % 2 == 1} {
@@ -385,51 +417,110 @@ for {set unit 0} {$unit < $units} {incr unit} {
             }
             incr index
         }
-        rect metal1 [expr {$nc_left - 0.115}] [expr {$nc_bar_y - 0.115}] [expr {$nc_right + 0.115}] [expr {$nc_bar_y + 0.115}]
+        rect metal1 [expr {$nc_left - 0.115}] [expr {$nc_bar_y - 0.115}] [expr {$dump_x + 0.115}] [expr {$nc_bar_y + 0.115}]
         rect metal1 [expr {$pair_nc - 0.115}] $switch_top [expr {$pair_nc + 0.115}] $nc_bar_y
-        rect metal1 [expr {$nc_right - 0.115}] [expr {$switch_y + $switch_w / 4.0}] [expr {$nc_right + 0.115}] $nc_bar_y
-        tag nc$source$unit metal1 [expr {$nc_right - 0.115}] [expr {$nc_bar_y - 0.115}] [expr {$nc_right + 0.115}] [expr {$nc_bar_y + 0.115}]
+        rect metal1 [expr {$dump_x - 0.115}] $dump_top [expr {$dump_x + 0.115}] $nc_bar_y
+        tag nc$cell metal1 [expr {$dump_x - 0.115}] [expr {$nc_bar_y - 0.115}] [expr {$dump_x + 0.115}] [expr {$nc_bar_y + 0.115}]
+    } else {
+        set sx [expr {$x + [lindex $cascode_strips 0]}]
+        rect metal1 [expr {$sx - 0.115}] [expr {$cascode_y + $cascode_finger / 2.0}] [expr {$sx + 0.115}] $vbcas_y
+    }
 
-        # drains down through the channel, each via on its own bus
-        set dump_x [expr {$x + $dump_offset}]
-        foreach offset [list [lindex $pair_strips 0] [lindex $pair_strips 2]] {
-            stack [expr {$dump_x + $offset}] $dump_via_y 1 2
+    # A dummy's P/N pair has every terminal on one bus (iop at the right end,
+    # ion at the left) and its dump switch every terminal on dump, so each
+    # strip facing a real cell carries the net that a real neighbour's would.
+    # The other bus's drain line stops short of the joined strips. The pair's
+    # gates are contacted at the top, away from the end cell's gate pads. The
+    # gate lines stand on vdda for a real neighbour's gates, since on iop or
+    # dump they would couple to the end cell's gate lines as much as a
+    # neighbour's gate does.
+    if {!$real} {
+        set top_pad_y [expr {$switch_top + $pad_low + 0.115}]
+        rect metal1 [expr {$pair_nc - 0.115}] $switch_top [expr {$pair_nc + 0.115}] [expr {$top_pad_y + 0.115}]
+        rect metal1 [expr {$x + [lindex $pair_gates 0] - 0.155}] [expr {$top_pad_y - 0.115}] \
+                    [expr {$x + [lindex $pair_gates 1] + 0.155}] [expr {$top_pad_y + 0.115}]
+        rect metal1 [expr {$dump_x - 0.115}] [expr {$dump_pad_y - 0.115}] [expr {$dump_x + 0.115}] \
+                    [expr {$switch_y - $switch_w / 4.0}]
+        foreach offset $pair_strips {
+            stack [expr {$x + $offset}] $drain_via_y 1 2
         }
-        rect metal2 [expr {$dump_x + [lindex $pair_strips 0] - 0.16}] [expr {$dump_via_y - 0.16}] \
-                    [expr {$dump_x + [lindex $pair_strips 2] + 0.16}] [expr {$dump_via_y + 0.16}]
-        set drains [list iop [expr {$x + [lindex $pair_strips 0]}] $drain_via_y \
-                         ion [expr {$x + [lindex $pair_strips 2]}] $drain_via_y \
-                         dump $dump_x $dump_via_y]
-        foreach {name dx dy} $drains {
-            if {$name ne "dump"} {
-                stack $dx $dy 1 2
-            }
-            rect metal2 [expr {$dx - 0.15}] $tail [expr {$dx + 0.15}] $dy
-            stack $dx $bus($name) 2 3
-        }
+        rect metal2 [expr {$x + [lindex $pair_strips 0] - 0.16}] [expr {$drain_via_y - 0.16}] \
+                    [expr {$x + [lindex $pair_strips 2] + 0.16}] [expr {$drain_via_y + 0.16}]
+        stack $dump_x $dump_via_y 1 2
+    }
 
-        # gates straight down to their ports; the dump fingers share one line
-        set left_gate [expr {$dump_x + [lindex $pair_gates 0]}]
-        rect metal1 [expr {$left_gate - 0.155}] [expr {$dump_pad_y - 0.115}] \
-                    [expr {$dump_x + [lindex $pair_gates 1] + 0.155}] [expr {$dump_pad_y + 0.115}]
-        set gates [list p [expr {$x + [lindex $pair_gates 0]}] $gate_pad_y \
-                        n [expr {$x + [lindex $pair_gates 1]}] $gate_pad_y \
-                        d $left_gate $dump_pad_y]
-        foreach {path gx gy} $gates {
+    # drains down through the channel, each via on its own bus
+    foreach offset [list [lindex $pair_strips 0] [lindex $pair_strips 2]] {
+        stack [expr {$dump_x + $offset}] $dump_via_y 1 2
+    }
+    rect metal2 [expr {$dump_x + [lindex $pair_strips 0] - 0.16}] [expr {$dump_via_y - 0.16}] \
+                [expr {$dump_x + [lindex $pair_strips 2] + 0.16}] [expr {$dump_via_y + 0.16}]
+    set drains [list iop [expr {$x + [lindex $pair_strips 0]}] $drain_via_y \
+                     ion [expr {$x + [lindex $pair_strips 2]}] $drain_via_y \
+                     dump $dump_x $dump_via_y]
+    foreach {name dx dy} $drains {
+        if {$name eq [dict get $dummy_stub $cell]} {
+            set dy [expr {$dy - 0.6}]
+        }
+        if {$name ne "dump" && $real} {
+            stack $dx $dy 1 2
+        }
+        rect metal2 [expr {$dx - 0.15}] $tail [expr {$dx + 0.15}] $dy
+        stack $dx $bus($name) 2 3
+    }
+
+    # gates straight down to their ports; the dump fingers share one line
+    rect metal1 [expr {$dump_x + [lindex $pair_gates 0] - 0.155}] [expr {$dump_pad_y - 0.115}] \
+                [expr {$dump_x + [lindex $pair_gates 1] + 0.155}] [expr {$dump_pad_y + 0.115}]
+    set gates [list p [expr {$x + [lindex $pair_gates 0]}] $gate_pad_y \
+                    n [expr {$x + [lindex $pair_gates 1]}] $gate_pad_y \
+                    d $dump_x $dump_pad_y]
+    foreach {path gx gy} $gates {
+        if {$real} {
             rect metal1 [expr {$gx - 0.1}] 0 [expr {$gx + 0.1}] $gy
-            set gate_port(g$path$source\[$unit\]) [list $gx]
+            set gate_port(g$path$cell) $gx
+        } else {
+            set line_top [expr {$path eq "d" ? $gy - 0.315 : $gy + 0.115}]
+            rect metal1 [expr {$gx - 0.1}] 0 [expr {$gx + 0.1}] $line_top
+            mcon $gx $bank_tap_y
         }
     }
 }
 
-# vbcas bar over the cascode gate pads
+# vbcas bar over the cascode gate pads. It passes the left dummy on metal2,
+# since a dummy's gate must join its other terminals on vdda for LVS to drop it.
 set vbcas_low  [expr {$cascode_y + $cascode_finger / 2.0 + $pad_low}]
 set vbcas_high [expr {$cascode_y + $cascode_finger / 2.0 + $bar_high}]
-rect metal1 [expr {$rail_left + $rail_width + 0.4}] $vbcas_low [expr {$bank_right - 0.6}] $vbcas_high
+set dummy_left  [lindex $bank_cells 1]
+set dummy_right [lindex $bank_cells end]
+set jump_left  [expr {$dummy_left - $cascode_half - 0.4}]
+set jump_right [expr {$dummy_left + $cascode_half + 0.4}]
+rect metal1 [expr {$rail_left + $rail_width + 0.4}] $vbcas_low $jump_left $vbcas_high
+rect metal1 $jump_right $vbcas_low [expr {$dummy_right - $cascode_half - 0.4}] $vbcas_high
+foreach end [list $jump_left $jump_right] {
+    stack $end $vbcas_y 1 2
+}
+rect metal2 $jump_left [expr {$vbcas_y - 0.19}] $jump_right [expr {$vbcas_y + 0.19}]
 
-# bank n-taps on li, metal only at the ends
+# dummy cascode gates up to the n-tap row under the source grid
+foreach x [list $dummy_left $dummy_right] {
+    rect metal1 [expr {$x - $cascode_half + 0.1}] $vbcas_low [expr {$x + $cascode_half - 0.1}] $vbcas_high
+    rect metal1 [expr {$x - 0.115}] $vbcas_low [expr {$x + 0.115}] $grid_tap_y
+}
+
+# bank n-taps on li, metal only at the ends. The middle row's diffusion stops
+# short of the dummy pairs' gate contacts, and its li runs on across them.
+ntap [expr {$grid_left - 0.2}] [expr {$grid_right + 0.2}] $bank_tap_y 0
+set tap_ends [list [expr {$grid_left - 0.2}]]
+foreach x [list $dummy_left $dummy_right] {
+    lappend tap_ends [expr {$x - 1.0}] [expr {$x + 1.0}]
+}
+lappend tap_ends [expr {$grid_right + 0.2}]
+foreach {x1 x2} $tap_ends {
+    ntap $x1 $x2 $middle_tap_y 0
+}
+rect locali [expr {$grid_left - 0.15}] [expr {$middle_tap_y - 0.165}] [expr {$grid_right + 0.15}] [expr {$middle_tap_y + 0.165}]
 foreach tap_y [list $bank_tap_y $middle_tap_y] {
-    ntap [expr {$grid_left - 0.2}] [expr {$grid_right + 0.2}] $tap_y 0
     foreach end [list [expr {$grid_left + 0.2}] [expr {$grid_right - 0.2}]] {
         rect viali [expr {$end - 0.3}] [expr {$tap_y - 0.085}] [expr {$end + 0.3}] [expr {$tap_y + 0.085}]
     }
@@ -489,39 +580,56 @@ foreach left [list $rail_left $rail_right] {
 # ------------------------------------------------------------------------------
 # R_dump and its decoupling
 # ------------------------------------------------------------------------------
-# R_dump stands beside the right rail, its lower end on the dump bus; the MIM
-# top plate reaches the bus through metal4, its bottom plate joins vssa.
+# R_dump stands beside the right rail, its lower end on the dump bus. C_dump is
+# one 2 x 2 MIM array from the generator, which joins the plates within each
+# column. A metal4 feed from the dump bus enters each column's top-plate tab
+# from below, and a metal4 bar above the array joins both columns' bottom-plate
+# contacts to R_dump's upper end on vssa.
 set res_x      [expr {$rail_right + $rail_width + 4.0}]
 set res_body   [expr {$dump_res_l - $res_extension}]
 set res_pad    [expr {($res_body + $res_contact) / 2.0}]
 set res_y      [expr {$bus(dump) + $res_pad}]
 set res_ring   [expr {$res_body / 2.0 + $res_contact + $res_ring_gap}]
 put $res_cell r_dump $res_x $res_y
-set cap_x      [expr {$res_x + $dump_res_w / 2.0 + 0.83 + 1.6 + $dump_cap_w / 2.0 + 0.93}]
-set cap_y      [expr {max($res_y, $bus(dump) + $dump_cap_l / 2.0 + 4.0)}]
-put $cap_cell c_dump $cap_x $cap_y
 
-# dump bus on to R_dump's lower end and the MIM top plate
+# array geometry as the generator draws it: bottom plate 0.2 um around the
+# MIM and 1.66 um beyond it on the contact side, 1.2 um between devices
+set mim_pitch_x [expr {$dump_cap_w + 3.06}]
+set mim_pitch_y [expr {$dump_cap_l + 1.6}]
+set mim_half_x  [expr {$dump_cap_w + 2.46}]
+set mim_shift   0.73
+set cap_x       [expr {$res_x + $dump_res_w / 2.0 + 0.83 + 1.6 + $mim_half_x}]
+set cap_y       [expr {$bus(dump) + 2.0 + $mim_pitch_y}]
+put $cap_cell c_dump $cap_x $cap_y
+set mim_columns [list [expr {$cap_x - $mim_pitch_x / 2.0 - $mim_shift}] \
+                      [expr {$cap_x + $mim_pitch_x / 2.0 - $mim_shift}]]
+
+# dump bus on to R_dump's lower end and both top-plate tabs
 set dump_y1 [expr {$bus(dump) - $bus_width / 2.0}]
 set dump_y2 [expr {$bus(dump) + $bus_width / 2.0}]
-set plate_x [expr {$cap_x - $dump_cap_w / 2.0 + 4.0}]
-rect metal3 $bank_right $dump_y1 [expr {$plate_x + 1.0}] $dump_y2
+rect metal3 $bank_right $dump_y1 [expr {[lindex $mim_columns end] + 0.5}] $dump_y2
 stack $res_x $bus(dump) 1 3
-stack $plate_x $bus(dump) 3 4
-rect metal4 [expr {$plate_x - 1.0}] [expr {$bus(dump) - 0.28}] [expr {$plate_x + 1.0}] \
-            [expr {$cap_y - $dump_cap_l / 2.0 + 2.0}]
+foreach column $mim_columns {
+    stack $column $bus(dump) 3 4
+    rect metal4 [expr {$column - 0.5}] [expr {$bus(dump) - 0.28}] [expr {$column + 0.5}] \
+                [expr {$cap_y - $mim_pitch_y + 0.3}]
+}
 tag dump metal3 [expr {$bank_right + 0.5}] $dump_y1 [expr {$bank_right + 1.5}] $dump_y2
 
-# vssa: R_dump's upper end, its substrate ring and the MIM bottom plate
+# vssa: R_dump's upper end, its substrate ring and both bottom-plate contacts
 set vssa_y  [expr {$res_y + $res_pad}]
 set ring_y  [expr {$res_y + $res_ring}]
 mcon $res_x $ring_y
 rect metal1 [expr {$res_x - 0.3}] $vssa_y [expr {$res_x + 0.3}] [expr {$ring_y + 0.175}]
-stack $res_x $vssa_y 1 3
-set plate_top [expr {$cap_y + $dump_cap_l / 2.0 - 0.5}]
-rect metal3 [expr {$res_x - 0.28}] [expr {$vssa_y - 0.28}] [expr {$plate_x + 1.0}] [expr {$vssa_y + 0.28}]
-rect metal3 $plate_x [expr {min($vssa_y - 0.28, $plate_top)}] [expr {$plate_x + 1.0}] \
-            [expr {max($vssa_y + 0.28, $plate_top)}]
+stack $res_x $vssa_y 1 4
+set bar_y [expr {$cap_y + $mim_pitch_y + 0.9}]
+rect metal4 [expr {$res_x - 0.28}] [expr {$vssa_y - 0.28}] [expr {$res_x + 0.28}] [expr {$bar_y + 0.4}]
+set contact_x [expr {[lindex $mim_columns end] + $dump_cap_w / 2.0 + 1.4}]
+rect metal4 [expr {$res_x - 0.28}] [expr {$bar_y - 0.4}] [expr {$contact_x + 0.26}] [expr {$bar_y + 0.4}]
+foreach column $mim_columns {
+    set contact_x [expr {$column + $dump_cap_w / 2.0 + 1.4}]
+    rect metal4 [expr {$contact_x - 0.26}] [expr {$cap_y + $mim_pitch_y - 0.3}] [expr {$contact_x + 0.26}] $bar_y
+}
 
 # ------------------------------------------------------------------------------
 # Ports, in the schematic's order
@@ -537,7 +645,7 @@ foreach {name port} {iop 5 ion 6} {
 set port 7
 foreach bus_name {gpa gna gda gpb gnb gdb} {
     for {set unit [expr {$units - 1}]} {$unit >= 0} {incr unit -1} {
-        set gx [lindex $gate_port($bus_name\[$unit\]) 0]
+        set gx $gate_port($bus_name$unit)
         tag $bus_name\[$unit\] metal1 [expr {$gx - 0.1}] 0 [expr {$gx + 0.1}] 0.6 $port
         incr port
     }

@@ -84,15 +84,15 @@ def main(path):
 
     # dump resistor and decoupling
     y = 400 * UNITS + 200
-    sheet.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} 0 {y} 0 0 {{name=XRD\nW=4\nL=59.04\nmodel=res_high_po\nspiceprefix=X\nmult=1}}")
+    sheet.lines.append(f"C {{sky130_fd_pr/res_high_po_2p85.sym}} 0 {y} 0 0 {{name=XRD\nL=42.07\nmodel=res_high_po_2p85\nspiceprefix=X\nmult=1}}")
     sheet.label(0, y - 30, "dump")
     sheet.label(0, y + 30, "vssa")
     sheet.label(-20, y, "vssa")
-    sheet.text(60, y - 20, "R_dump: 4.9 kOhm on the R_ref unit width, 7/15 of R_ref, holds dump near vref at 200 uA")
-    sheet.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 600 {y} 0 0 {{name=XCD\nmodel=cap_mim_m3_1\nW=50\nL=50\nMF=1\nspiceprefix=X}}")
+    sheet.text(60, y - 20, "R_dump: 14.76 squares at the kit's 2.85 um width, 4.94 kOhm, holds dump near vref at 200 uA")
+    sheet.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 600 {y} 0 0 {{name=XCD\nmodel=cap_mim_m3_1\nW=25\nL=25\nMF=4\nspiceprefix=X}}")
     sheet.label(600, y - 30, "dump")
     sheet.label(600, y + 30, "vssa")
-    sheet.text(660, y - 20, "dump decoupling: 5 pF through the switching edges")
+    sheet.text(660, y - 20, "dump decoupling: 4 MIMs of 25 x 25 um, 5 pF through the switching edges")
 
     with open(path, "w") as handle:
         handle.write("\n".join(sheet.lines) + "\n")

@@ -159,7 +159,9 @@ def inner_nodes(netlist, cell):
         pins = head[:-1] if words[0][0] in "Xx" else words[1:3]
         nodes += [pin for pin in pins if pin not in ports]
         if words[0][0] in "Xx" and "res_high_po" in line:
-            nodes.append(f"{words[0].lower()}.rb")
+            # a fixed-width resistor wraps the generic one as x0
+            wrapper = ".x0" if re.search(r"res_high_po_\d+p\d+", line) else ""
+            nodes.append(f"{words[0].lower()}{wrapper}.rb")
     return list(dict.fromkeys(nodes))
 
 
