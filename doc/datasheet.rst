@@ -50,8 +50,8 @@ The blocks are listed in the following table.
      - Per unit a falling-edge and a rising-edge flop, phase gating, and
        make-before-break switch drivers
    * - javel_array
-     - 30 pfet_01v8 sources (W/L 24/3.35) with lvt cascodes and 90 lvt
-       switches, R_dump of 4.9 kOhm with 5 pF, drawn in common centroid
+     - 30 pfet_01v8_hvt sources (W/L 24/3.35) with lvt cascodes and 90 lvt
+       switches, R_dump of 4.94 kOhm with 5 pF, drawn in common centroid
    * - javel_ref
      - Two-stage Miller OTA forcing vref across R_ref = 3 x 3.5 kOhm through a
        replica of 7 sources, vbcas replica, TIA bias outputs
@@ -457,9 +457,9 @@ is shown below.
    the steering bank and the three buses below it, R_dump and C_dump at the
    right.
 
-The array's figures are given in the following table, from the CI run of its
-own configuration at tt, ss_hot and ff_cold, on the extracted layout without
-mismatch.
+The array's figures are given in the following table, from a run of its own
+configuration (``signoff run signoff/javel_array.toml``) at tt, ss_hot and
+ff_cold, on the extracted layout without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -468,15 +468,17 @@ mismatch.
    * - Property
      - Value
    * - Size
-     - 205.9 um by 85.1 um (17,524 um2)
+     - 208.3 um by 85.1 um (17,735 um2)
    * - DRC, the kit's KLayout deck and Magic's full rules
      - 0 errors
    * - LVS against the schematic
      - Match
    * - I_P : I_N against 7 : 8 at code 7, array alone
-     - Within 0.0018%
+     - Within 0.0016%
    * - Wiring capacitance, iop, ion, dump (fF)
-     - 113.4, 114.7, 348.3
+     - 119.6, 119.5, 156.2
+   * - Switch gate coupling, spread over the units
+     - At most 1.4%
 
 The floorplan, the common-centroid order of the sources and the matching of
 the buses are described in *Javel array layout*, sections 1 to 3.

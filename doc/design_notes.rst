@@ -302,12 +302,18 @@ contacts. The script now shifts each such instance by that amount.
 6.2 Generator limits on R_dump and C_dump
 -----------------------------------------
 
-The kit offers res_high_po generators only for its fixed widths (0.35 um to
-5.73 um), and its cap_mim_m3_1 generator stops at 30 um a side. The script
-calls the 5.73 um generator with its width limits set to 4 um, and the MIM
-generator with its limits set to 50 um. Both extract as the schematic's
-devices (res_high_po W/L 4/59.04 and one 50 um by 50 um MIM), and the kit's
-KLayout deck passes them.
+The kit offers res_high_po generators only for its fixed widths (0.35, 0.69,
+1.41, 2.85 and 5.73 um), and its cap_mim_m3_1 generator stops at 30 um a side.
+The first drawing called the 5.73 um generator with its width limits set to
+4 um, and the MIM generator with its limits set to 50 um. Both extracted as the
+schematic's devices, and neither DRC deck caught it. R_dump is now drawn by
+the 2.85 um generator with the same 14.76 squares (L 42.07 um), and C_dump is
+one 2 x 2 generator array of 25 um MIMs. No limit is raised. Magic extracts the
+resistor as res_high_po_2p85, so the schematic uses that symbol. R_dump rises
+from 4.90 kOhm to 4.94 kOhm, and the dump node, which must stay within 50 mV
+of the virtual grounds, moved from 21.9 mV to 13.8 mV below them at tt (op
+bench on the extracted array); it is 15.2 mV below at ss_hot and 12.7 mV at
+ff_cold. C_dump is 5.06 pF against 5.03 pF.
 
 6.3 P and N coupled unequally to dump
 -------------------------------------
@@ -370,6 +376,68 @@ inside javel_tia, where the refloop and loop benches reach it. LVS refuses
 ideal elements, so the probes must move out of both blocks before either is
 drawn. They stay while the two blocks are schematic. The drawn array has no
 probe of its own.
+
+6.9 Resistor nodeset after the width change
+-------------------------------------------
+
+After R_dump moved to res_high_po_2p85, every static bench stopped with a
+.nodeset syntax error on v(xdac.xarray.xxrd.rb). The kit's fixed-width
+resistor wraps the generic one as x0, so the body node is xxrd.x0.rb.
+scripts/gen_probes.py now names it so, and the bench fragments were
+generated again.
+
+6.10 Dummy cascode kept by LVS
+------------------------------
+
+The first dummy steering cells had every cascode terminal on vdda but the gate,
+which the vbcas bar reached through the gate pads. LVS does not drop a device
+whose gate is on another net, and found 121 lvt devices against 120. The dummy
+cascode's gate pads now join its outer strip on vdda, and the vbcas bar passes
+the left dummy on metal2.
+
+6.11 End cells coupled unequally through the dummies
+----------------------------------------------------
+
+With the dump gate line under the dump drain line, the middle cells coupled
+73.5 aF to iop and 72.9 aF to ion per switch, but the cell at the right end of
+the bank saw its neighbour's iop strip only through the dummy. With every
+dummy terminal on vdda it coupled 32 aF to iop. With the dummy pair on iop and
+its gate lines on iop too, the gate lines, which face the end cell's dump gate
+line on metal1, gave 331 aF. With the gate lines on vdda but the pair's gate
+pads at the bottom on iop, it was 86 aF, and unit 1 spread 8.6% from the rest.
+The dummy pair is now contacted at the top, so the pads that face the end cell
+are gone, and unit 1 differs by 1.1%.
+
+6.12 Dummy gate contacts against the middle n-tap row
+-----------------------------------------------------
+
+Contacting the dummy pairs at the top gave 8 licon.14 errors in Magic's full
+rules: the poly contacts sat 0.12 um from the n-tap diffusion between the
+switches and the cascodes. That row's diffusion now stops 1 um either side of
+each dummy pair, and its li runs on.
+
+6.13 iop and ion loaded unequally by the dummies
+------------------------------------------------
+
+With both dummy pairs on iop, iop carried 121.0 fF of wiring and ion 118.0 fF.
+The left dummy pair is now on ion, which gives 119.6 fF and 119.5 fF.
+
+6.14 MIM plates counted twice
+-----------------------------
+
+Magic counts the metal4 over the metal3 bottom plate of a MIM as wiring
+capacitance (84.03 aF/um2), on top of the MIM device, although the top plate
+lies between them. It was 216 fF under the 50 um MIM and is 224 fF under the
+four 25 um ones. scripts/pex_netlist.py now takes 84.03 aF/um2 times each MIM's
+area from the capacitance between its plates (210.07 fF), and fails if less
+than that is there.
+
+6.15 Planted fault out of date
+------------------------------
+
+The first sign-off run after the bank was rewritten could not apply
+tests/faults/pair_drains_swapped.patch, because the lines it changes had moved
+and lost an indent. The patch was written again against the new lines.
 
 7. Crossed corners
 ==================

@@ -14,8 +14,9 @@ layout/javel_array.tcl, which places the kit's own device generators and wires
 them. ``make layout`` runs it in under 2 s and writes
 build/layout/javel_array.gds with its .mag views. Every device size is a
 variable at the head of the script, and the strip, pad and pitch positions are
-derived from those sizes, so a resize redraws the whole array. The array
-measures 205.9 um by 85.1 um (17,524 um2).
+derived from those sizes, so a resize redraws the whole array. Every device
+is drawn within its generator's own limits. The array measures 208.3 um by
+85.1 um (17,735 um2).
 
 .. figure:: javel_array_layout.png
    :width: 100%
@@ -42,20 +43,22 @@ rails and passives; the extents are rounded.
        vdda, iop, vdda
    * - Steering bank
      - y 8.1 to 29.5
-     - 30 steering cells at 4.0 um pitch, each a cascode over three switches
+     - 32 steering cells at 4.0 um pitch, each a cascode over three switches:
+       one for each source and a dummy at each end
    * - Source grid
      - y 29.5 to 85.1
-     - 17 columns at 8.0 um by 4 rows at 13.88 um of source-sized pfet_01v8
-       devices, 30 real and 38 dummies
+     - 17 columns at 8.0 um by 4 rows at 13.88 um of source-sized
+       pfet_01v8_hvt devices, 30 real and 38 dummies
    * - vdda rails
      - x 1 to 3, 143.6 to 145.6
      - Metal4, joined by via stacks to every n-tap row and every shield line
    * - R_dump
-     - x 146.7 to 152.4
-     - res_high_po 4 um by 59.04 um inside its substrate ring, the only p-tap
+     - x 147.5 to 151.6
+     - res_high_po_2p85, 2.85 um by 42.07 um (14.76 squares), inside its
+       substrate ring, the only p-tap
    * - C_dump
-     - x 154.0 to 205.9
-     - cap_mim_m3_1 of 50 um by 50 um
+     - x 153.4 to 208.3
+     - Four cap_mim_m3_1 of 25 um by 25 um, one 2 x 2 generator array
 
 2. Source grid
 ==============
@@ -71,11 +74,88 @@ source is fed through metal and not through the well.
 Source a of unit i sits at column c(i) of the row given by c(i) mod 2, and
 source b at column 14 - c(i) of the other row. Every unit is therefore
 point-symmetric about the array centre, and a linear gradient in either
-direction cancels within each unit. The order c(i) = 7, 0, 14, 1, 13, 2, 12, 3,
-11, 4, 10, 5, 9, 6, 8 alternates consecutive units between the two ends of the
-rows. The pointer selects consecutive units together, so the A sources active
-in one half period are balanced as well, and the half-period error that the
-dual return-to-zero cell averages out stays small. The following table gives
+direction cancels within each unit over a whole clock period. The order
+c(i) = 7, 0, 14, 1, 13, 2, 12, 3, 11, 4, 10, 5, 9, 6, 8 alternates consecutive
+units between the two ends of the rows.
+
+The pointer selects runs of consecutive units (modulo 15), and the A sources of
+a run are not balanced in general. Their centre lies off the array centre by
+up to 7/k column pitches along the rows for a run of k units, the offset of
+one end source shared by k. The worst runs pass through unit 0, which sits at
+the centre column, or wrap from unit 14 to unit 0. A run of even length from an
+odd unit that stays within units 1 to 14 balances along the rows exactly. Across
+the rows a run's A sources are off centre by up to half a row pitch. The B
+sources of the same run lie point-symmetric to the A sources, so the offset
+reverses between the two half periods and cancels in the unit's charge over a
+period. The following table gives the offsets for every run length, from an
+enumeration of all 15 starts over the column order of the script (geometry, no
+simulation).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run length k
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+   * - Largest offset along the rows (column pitches)
+     - 7
+     - 3.5
+     - 2.33
+     - 1.75
+     - 1.4
+     - 1.17
+     - 1
+     - 0.88
+     - 0.78
+     - 0.7
+     - 0.64
+     - 0.58
+     - 0.54
+     - 0.5
+   * - Largest offset across the rows (row pitches)
+     - 0.5
+     - 0.5
+     - 0.17
+     - 0.25
+     - 0.3
+     - 0.17
+     - 0.07
+     - 0.12
+     - 0.17
+     - 0.1
+     - 0.05
+     - 0.08
+     - 0.12
+     - 0.07
+   * - Starts balanced along the rows (of 15)
+     - 1
+     - 7
+     - 2
+     - 6
+     - 3
+     - 5
+     - 4
+     - 4
+     - 5
+     - 3
+     - 6
+     - 2
+     - 7
+     - 1
+
+The following table gives
 the occupant of every real position, column 1 at the left.
 
 .. list-table::
@@ -148,12 +228,205 @@ instance sharing nc in the middle, so they are mirror images of each other. The
 dump switch beside them is two 2 um fingers with nc in the middle. The P drain
 strip then faces the previous cell's dump strip, and the N drain strip its own
 cell's dump strip, at the same 0.72 um, so P and N see the same neighbours.
-Each switch gate runs straight down on metal1 to its port at the bottom edge,
-under the bus channel.
+The P and N gates run straight down on metal1 to their ports at the bottom
+edge, under the bus channel. The dump gate line leaves the middle of its pad
+bar and runs down under the dump drain line, midway between the cell's own ion
+line and the next cell's iop line (1.36 um to each), so it sees iop and ion
+alike.
+
+A dummy steering cell stands at each end of the bank, so that the end cells
+have the same neighbours as every other cell. Each dummy device has every
+terminal on one net, and LVS drops it: the cascode on vdda, the dump switch on
+dump, and the P/N pair on iop at the right end and on ion at the left, so the
+strip that faces a real cell carries the bus that a real neighbour's strip
+would. The dummy pairs' gates are contacted at the top, away from the end
+cells' gate pads, and the dummy gate lines run down on vdda in place of a
+neighbour's gate lines.
+
+The following table gives each unit's gate coupling, sources a and b
+together, in aF: the dump gates (gd), the P gates (gp) and the N gates (gn) to
+iop, ion and dump. It is printed by scripts/gate_coupling.py (``make
+couplings``) from Magic's extraction of this layout, build/pex/javel_array.spice
+of ``make pex``.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Unit
+     - gd-iop
+     - gd-ion
+     - gp-iop
+     - gn-ion
+     - gp-ion
+     - gn-iop
+     - gd-dump
+     - gp-dump
+     - gn-dump
+   * - 0
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 1
+     - 148.6
+     - 145.3
+     - 898.5
+     - 897.9
+     - 110.9
+     - 111.1
+     - 1073.6
+     - 49.7
+     - 49.8
+   * - 2
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 3
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 4
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 5
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 6
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 7
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 8
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 9
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 10
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 11
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 12
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 13
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+   * - 14
+     - 147.0
+     - 145.7
+     - 898.4
+     - 897.8
+     - 109.4
+     - 109.8
+     - 1067.1
+     - 49.8
+     - 49.8
+
+Every unit but unit 1 has the same couplings. Unit 1 holds the two end cells
+(a1 at the left, b1 at the right). The spread of each coupling over the units,
+(max - min) / mean, is at most 1.37% (gp-ion), and 1.08% for the dump gates to
+iop. Over all 30 switches the dump gates couple 2206.9 aF to iop and 2184.8 aF
+to ion, 22 aF apart, about 0.04 fC into the output at a dump edge. Before the
+dump gate line moved under the dump drain line, it ran beside its own ion line
+and coupled 128.7 aF to ion and 69.8 aF to iop per switch, 1.77 fF apart over
+the 30 switches.
 
 Every drain line runs on metal2 across the whole channel and drops a via only
-on its own bus. The following table compares the three buses of the extracted
-layout, the wiring figures being every extracted capacitance on the net.
+on its own bus. The following table compares the three buses, from the same
+extraction. The wiring figures are every extracted capacitance on the net,
+less the MIM overlap of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -164,46 +437,44 @@ layout, the wiring figures being every extracted capacitance on the net.
      - ion
      - dump
    * - Length across the bank (um)
-     - 120
-     - 120
-     - 120
+     - 128
+     - 128
+     - 128
    * - Length beyond the bank (um)
-     - 14 to the left edge
-     - 14 to the left edge
-     - 26 to R_dump and C_dump
-   * - Switch drain vias
-     - 30
-     - 30
-     - 30
+     - 10 to the left edge
+     - 10 to the left edge
+     - 56 to R_dump and C_dump
+   * - Drain vias, switches and dummies
+     - 32
+     - 32
+     - 32
    * - Crossing gate lines (metal1)
-     - 90
-     - 90
-     - 90
+     - 96
+     - 96
+     - 96
    * - Crossing drain lines of the other buses (metal2)
-     - 60
-     - 60
-     - 60
+     - 64
+     - 64
+     - 64
    * - Neighbours in the channel
      - vdda, vdda
      - vdda, vdda
      - vdda, vdda
    * - Wiring capacitance (fF)
-     - 113.4
-     - 114.7
-     - 348.3
+     - 119.6
+     - 119.5
+     - 156.2
    * - of which to vdda, vssa (fF)
-     - 40.3, 5.1
-     - 39.6, 4.6
-     - 42.2, 230.8
+     - 43.2, 5.5
+     - 43.1, 5.3
+     - 45.4, 33.7
    * - of which to the other two buses (fF)
-     - 15.5 ion, 20.1 dump
-     - 15.5 iop, 20.6 dump
-     - 20.1 iop, 20.6 ion
+     - 16.5 ion, 21.8 dump
+     - 16.5 iop, 21.8 dump
+     - 21.8 iop, 21.8 ion
 
 Most of the coupling between buses is between the parallel drain lines under
-the switches, 1.28 um to 1.36 um apart. Of the dump net's share to vssa,
-216 fF is what Magic extracts between the two plates of C_dump beside the
-5 pF device itself.
+the switches, 1.28 um to 1.36 um apart.
 
 4. Supplies, bias and ports
 ===========================
@@ -212,9 +483,10 @@ vdda reaches the n-well through n-tap rows under each source row, between the
 switches and the cascodes, and below the switches, and the two metal4 rails
 join them with the channel shields. One n-well holds the grid and the bank.
 vssa taps the substrate only through the substrate ring of R_dump, which is
-joined to R_dump's upper end and to the bottom plate of C_dump. The dump bus
-runs on to R_dump's lower end and, through metal4, to the top plate of
-C_dump.
+joined to R_dump's upper end. A metal4 bar above C_dump joins that end to the
+bottom-plate contacts of both MIM columns. The dump bus runs on to R_dump's
+lower end and, through a metal4 feed for each column, to the top-plate tabs
+from below. The generator joins the plates within each column.
 
 The gate bars of both real source rows carry vbp and meet a metal2 line at the
 left edge. A metal1 bar over the cascode gate pads carries vbcas. Every port is
@@ -253,11 +525,11 @@ following table gives their places.
 The extracted netlist is flat, with the schematic's port order. The internal
 nets ns<s><i>, nc<s><i> and dump are labelled in the top cell and keep their
 names, and no net is left with a generated name. Devices are numbered by
-Magic (X0 to X317), so no device keeps its schematic name. ``make pex``
+Magic (X0 to X332), so no device keeps its schematic name. ``make pex``
 therefore rewrites the extraction with scripts/pex_netlist.py into
 build/pex/javel_array.spice, where each schematic device takes its fingers'
 total width, finger count and junction areas under its own name, and every
-extracted capacitor is kept. That netlist is the one that the array's
+extracted capacitor is kept except the MIM overlap below. That netlist is the one that the array's
 configuration signs off and the channel's benches simulate, so a bench can
 probe both v(x.nsa3) and @m.x.xxmsa3. The following table lists the devices
 of Magic's extraction.
@@ -269,10 +541,10 @@ of Magic's extraction.
    * - Device
      - Count
      - Size
-   * - Source fingers, pfet_01v8
+   * - Source fingers, pfet_01v8_hvt
      - 60
      - W/L 12/3.35, two to a source
-   * - Dummy fingers, pfet_01v8
+   * - Dummy fingers, pfet_01v8_hvt
      - 76
      - W/L 12/3.35, every terminal on vdda
    * - Cascode fingers, pfet_01v8_lvt
@@ -284,15 +556,19 @@ of Magic's extraction.
    * - Dump switch fingers, pfet_01v8_lvt
      - 60
      - W/L 2/0.35, two to a switch
-   * - R_dump, res_high_po
+   * - Dummy steering cell fingers, pfet_01v8_lvt
+     - 12
+     - As in a steering cell, every terminal of a device on one net
+   * - R_dump, res_high_po_2p85
      - 1
-     - W/L 4/59.04
+     - L 42.07 um at the kit's 2.85 um width
    * - C_dump, cap_mim_m3_1
-     - 1
-     - 50 um by 50 um
+     - 4
+     - 25 um by 25 um each
 
-LVS merges the fingers, so each schematic device matches one group of them.
-The following table gives the wiring capacitance of the other shared nets.
+LVS merges the fingers and the four MIMs, so each schematic device matches one
+group of them. The following table gives the wiring capacitance of the other
+shared nets, from the same extraction as section 3.
 
 .. list-table::
    :header-rows: 1
@@ -305,8 +581,8 @@ The following table gives the wiring capacitance of the other shared nets.
      - 233.0
      - 143.8 to vdda
    * - vbcas
-     - 83.9
-     - 23.8 to vdda
+     - 84.3
+     - 24.1 to vdda
    * - ns<s><i>
      - 11.1 to 13.1
      - Lower row to upper row
@@ -314,8 +590,22 @@ The following table gives the wiring capacitance of the other shared nets.
      - 5.9
      - Equal in every cell
 
-The whole layout carries 2.29 pF of wiring capacitance. Wire resistance is not
-extracted.
+Magic extracts 2318.0 fF of wiring capacitance. Under each MIM it also counts
+the overlap of the metal4 on the top plate over the metal3 bottom plate
+(84.03 aF/um2 in Magic's sky130A rules), although the top plate lies between
+the two and the device model already holds that capacitance. scripts/pex_netlist.py
+takes 84.03 aF/um2 times each MIM's area from the capacitance between its
+plates, 210.07 fF for the four 25 um MIMs, so the simulated netlist carries
+2107.9 fF. The dump net keeps 33.7 fF to vssa, of which about 14 fF is Magic's
+fringe at the plates' edges and the rest the feeds, the bus and R_dump. Wire
+resistance is not extracted.
+
+R_dump and C_dump are drawn at sizes that the kit's generators offer. R_dump
+keeps the 14.76 squares that it had at 4 um, and its value rises from 4.90 kOhm
+to 4.94 kOhm (the model's head resistance and width offset weigh more at
+2.85 um). At 200 uA this lifts the dump node by about 8 mV, towards the
+virtual grounds. C_dump is 5.06 pF from the model (four 25 um MIMs) against
+5.03 pF for the one 50 um MIM it replaces.
 
 6. Sign-off
 ===========
@@ -326,8 +616,9 @@ diode and a cascode replica, holds iop and ion at 1.0 V through 100 Ohm, and
 sets the gates for code 7 with the clock high. It prints I_P : I_N against
 7 : 8, held within 1% like the code check of the static benches, and the
 capacitance at iop from the admittance at 1 MHz. The following table gives the
-results of the array's configuration in one whole CI run, on the extracted
-layout; mismatch was not simulated.
+results of one run of the array's configuration (``signoff run
+signoff/javel_array.toml``, SIGNOFF PASS) on the extracted layout of this
+tree. Mismatch was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -338,19 +629,19 @@ layout; mismatch was not simulated.
      - ss_hot
      - ff_cold
    * - I_P : I_N against 7 : 8 (%)
-     - 0.0013
-     - 0.0018
      - 0.0012
+     - 0.0016
+     - 0.0011
    * - I_P, I_N (uA)
-     - 92.6, 105.8
-     - 92.3, 105.5
-     - 92.9, 106.2
+     - 92.2, 105.3
+     - 91.9, 105.0
+     - 92.4, 105.6
    * - iop capacitance with the devices (pF)
-     - 0.403
-     - 0.448
-     - 0.386
+     - 0.410
+     - 0.453
+     - 0.393
 
 DRC finds no error in the kit's KLayout deck or in Magic's full rules, and LVS
 matches. The planted fault pair_drains_swapped takes the P/N pair's drain strips
 the wrong way round in the script. LVS catches it, and the ratio row would read
-about 30% as well. The sign-off run takes about 25 s and 45 s of CPU time.
+about 30% as well. The sign-off run takes about 30 s.

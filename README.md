@@ -33,7 +33,7 @@ The blocks are listed in the following table.
 | Block | Source | Contents |
 |---|---|---|
 | javel_ref | xschem/javel_ref.sch | Two-stage Miller OTA (3.6 uA tail), replica of 7 source-sized pfet_01v8 with lvt cascodes into R_ref = 3 x 3.5 kOhm, vbcas replica, always-on OTA bias, RC filter (875 Ohm, 20 pF), TIA bias outputs |
-| javel_array | xschem/javel_array.sch, layout/javel_array.tcl | 30 pfet_01v8 sources W/L 24/3.35 and lvt cascodes 24/0.5, each in two fingers, 90 lvt switches 4/0.35, R_dump 4.9 kOhm with 5 pF; drawn in common centroid (see Javel array layout) |
+| javel_array | xschem/javel_array.sch, layout/javel_array.tcl | 30 pfet_01v8_hvt sources W/L 24/3.35 and lvt cascodes 24/0.5, each in two fingers, 90 lvt switches 4/0.35, R_dump 4.94 kOhm with 5 pF; drawn in common centroid (see Javel array layout) |
 | javel_drivers | xschem/javel_drivers.sch | Per unit a falling-edge and a rising-edge flop and NAND gating; a cross-coupled NOR overlap generator for make-before-break |
 | javel_tia | xschem/javel_tia.sch | NMOS-input folded cascode (1000/5 input devices), class-A output, Miller compensation, Rf = 3.5 kOhm, Cf = 45.6 pF; used twice |
 | javel_dac | spice/javel_dac.spice | The channel, with estimated wire loads |
@@ -135,7 +135,8 @@ libraries of the pointer with the bench modulator and with the ramp source),
 `make model` (the real-number channel model, build/model/javel_model, described
 in Javel channel model),
 `make layout` (the array's Magic layout in build/layout), `make pex` (its
-extracted netlist under schematic device names), `make layout-png` (redraws
+extracted netlist under schematic device names), `make couplings` (its switch
+gate couplings per unit, each within 5% over the units), `make layout-png` (redraws
 the committed picture doc/javel_array_layout.png), `make corners` and `make mc`
 (every row at the four corners, and the 30-sample mismatch run at ss_hot and
 ss_cold, each recorded in build/runs), `make crossings` (op, refloop, loop
