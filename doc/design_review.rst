@@ -187,3 +187,161 @@ covered; the figures of every crossing are in the design notes.
      - vbcas margin resistor 72 um long (was 64 um)
      - op in signoff/javel_crossings.toml, at ss_lowres_hot and
        ss_lowres_cold
+
+4. Findings on the landed channel
+=================================
+
+The channel as landed, with the array drawn and extracted, the model and the
+pointer's flow, was read by three reviewers: one on the model and its
+measurements, one on the array layout and its extraction, and one on the
+benches, circuits and planted faults. They read the files, ran decks of a CI
+run again and built small circuits with known answers. The table below lists
+each finding with its failing case, the fix or the state of the part, and the
+run that covers it. Findings whose fix belongs to later work say so and are
+marked as not existing yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+     - Exists
+   * - L1
+     - The loop bench took Ti = -iod / (1 - iod). On an amplifier of gain
+       1000 with 1 kOhm of output resistance (DC loop gain 434.8) that reads
+       588.6, and every published TIA phase margin was 17 to 21 degrees too
+       high.
+     - High
+     - @L1FIX@
+     - @L1COVER@
+     - Yes
+   * - L2
+     - The fault that removes make-before-break was caught by isi at tt only
+       (0.237% on the P whole-pattern figure), and the figure moved from
+       0.030% to 0.0093% with the maximum step, so the catch was numerical.
+     - High
+     - @L2FIX@
+     - @L2COVER@
+     - Yes
+   * - L3
+     - R_dump (4 um res_high_po) and C_dump (one 50 um MIM) were drawn with the
+       generators' limits raised, outside the kit's rules, and no deck
+       checked it.
+     - Medium
+     - @L3FIX@
+     - @L3COVER@
+     - Yes
+   * - L4
+     - Each dump gate line coupled 128.7 aF to ion and 69.8 aF to iop, and the
+       end cells of the steering bank differed by up to 79% in one coupling.
+     - Medium
+     - @L4FIX@
+     - @L4COVER@
+     - Yes
+   * - L5
+     - The model adds the static .noise of the array, which counts every
+       source as always on with a fixed sign, and overstates the array's
+       flicker noise about ninefold at -3 dBFS.
+     - Medium
+     - Each source's noise enters the model through its own half period and
+       data sign. Part of the full-signal noise work, not built yet.
+     - A model test with every source held on and a fixed sign, against the
+       static .noise within 0.5 dB
+     - No
+   * - L6
+     - The agreement figure is set by the first edge after each code step;
+       a 10 ns error in the model's delay still passes at 0.443%.
+     - Medium
+     - The settled-edge agreement printed as its own figure with its own
+       row. Part of the full-signal noise work, not built yet.
+     - ramp at every corner
+     - No
+   * - L7
+     - The model's charge run gives units 0 to 6 and 7 to 14 ISI of opposite
+       sign, which sets all of the model's distortion.
+     - Low
+     - The charge run repeated with the unit groups swapped, and the two
+       averaged. Part of the full-signal noise work, not built yet.
+     - sndr and ramp
+     - No
+   * - L8
+     - The TIA's output-side NMOS cascode has 57 mV at ss_hot, code 0, but
+       the margin row covers the array alone at code 7; the virtual-ground
+       excursion budget of 60 mV is measured nowhere.
+     - Low
+     - @L8FIX@
+     - @L8COVER@
+     - Yes
+
+5. Findings on the plan beyond the specification
+================================================
+
+The plan's work beyond the specification (noise floor, power-down, the TIA,
+reference and drivers drawn, the stereo pair) was given with the
+specification to one more reviewer with no part in it. The table below lists
+the five faults shown and their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+     - Exists
+   * - B1
+     - Moving the sources and replica to pfet_01v8_hvt but leaving the vbk
+       half source in pfet_01v8 gives it 45 to 70 mV more drive; the vbcas
+       sink then asks more than the replica gives, and vbcas falls below
+       0.1 V at every corner.
+     - High
+     - Every PMOS whose gate is the gate line or vbp moved to hvt in one
+       change: the 30 array sources, the 7 replica sources, the vbk and
+       vbcas half sources and the four TIA bias mirrors.
+     - op at every corner and at both slow, low-resistor crossings
+       (``margin_mv``); @B1COVER@
+     - Yes
+   * - B2
+     - A full-scale step (0 to 15) gives about 110 mV at the virtual ground
+       at ss_hot and asks the TIA pair for nearly its whole tail, so it
+       cannot fit the 60 mV excursion budget.
+     - Medium
+     - The budget holds against the largest in-range step of the modulator
+       (4 codes); the full-scale step is reported as an overload with its
+       recovery.
+     - @B2COVER@
+     - Yes
+   * - B3
+     - A pop judged against zero fails by construction, since code 7 gives
+       46.7 mV of differential output.
+     - Medium
+     - The pop is the excursion outside the band between the settled levels
+       before and after. Power-down is not built yet.
+     - The pop bench of power-down
+     - No
+   * - B4
+     - The RC filter from the gate line to vbp is no noise lever (a pole in
+       the band needs about 40 MOhm with 55 uVrms of its own), and a wake-up
+       row judged on the replica passes while vbp is still 87% short.
+     - Low
+     - The filter's resistor may only shrink; wake-up is judged on the array
+       current. Neither the full-signal reference noise work nor power-down
+       is built yet.
+     - noise at code 15 split by device; the wake-up bench of power-down
+     - No
+   * - B5
+     - A clocked wake-up at every corner is ten times the ramp's transistor
+       clocks, on a CI that already passes its aim.
+     - Medium
+     - Wake-up and pop run in CI with the clock held and the latches set;
+       clocked runs are make targets. Each bench's CPU time is in the design
+       notes, and the whole run is held to 170 CPU-minutes.
+     - The CPU time of the whole CI run (design notes, run cost); the
+       power-down benches are not built yet
+     - Partly
