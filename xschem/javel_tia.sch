@@ -451,10 +451,10 @@ C {devices/lab_pin.sym} 800 1570 0 0 {name=p98 lab=o1}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=p99 lab=cz}
 C {devices/lab_pin.sym} 780 1600 0 1 {name=p100 lab=vssa}
 T {1k: Miller zero} 840 1640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=22 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=28 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1570 0 0 {name=p101 lab=cz}
 C {devices/lab_pin.sym} 1200 1630 0 0 {name=p102 lab=od}
-T {40 pF: Miller capacitor} 1240 1640 0 0 0.15 0.15 {}
+T {50.9 pF: Miller, crossover under the output pole at hot, low R and C} 1240 1640 0 0 0.15 0.15 {}
 C {devices/ammeter.sym} 0 1800 0 0 {name=Vloop savecurrent=false spice_ignore=0}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=p103 lab=od}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=p104 lab=out}
