@@ -114,10 +114,13 @@ TIA is pfet_01v8_lvt.
 3.2 Phase margin at code 0
 --------------------------
 
-With 10 pF of Miller compensation the loop had 28 degrees at code 0, where the
-output stage sources 100 uA at 1.0 V and its NMOS is nearly starved. The
+With 10 pF of Miller compensation the loop read 28 degrees at code 0, where
+the output stage sources 100 uA at 1.0 V and its NMOS is nearly starved. The
 output load current was raised to about 270 uA, with Cc = 40 pF and
-Rz = 1 kOhm.
+Rz = 1 kOhm. These readings took Ti with the wrong sign (3.8) and were not
+repeated. Read correctly, Cc = 40 pF gave 63.8 to 72.0 degrees at the
+sign-off corners and 54.6 degrees at ss_lowres_hot, still least at code 0 on
+P and code 15 on N, and Cc is now 50.9 pF (3.9).
 
 3.3 Loop probe at the input
 ---------------------------
@@ -126,7 +129,10 @@ With Tian's probe between the virtual ground and Rf, the loop gain levelled
 off near 0 dB at 180 degrees from 100 MHz to 1 GHz, because the input pair's
 gate capacitance and Cf close a second path around the probe. The probe sits
 between the output stage and the pin, where the whole loop passes through one
-wire. The formula was checked on an ideal two-pole loop first.
+wire. The formula was checked on an ideal two-pole loop driven by a voltage
+source, which returns Tv for either sign of Ti, so the check could not catch
+the sign error of 3.8. The readings at the input were taken with that sign
+and were not repeated.
 
 3.4 Compensation from the mirror cascode
 ----------------------------------------
@@ -156,6 +162,163 @@ at 1.0 V was 90 dB against 105 dB at mid-scale. A smaller output NMOS
 The symbol's length formula gave 3.59 kOhm. The feedback resistor is now the
 R_ref unit itself (W = 4 um, L = 41.84 um), so full scale is a ratio of equal
 resistors and tracks the resistor corner.
+
+3.8 Loop gain read with the wrong sign of Ti
+--------------------------------------------
+
+The loop bench took Ti = -iod / (1 - iod), where iod is the current returned
+from the pin into the output stage through Vloop while 1 A is injected at the
+pin. Vloop runs from od to out, so iod = -i(Vloop) is positive in a healthy
+loop and Ti = iod / (1 - iod). Because a loop driven by an ideal voltage
+source returns Tv for either sign, the first check passed. On an amplifier of
+gain 1000 behind 1 kOhm into a 10 kOhm / 10 kOhm divider and a 10 kOhm load,
+the old sign reads 588.6 at DC against 434.8. In the channel it read 81.3 to
+88 degrees at the sign-off corners, where the loop has 63.8 to 72.0, and the
+peak near -3.6 dB at 20 to 50 MHz in the published loop curve was the same
+error. A copy of the tt loop run (extracted array, Cc = 40 pF) with the old
+sign reads 84.7 to 88.4 degrees and a peak of -3.7 dB at 32 MHz, past
+-180 degrees. With the right sign the same run reads 65.2 to 76.0 degrees,
+and the gain stays 14.0 dB or more below 0 dB past -180 degrees.
+
+Tian's formula now sits in benches/inc/tian_loop.spice and the margins in
+benches/inc/loop_margins.spice. The loop bench and tests/cases/loop/known.spice
+include both files, and tests/test_loop_gain.py runs the deck through ngspice
+against the analytic loop gain broken at the amplifier's input: DC gain and
+phase margin with one pole and the load capacitance, phase and gain margin
+with two further poles, the least of two loops taken in both orders, and a
+copy with the old sign, which must miss.
+
+The bench now prints the gain margin beside the phase margin, at codes 0, 7
+and 15 for both TIAs, with the least as gm_db. It is the least distance of the
+loop gain below 0 dB wherever the phase is past -180 degrees above the first
+0 dB crossing, from the samples past -180 degrees and from the gain
+interpolated where the phase passes -180 degrees. A margin that the sweep
+cannot read is printed as 0 and fails its row: the phase margin without a
+0 dB crossing, and the gain margin when the phase stays short of -180 degrees
+up to 1 GHz. margins_unread counts them. The own row tia_gain_margin asks for
+at least 10 dB.
+
+Read correctly, the gain stays 11.6 dB or more below 0 dB wherever the phase
+is past -180 degrees. It is flat near -12 to -26 dB from about 20 to 80 MHz,
+where the Miller zero holds it while the phase passes -180 degrees, and it is
+highest at code 15 on P and code 0 on N, where the output NMOS carries the
+most current.
+
+3.9 Phase margin at 125 C with low resistors and capacitors
+-----------------------------------------------------------
+
+Read correctly (3.8), the TIA had 54.6 degrees at ss_lowres_hot and
+55.4 degrees at ff_hot_lowres, against the 55 degree row. The TIA's bias
+comes from javel_ref and follows vref / R, so low resistors raise the input
+pair's gm, and a low MIM corner lowers Cc. The crossing rises from 1.87 MHz at
+ss_hot to 2.76 MHz at ss_lowres_hot while the output pole, set by the output
+NMOS at code 0 and the fixed load, falls at 125 C. Cc was raised from 40 pF
+to 50.9 pF (28 MIM units of 30 um by 30 um, from 22), which moves the crossing
+down by about 15% and leaves the Miller zero's plateau, and so the gain
+margin, where it was. Two other changes were tried at ss_lowres_hot, on a copy
+of the loop run cut to codes 0 and 15 on P. RZ at 1.5 times its length gave
+64.6 degrees but raised the plateau by 3.6 to 4.5 dB, where the gain margin at
+ss_cold is only 11.6 dB. The output pull-up at 800 um (from 640 um) gave
+59.2 degrees, for about 67 uA more a TIA (a quarter of its 267 uA) and 0.8 to
+3.3 dB less gain margin. Cc at 47.3 pF and 54.5 pF gave 59.5 and 63.4 degrees.
+
+The following table gives the least margins over codes 0, 7 and 15 and both
+TIAs before and after, from single loop runs (``signoff sim`` of
+signoff/javel.toml at the sign-off corners and of
+benches/crossings/crossings.toml at the crossings) on the extracted array with
+hvt sources and schematic TIAs. The least phase margin is always at code 0 on
+P and code 15 on N, the least gain margin at code 15 on P and code 0 on N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PM, 40 pF (deg)
+     - GM, 40 pF (dB)
+     - PM, 50.9 pF (deg)
+     - GM, 50.9 pF (dB)
+     - Crossing, 50.9 pF (MHz)
+   * - tt
+     - 65.2
+     - 14.0
+     - 72.5
+     - 13.9
+     - 2.52
+   * - ss_hot
+     - 64.0
+     - 16.0
+     - 70.6
+     - 16.0
+     - 1.55
+   * - ss_cold
+     - 72.0
+     - 11.6
+     - 79.7
+     - 11.6
+     - 2.62
+   * - ff_cold
+     - 63.8
+     - 12.4
+     - 71.2
+     - 12.3
+     - 3.68
+   * - ss_lowres_cold
+     - 62.3
+     - 13.0
+     - 69.7
+     - 13.0
+     - 3.66
+   * - ss_lowres_hot
+     - 54.6 (missed)
+     - 17.4
+     - 61.6
+     - 17.3
+     - 2.33
+   * - ff_hot_highres
+     - 64.6
+     - 15.5
+     - 71.2
+     - 15.5
+     - 1.53
+   * - ff_hot_lowres
+     - 55.4
+     - 16.9
+     - 62.2
+     - 16.9
+     - 2.30
+   * - sf_cold
+     - 67.9
+     - 11.7
+     - 75.5
+     - 11.7
+     - 3.08
+   * - sf_hot
+     - 60.2
+     - 16.0
+     - 67.0
+     - 16.0
+     - 1.89
+   * - fs_cold
+     - 67.8
+     - 12.3
+     - 75.4
+     - 12.2
+     - 3.05
+   * - fs_hot
+     - 60.2
+     - 16.7
+     - 67.0
+     - 16.7
+     - 1.85
+
+The crossing column is at code 0 on P. Cc carries no DC current, so the
+operating point is unchanged: a copy of the op run at tt with a 0 V source in
+each TIA's supply gave 560.8 uA for the P TIA and 561.1 uA for the N TIA with
+either capacitor (code 7, clock high), and the op bench's stack margin at tt
+is 85.4 mV. The noise bench at code 7 gives a dynamic range of 98.35 dB at
+ss_hot, 99.69 dB at tt, 99.95 dB at ss_cold and 100.61 dB at ff_cold with
+50.9 pF, where ss_hot read 98.35 dB before. The sndr, typ, isi, edges, ramp
+and mismatch benches were not run again.
 
 4. Switch drivers and pointer
 =============================
@@ -412,63 +575,90 @@ schematic array before it was drawn.
      - -40 C, 125 C
      - typical
 
-One row was missed, the stack margin at ss_lowres_hot (7.1). The following
-table gives the figures of the first run, before that fix. The reference
-error stayed within 0.017%, the OTA output at least 229 mV from a rail, and
-every code error under 0.018%.
+In the first run one row was missed, the stack margin at ss_lowres_hot (7.1).
+The following table gives the figures of that run, before the fix, for the
+stack margin, the first reference phase margin and the start-up time. The
+reference error stayed within 0.017%, the OTA output at least 229 mV from a
+rail, and every code error under 0.018%. The first run read the TIA with the
+wrong sign of Ti (3.8), so the TIA columns come from later single runs of the
+loop bench with the corrected formula (``signoff sim
+benches/crossings/crossings.toml loop --corner NAME``), on the extracted array
+with hvt sources and the TIA's first Cc of 40 pF. The second reference column
+is from single refloop runs of the same kind, after the reference devices
+moved to pfet_01v8_hvt (7.2). Note 3.9 gives the TIA figures with
+Cc = 50.9 pF.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Stack margin (mV)
-     - Reference PM (deg)
-     - TIA PM (deg)
+     - Reference PM, first (deg)
+     - Reference PM, hvt (deg)
+     - TIA PM, Cc 40 pF (deg)
+     - TIA GM, Cc 40 pF (dB)
      - Start-up (us)
    * - ss_lowres_cold
      - 52.0
      - 72.2
-     - 80.3
+     - 57.3
+     - 62.3
+     - 13.0
      - 44.6
    * - ss_lowres_hot
      - 47.5 (missed)
      - 66.5
-     - 72.0
+     - 42.9 (missed)
+     - 54.6 (missed)
+     - 17.4
      - 48.0
    * - ff_hot_highres
      - 76.5
      - 87.2
-     - 86.4
+     - 72.8
+     - 64.6
+     - 15.5
      - 46.3
    * - ff_hot_lowres
      - 62.1
      - 68.1
-     - 72.9
+     - 52.8 (missed)
+     - 55.4
+     - 16.9
      - 39.9
    * - sf_cold
      - 56.4
      - 81.4
-     - 88.6
+     - 65.4
+     - 67.9
+     - 11.7
      - 48.6
    * - sf_hot
      - 54.4
      - 74.0
-     - 80.0
+     - 55.7
+     - 60.2
+     - 16.0
      - 50.2
    * - fs_cold
      - 72.7
      - 85.1
-     - 88.1
+     - 67.0
+     - 67.8
+     - 12.3
      - 36.7
    * - fs_hot
      - 73.2
      - 76.4
-     - 79.8
+     - 64.9
+     - 60.2
+     - 16.7
      - 45.7
 
 The reference loop has its least phase margin with low resistors
 (66.5 degrees at ss_lowres_hot and 68.1 at ff_hot_lowres, against 82.0 at
-ss_hot). It passes, and its cause was not traced.
+ss_hot, in the first run). Its cause was not traced, and since the move to
+hvt the loop misses at both crossings (7.2).
 
 7.1 Source margin with slow transistors and low resistors
 ---------------------------------------------------------
@@ -612,7 +802,7 @@ after. Every row still holds.
      - 82.0
      - 82.1
      - ss_hot
-   * - TIA phase margin (deg)
+   * - TIA phase margin, old sign of Ti (deg)
      - 81.9
      - 81.9
      - ff_cold
@@ -637,17 +827,38 @@ The dynamic range fell by 0.08 to 0.12 dB at every sign-off corner because
 the array's noise rose by about 1.5% (6.17 to 6.26 uVrms at tt). The devices
 behind that rise were not split further. At ss_cold the cascode's smaller VSD raised
 the drain excursion from 50.1 to 54.0 mV and the ISI from 0.008% to 0.013%.
-The mismatch and typ benches were not run again.
+The mismatch and typ benches were not run again. The TIA row was read with
+the wrong sign of Ti (3.8). Read correctly, the TIA had 63.8 degrees at
+ff_cold with RM at 72 um, hvt sources and Cc = 40 pF (3.9).
 
 With RM at 72 um every row of the crossings held in one ``make crossings``
 run (SIGNOFF PASS). The stack margin rose by 11.9 to 12.5 mV at every
 crossing, the reference phase margin by 0.1 to 0.3 degrees, and the TIA phase
-margin and the start-up time moved by less than 0.02 degrees and 0.04 us.
+margin (old sign) and the start-up time moved by less than 0.02 degrees and
+0.04 us.
 
 Both slow, low-resistor corners stay in CI as signoff/javel_crossings.toml,
 with the op bench and its stack margin, reference accuracy and code rows. On
 the extracted array with two-finger sources (6.6) the least stack margin there
-is 55.9 mV at ss_lowres_hot and 59.9 mV at ss_lowres_cold.
+is 55.9 mV at ss_lowres_hot and 59.9 mV at ss_lowres_cold. The loop and
+refloop benches joined that configuration with their phase margin, gain
+margin and code rows, and ff_hot_lowres joined its corners, because the TIA
+missed at ss_lowres_hot (3.9) and the reference loop misses at ss_lowres_hot
+and ff_hot_lowres (7.2).
+
+7.2 Reference loop at 125 C with low resistors after the move to hvt
+--------------------------------------------------------------------
+
+After the array sources, the replica and the vbk and vbcas half sources moved
+to pfet_01v8_hvt, single refloop runs at the crossings (extracted array,
+schematic reference) read 42.9 degrees at ss_lowres_hot and 52.8 degrees at
+ff_hot_lowres, against the 55 degree row, where the first run read 66.5 and
+68.1 degrees. At ss_lowres_hot the loop crosses 0 dB at 306 kHz with
+-137.1 degrees. The other crossings keep 55.7 degrees (sf_hot) or more, and
+single refloop runs at the sign-off corners read 66.2 degrees (ff_cold) to
+69.9 degrees (ss_cold). The TIA's Cc is outside this loop. The reference's compensation was not changed
+here, so both crossings stay in signoff/javel_crossings.toml and on
+signoff/pending.
 
 8. Run cost
 ===========
@@ -724,9 +935,13 @@ and 40 minutes.
    * - signoff/javel_array.toml (DRC, LVS, extraction, array bench, fault)
      - 3
      - under 0.5
-   * - signoff/javel_crossings.toml (op at two corners)
-     - 2
-     - 0.5
+   * - signoff/javel_crossings.toml (op, loop and refloop at three corners)
+     - 9
+     - 5.5
+
+The javel_crossings.toml row is the sum of single runs of its benches at
+the crossings, made after loop and refloop joined it, and not from a whole CI
+run. One loop run at tt takes 66 to 75 CPU-seconds alone.
 
 signoff ran the six runs of the sndr fault one after another, 26 minutes of
 wall time beside the other faults. Two cores need at least 65 minutes for the
