@@ -146,7 +146,8 @@ compensation with a nulling resistor was kept.
 
 At W/L 80/4 the bottom mirror gave 2.45 uVrms per device. At 160/8 with
 3 kOhm source resistors it gives 0.33 uVrms; its larger gate capacitance cost
-phase margin, which Cc = 40 pF recovered.
+phase margin, which Cc = 40 pF recovered (as read with the old sign of Ti,
+3.8).
 
 3.6 Cascode margin at ss_hot, code 0
 ------------------------------------
