@@ -234,12 +234,38 @@ and the pattern difference cancels it. What the fault does show is the
 cascode drain rising toward vdda in the gap, so a row holds that excursion
 to 100 mV (5.5).
 
-On the extracted array with two-finger sources (6.6) the same fault reads
-0.237% at tt in the whole-pattern P figure, against 0.007% to 0.038% at the
-other corners, so the isi row catches it at tt alone and by a narrow margin.
-The fault entry aimed at isi therefore passes, and the drain excursion row
-stays the dependable catch: 178 mV to 225 mV with the fault, against 32 mV to
-57 mV without (figures of the last whole CI run).
+On the extracted array with two-finger sources (6.6) the last whole CI run
+read 0.237% at tt with the fault, in the whole-pattern P figure alone, and
+0.007% to 0.038% at the other corners. That catch was an error of the
+transient, not a property of the circuit (5.7). With the settled transient
+the fault reads as follows, from one ``signoff sim`` of the isi bench at each
+corner on a patched copy of the tree (extracted array), beside the healthy
+figures of the same setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - isi with the fault (%)
+     - isi without (%)
+   * - tt
+     - 0.0070
+     - 0.0087
+   * - ss_hot
+     - 0.0076
+     - 0.0106
+   * - ss_cold
+     - 0.0050
+     - 0.0053
+   * - ff_cold
+     - 0.0044
+     - 0.0054
+
+The isi row does not catch the fault at any corner, as the cancellation
+above predicts. The fault entry aimed at isi stays in signoff/javel.toml and
+is listed as a miss on signoff/pending. The drain excursion row stays the
+catch: 178 mV to 225 mV with the fault, against 32 mV to 57 mV without
+(figures of the last whole CI run).
 
 5.4 Mismatch samples with no operating point at ss_cold
 -------------------------------------------------------
@@ -280,12 +306,185 @@ alterparam takes effect only at the next reset, and the run had not finished
 after 10 minutes. A reset after each alterparam fixed it. edges now takes
 53 s at tt against 163 s, and isi 126 s against 325 s.
 
-5.7 isi maximum step
---------------------
+5.7 isi transient not settled
+-----------------------------
 
-The isi transient was limited to 2 ns steps. At 10 ns, the limit of the typ
-bench, it reads 0.0159% at tt against 0.0167% (both far inside 0.2%, and both
-at the level of the transient's own error), with 20% less CPU time.
+The isi figure is a difference of charges of about 1e-4 of a unit's charge,
+below the default Newton tolerance (reltol 1e-3). With 10 ns steps the
+faulted circuit read 0.237% at tt in one run, while the healthy one read
+0.0095%, and at ss_hot the healthy figure was 0.036%. A shorter step alone
+did not settle it: at 2 ns with the default tolerance the healthy figure at
+tt rose to 0.018%. The bench now runs with reltol 1e-4 and 2 ns steps. Its
+isi_pct agrees with that of 1 ns steps at the same tolerance within 0.0002%
+at ss_hot and 0.0008% at tt, and with 0.5 ns steps and reltol 1e-5 within
+0.0003% at tt; each of the four figures agrees within 0.0015%. The following
+table gives isi_pct, the largest of the four figures, for each setting
+(extracted array, healthy unless marked). The 10 ns figures and the fault's
+figure at the kept setting are from ``signoff sim``; the others ran the deck
+that signoff wrote through ngspice with the tran line and options changed.
+CPU times are for the whole run, first solution included, on a machine
+shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt (%)
+     - CPU at tt (s)
+     - ss_hot (%)
+     - CPU at ss_hot (s)
+     - Fault at tt (%)
+   * - 10 ns, reltol 1e-3
+     - 0.0095
+     - 78
+     - 0.0358
+     - 58
+     - 0.2371
+   * - 2 ns, reltol 1e-3
+     - 0.0179
+     - 78
+     -
+     -
+     - 0.0074
+   * - 2 ns, reltol 1e-4 (kept)
+     - 0.0087
+     - 109
+     - 0.0106
+     - 159
+     - 0.0070
+   * - 1 ns, reltol 1e-4
+     - 0.0095
+     - 149
+     - 0.0108
+     - 183
+     - 0.0066
+   * - 0.5 ns, reltol 1e-5
+     - 0.0091
+     - 289
+     -
+     -
+     -
+
+The healthy isi is therefore 0.009% to 0.011% at tt and ss_hot, not 0.036%,
+and the row's margin to 0.2% is wide at every corner.
+
+5.8 Stack margins beyond the array
+----------------------------------
+
+The op bench judged the array alone, at code 7. It now also judges the
+devices of both TIAs and of javel_ref that must be saturated, at codes 0, 7
+and 15 with the clock high and low, and prints each group's least margin and
+the device and state that set it beside margin_mv, which stays the least of
+all. The reference group holds the replica sources and cascodes, the vbk
+half source, the vbcas sinks, the OTA's input pair, mirror output, tail and
+second stage, and the TIA bias sources and cascodes. scripts/gen_probes.py
+writes the checks into benches/inc/stack_margins.spice and names the devices
+left out with the reason: diodes, the vbcas replica's half source MK1, which
+works in triode by design, and conducting switches, which are judged in
+triode as before.
+
+The first run read -3.1 mV at tt on MO1, the always-on bias of the reference
+OTA. Its gate is at vssa, so its VDSAT is close to the whole supply less a
+threshold (1096 mV against a VSD of 1093 mV), and it sits at the edge of
+triode at every corner. It sets the OTA's bias as a long resistor would, so
+it was left out; the OTA tail and sink that carry its current are judged.
+
+With MO1 left out every device holds 50 mV at the four corners and at both
+crossings of signoff/javel_crossings.toml. The following table gives each
+group's least margin from one ``signoff sim`` of the op bench at each corner
+(extracted array, schematic reference and TIAs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Array (mV)
+     - TIA (mV)
+     - Reference (mV)
+   * - tt
+     - 85.4, source B7, code 0
+     - 111.6, MM2 of P, code 0
+     - 87.7, replica source
+   * - ss_hot
+     - 72.5, source A13, code 0
+     - 56.0, MNC2 of N, code 15
+     - 75.4, replica source
+   * - ss_cold
+     - 74.0, source B1, code 15
+     - 140.1, MM2 of P, code 0
+     - 76.7, replica source
+   * - ff_cold
+     - 101.8, source B3, code 15
+     - 132.5, MM2 of P, code 0
+     - 59.4, OTA tail M5
+   * - ss_lowres_hot
+     - 58.5, source B12, code 15
+     - 59.1, MM2 of P, code 0
+     - 62.5, replica source
+   * - ss_lowres_cold
+     - 63.9, source B10, code 15
+     - 125.8, MM2 of N, code 15
+     - 63.4, OTA sink M7
+
+The least TIA margin is that of the output-side NMOS cascode MNC2 at ss_hot
+with its TIA's output at 1.0 V (code 15 for the N TIA, code 0 for the P
+TIA), 6 mV above the row; the TIA group gives the channel's least margin
+there. At that output the class-A stage sinks least, so the output device's
+VGS, which is the cascode's drain, is lowest. MM2, the mirror under it, is
+the least elsewhere. Nothing was resized.
+
+5.9 Virtual-ground excursion at code steps
+------------------------------------------
+
+The stack budget keeps 60 mV for the virtual ground's excursion, which no
+bench measured. benches/step.spice clocks the whole channel as the isi and
+edges benches do and drives the sel lines through 500 Ohm as a thermometer
+code: 7, then 5, 9 and 5 for four clocks each, 0 for four, 15 for twelve and
+0 for twelve, 41 clocks in all. scripts/step_response.py reads each TIA
+input against its mean over the clock period before a step, and the
+differential output's period means against the last period of the hold. The
+four-code steps, the largest of the modulator in range, are held to 60 mV
+by the step_excursion row. The full-scale steps are overloads and are
+printed only, with their recovery to 0.1% of full scale (1.4 mV
+differential), counted in whole clock periods from the step. The following
+table gives the figures of one ``signoff sim`` at each corner (extracted
+array).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5 to 9 (mV)
+     - 9 to 5 (mV)
+     - 0 to 15 and back (mV)
+     - Recovery (ns)
+   * - tt
+     - 30.8
+     - 31.6
+     - 168.8
+     - 977 (6 clocks)
+   * - ss_hot
+     - 37.9
+     - 40.1
+     - 198.7
+     - 1302 (8 clocks)
+   * - ss_cold
+     - 25.1
+     - 26.0
+     - 143.3
+     - 1302 (8 clocks)
+   * - ff_cold
+     - 27.4
+     - 27.2
+     - 150.5
+     - 814 (5 clocks)
+
+The four-code step keeps 20 mV of the budget at ss_hot. The full-scale step
+takes each input 143 mV to 199 mV off its level, more than the budget,
+which is why it is an overload case. Both directions recover in the same
+number of clocks at each corner. Four clocks at code 5 leave the output
+7 mV short of its level at tt, while the virtual grounds are within 1 mV of
+theirs, so the four-code figures are not disturbed by the hold.
 
 6. Array layout
 ===============
@@ -732,6 +931,53 @@ signoff ran the six runs of the sndr fault one after another, 26 minutes of
 wall time beside the other faults. Two cores need at least 65 minutes for the
 same CPU time, and that serial chain adds at most its own 26, which stays
 inside CI's 120 minutes. The run was not repeated on a 2-core machine.
+
+The benches changed since that run were timed alone, each by one
+``signoff sim`` at each corner (CPU seconds of the whole command, on a
+machine shared with other runs). They are given in the following table. The
+isi figures at tt and ss_hot are from the same deck run through ngspice
+directly (5.7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ss_cold (s)
+     - ff_cold (s)
+     - Sum (min)
+   * - isi (2 ns, reltol 1e-4; 5.7)
+     - 109
+     - 159
+     - 125
+     - 151
+     - 9.1
+   * - Fault no_make_before_break_isi (isi)
+     - 139
+     - 147
+     - 149
+     - 120
+     - 9.3
+   * - op (codes 0, 7 and 15; 5.8)
+     - 40
+     - 40
+     - 38
+     - 60
+     - 3.0
+   * - step (41 clocks; 5.9)
+     - 82
+     - 49
+     - 51
+     - 49
+     - 3.9
+
+The op bench of signoff/javel_crossings.toml took 47 s at ss_lowres_hot and
+44 s at ss_lowres_cold. Against the table above, the isi bench and its fault
+add about 6 CPU-minutes, op about 2.5 with the crossings, and the new step
+bench about 4, so a whole run should take about 12 CPU-minutes more than the
+last one, near 130 to 141 CPU-minutes. No whole run was made with these
+changes.
 
 9. Pointer logic
 ================

@@ -79,16 +79,21 @@ row needs 6144 clocks a cycle, which only the model can play: the sndr bench
 simulates the blocks at the corner and sample, derives the model's parameters
 from them and plays four records of 307,200 clocks (20 Hz bins).
 
-The project's own rows, from the same run, are listed in the following table.
+The project's own rows are listed in the following table, from the same run
+except the stack margins and the step excursion, which are from one
+single-bench run a corner made after it on the same tree with the margins of
+the TIAs and the reference added and the step bench new (design notes 5.8
+and 5.9).
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | I(R_ref) x R_ref / vref - 1 | within 1 % | -0.12 % | ss_hot |
 | Reference OTA output from the nearer rail | >= 100 mV | 272 mV | ss_cold |
-| Least stack margin, sources, cascodes and switches, both clock phases | >= 50 mV | 69.4 mV | ss_hot |
-| The same at 1.62 V, slow transistors, low resistors (signoff/javel_crossings.toml) | >= 50 mV | 55.8 mV | ss_lowres_hot |
+| Least stack margin of the array, TIAs and reference, codes 0, 7 and 15, both clock phases | >= 50 mV | 56.0 mV (TIA cascode) | ss_hot |
+| The same at 1.62 V, slow transistors, low resistors (signoff/javel_crossings.toml) | >= 50 mV | 58.5 mV (array source) | ss_lowres_hot |
 | I_P, I_N and I_dump against the static code (op, noise, loop, mismatch) | <= 1 % | 0.010 % | ss_hot |
 | Cascode drain excursion through the switching edges (edges bench) | <= 100 mV | 57.3 mV | ff_cold |
+| Virtual-ground excursion at the four-code steps 5 to 9 and back (step bench) | <= 60 mV | 40.1 mV | ss_hot |
 
 At tt the noise bench splits the 7.1 uVrms output noise at code 7 into the
 array (6.2 uVrms), the TIA input pairs (2.6), the folding sources and mirrors
@@ -114,14 +119,15 @@ table with the figures of the same run.
 |---|---|---|---|
 | Static benches without their driver nodesets | noise code check (1 %) | 46.7 % to 53.3 % | caught |
 | Make-before-break removed from the drivers | cascode drain excursion (100 mV) | 178 mV to 225 mV | caught |
-| The same, aimed at ISI | isi (0.2 %) | 0.237 % at tt, at most 0.038 % elsewhere | caught at tt only, see the design notes |
+| The same, aimed at ISI | isi (0.2 %) | 0.0044 % to 0.0076 % with the settled isi transient (one run a corner, after this CI run) | not caught, listed on signoff/pending (design note 5.3) |
 | TIA output pull-up at half width | SNDR (88 dB) | 63.3 dB to 70.2 dB at ss_hot (THD -63 dB to -70 dB); ss_cold unchanged | caught |
 | Pointer wrapping modulo 16 | pointer bench failures (0) | 38,248 failures | caught |
 
 Every row of the specification and every part of it is built, and every
-binding row is met, so signoff/pending, which CI prints and which would list
-anything not yet met or built with its reason, is empty. The two stretch rows
-are missed and gate nothing.
+binding row is met. signoff/pending, which CI prints and which lists anything
+not yet met or built with its reason, holds one row: the planted fault aimed
+at ISI, which the isi row does not catch once its transient is settled. The
+two stretch rows are missed and gate nothing.
 
 ## 3. Commands
 
