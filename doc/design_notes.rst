@@ -317,7 +317,7 @@ did not settle it: at 2 ns with the default tolerance the healthy figure at
 tt rose to 0.018%. The bench now runs with reltol 1e-4 and 2 ns steps. Its
 isi_pct agrees with that of 1 ns steps at the same tolerance within 0.0002%
 at ss_hot and 0.0008% at tt, and with 0.5 ns steps and reltol 1e-5 within
-0.0003% at tt; each of the four figures agrees within 0.0015%. The following
+0.0003% at tt. Each of the four figures agrees within 0.0015%. The following
 table gives isi_pct, the largest of the four figures, for each setting
 (extracted array, healthy unless marked). The 10 ns figures and the fault's
 figure at the kept setting are from ``signoff sim``; the others ran the deck
