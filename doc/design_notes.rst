@@ -384,10 +384,11 @@ works in triode by design, and conducting switches, which are judged in
 triode as before.
 
 The first run read -3.1 mV at tt on MO1, the always-on bias of the reference
-OTA. Its gate is at vssa, so its VDSAT is close to the whole supply less a
-threshold (1096 mV against a VSD of 1093 mV), and it sits at the edge of
-triode at every corner. It sets the OTA's bias as a long resistor would, so
-it was left out; the OTA tail and sink that carry its current are judged.
+OTA (VSD 1093 mV against a VDSAT of 1096 mV). Its gate is at vssa, so its
+VDSAT is close to the whole supply less a threshold, and it works at the
+edge of triode or inside it: -56.9 mV at ss_hot and +2.3 mV at ff_cold. It
+sets the OTA's bias as a long resistor would, so it was left out. The OTA
+tail and sink that carry its current are judged.
 
 With MO1 left out every device holds 50 mV at the four corners and at both
 crossings of signoff/javel_crossings.toml. The following table gives each
@@ -428,10 +429,11 @@ group's least margin from one ``signoff sim`` of the op bench at each corner
 
 The least TIA margin is that of the output-side NMOS cascode MNC2 at ss_hot
 with its TIA's output at 1.0 V (code 15 for the N TIA, code 0 for the P
-TIA), 6 mV above the row; the TIA group gives the channel's least margin
-there. At that output the class-A stage sinks least, so the output device's
-VGS, which is the cascode's drain, is lowest. MM2, the mirror under it, is
-the least elsewhere. Nothing was resized.
+TIA), a VDS of 190.5 mV against a VDSAT of 134.5 mV at 44.5 uA. It is 6 mV
+above the row and the channel's least margin at ss_hot. At that output the
+class-A stage sinks least, so the output device's gate, which is the
+cascode's drain, sits lowest. MM2, the mirror under the cascode, has the
+least TIA margin at the other corners. Nothing was resized.
 
 5.9 Virtual-ground excursion at code steps
 ------------------------------------------

@@ -97,8 +97,8 @@ TIA_DEVICES = (
 # MBD9, MK2, M3, MO2); MK1, the vbcas replica's half source, which works in
 # triode at a set share of its VDSAT by design, while the array source margin
 # that it sets is judged in the array group; and MO1, the always-on bias, a
-# long device with its gate at vssa that sits at the edge of triode (VDSAT near
-# 1.1 V) and sets the OTA bias as a resistor would.
+# long device with its gate at vssa that works at the edge of triode or inside
+# it (VDSAT near 1.1 V) and sets the OTA bias as a resistor would.
 REFERENCE_DEVICES = (
     tuple((f"XMR{index}", PFET) for index in range(7))
     + tuple((f"XMRC{index}", PFET_LVT) for index in range(7))
