@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1220 200 0 0 {name=p36 lab=vdda}
 T {W/L 30/1: half of XMC, same density} 1240 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNB
 L=1
-W=20
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=p37 lab=vbnc}
 C {devices/lab_pin.sym} -20 400 0 1 {name=p38 lab=vbnc}
 C {devices/lab_pin.sym} 20 430 0 0 {name=p39 lab=sn}
 C {devices/lab_pin.sym} 20 400 0 0 {name=p40 lab=vssa}
-T {W/L 20/1: half of XMNC, same density} 40 440 0 0 0.15 0.15 {}
+T {W/L 40/1: half of XMNC, same density} 40 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RN
 W=2
 L=95.7
@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 420 1000 0 0 {name=p67 lab=vdda}
 T {W/L 60/1: folded cascode, 53 uA} 440 1040 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MNC1
 L=1
-W=40
+W=80
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -321,10 +321,10 @@ C {devices/lab_pin.sym} 820 970 0 0 {name=p68 lab=d1}
 C {devices/lab_pin.sym} 780 1000 0 1 {name=p69 lab=vbnc}
 C {devices/lab_pin.sym} 820 1030 0 0 {name=p70 lab=e1}
 C {devices/lab_pin.sym} 820 1000 0 0 {name=p71 lab=vssa}
-T {W/L 40/1: mirror cascode} 840 1040 0 0 0.15 0.15 {}
+T {W/L 80/1: mirror cascode, low VDSAT: 42 mV at 40/1, ff, 125 C, low R, code 0} 840 1040 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MNC2
 L=1
-W=40
+W=80
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -340,7 +340,7 @@ C {devices/lab_pin.sym} 1220 970 0 0 {name=p72 lab=o1}
 C {devices/lab_pin.sym} 1180 1000 0 1 {name=p73 lab=vbnc}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=p74 lab=e2}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=p75 lab=vssa}
-T {W/L 40/1: mirror cascode} 1240 1040 0 0 0.15 0.15 {}
+T {W/L 80/1: mirror cascode, low VDSAT: 42 mV at 40/1, ff, 125 C, low R, code 0} 1240 1040 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MM1
 L=8
 W=160
