@@ -30,6 +30,45 @@ A first operating point with vbcas at 0 V put every cascode in deep triode
 vdda - (VDSAT + 50 mV) - VSG, about 0.85 V at tt and 0.45 V at ss_cold, which
 is what the vbcas replica of javel_ref provides.
 
+1.3 Sources moved to pfet_01v8_hvt
+----------------------------------
+
+The array's flicker noise set the dynamic range (95.9 dB at ss_hot against
+the 98 dB stretch row). pfet_01v8_hvt has a flicker coefficient of 1.2e41
+against 1.5e42, and one W/L 24/3.35 source at its current gives 291 pA of drain
+current noise over the band at ss_hot against 460 pA. Every PMOS whose gate
+is the gate line or vbp moved to hvt in one change: the 30 array sources, the
+7 replica sources, the vbk and vbcas half sources (MB1, MK1) and the four TIA
+bias mirrors. A device left in pfet_01v8 would see 45 to 70 mV more drive
+than the rest, and MB1 alone would pull vbcas toward ground. Sizes are
+unchanged. The gate line sits 45 to 70 mV lower, so the OTA output is now
+205 mV from ground at ss_cold (272 mV before). Single runs on the extracted
+array gave the following figures against those of the last CI run before
+the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - pfet_01v8
+     - pfet_01v8_hvt
+   * - Dynamic range at ss_hot (dB)
+     - 95.9
+     - 98.35
+   * - Array noise at code 7, tt (uVrms)
+     - 6.23
+     - 3.81
+   * - Unit sigma/mean, 30 samples, ss_hot and ss_cold (%)
+     - 0.30, 0.38
+     - 0.37, 0.46
+   * - OTA output from ground, ss_cold (mV)
+     - 272
+     - 205
+
+The unit mismatch rose although hvt's threshold coefficient is lower
+(5.5 against 5.856 mV x um), and stays inside the 0.55% design target. The
+cause was not split further.
+
 2. Reference
 ============
 
@@ -651,6 +690,21 @@ which is why it is an overload case. Both directions recover in the same
 number of clocks at each corner. Four clocks at code 5 leave the output
 7 mV short of its level at tt, while the virtual grounds are within 1 mV of
 theirs, so the four-code figures are not disturbed by the hold.
+
+5.10 Start-up reference point lost at ss_cold
+---------------------------------------------
+
+With hvt sources, the start-up bench's healthy operating point found no
+solution at ss_cold by gmin or source stepping, and ngspice's transient
+fallback left the array off (I_P near 10 pA). The healthy array current was
+then zero and settle_us read 1000 us, although the run from zero reached the
+reference within 0.07%. The same operating point had also lost the code at
+every corner (every unit on P with the clock low), which no figure showed. It
+now starts from the static benches' first solution (nodeset_static,
+nodeset_analog and analog_guess), and the run from zero sets driver_ic to 0,
+which the driver .ic lines of nodeset_static multiply, so every node still
+starts at zero. The bench reads 14.0 us at tt and 19.8 us at ss_cold (single
+runs, extracted array).
 
 6. Array layout
 ===============

@@ -378,7 +378,7 @@ C {devices/lab_pin.sym} 2220 600 0 0 {name=l89 lab=vssa}
 T {tail about 3.6 uA: the pair's thermal noise multiplies the full-scale output; crossover 1.3 MHz at tt} 2260 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 0 0 0 {name=M6
 L=2.0
-W=14.4
+W=13.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -393,10 +393,10 @@ C {devices/lab_pin.sym} 4420 30 0 0 {name=l90 lab=vg}
 C {devices/lab_pin.sym} 4380 0 0 1 {name=l91 lab=o1}
 C {devices/lab_pin.sym} 4420 -30 0 0 {name=l92 lab=vdda}
 C {devices/lab_pin.sym} 4420 0 0 0 {name=l93 lab=vdda}
-T {W/L 14.4/2 lvt: its gm sets the second pole, which sees vbp through RF} 4460 -20 0 0 0.2 0.2 {}
+T {W/L 13.2/2 lvt: the load current density, so no systematic offset; its gm sets the second pole, which sees vbp through RF} 4460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 600 0 0 {name=M7
 L=8.0
-W=48.0
+W=96.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -411,7 +411,7 @@ C {devices/lab_pin.sym} 4420 570 0 0 {name=l94 lab=vg}
 C {devices/lab_pin.sym} 4380 600 0 1 {name=l95 lab=vbo}
 C {devices/lab_pin.sym} 4420 630 0 0 {name=l96 lab=vssa}
 C {devices/lab_pin.sym} 4420 600 0 0 {name=l97 lab=vssa}
-T {sink 6x the bias diode: at 3x the loop kept 43 deg at ss, low R, 125 C and M4 fell into triode at ff, low R, 125 C} 4460 580 0 0 0.2 0.2 {}
+T {sink 12x the bias diode: at 3x the loop kept 43 deg at ss, low R, 125 C and M4 fell into triode at fs, 125 C} 4460 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5500 0 0 0 {name=RZ
 W=1
 L=75.0

@@ -404,7 +404,7 @@ T {3k: degeneration, 0.16 V} 1240 1240 0 0 0.15 0.15 {}
 T {Class-A output stage} -400 1540 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MO
 L=1
-W=150
+W=100
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -420,7 +420,7 @@ C {devices/lab_pin.sym} 20 1570 0 0 {name=p90 lab=od}
 C {devices/lab_pin.sym} -20 1600 0 1 {name=p91 lab=o1}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=p92 lab=vssa}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=p93 lab=vssa}
-T {W/L 150/1: VGS holds MNC2 saturated at 1.00 V, ss_hot} 40 1640 0 0 0.15 0.15 {}
+T {W/L 100/1: VGS holds MNC2 saturated at 1.00 V; 150/1 left 46 mV at ff, 125 C} 40 1640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=MPO
 L=4
 W=640
