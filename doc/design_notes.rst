@@ -140,6 +140,47 @@ to 91.4 dB at ss_cold, and the reference loop kept 65.6 degrees or more. A
 fourfold tail with the old filter kept 78.5 degrees, and an eightfold tail
 fell to 61.9 degrees at ff_cold.
 
+2.9 OTA second stage below the loads' current density
+-----------------------------------------------------
+
+After the move to hvt (1.3), the reference loop read 42.9 degrees at
+ss_lowres_hot and 52.8 degrees at ff_hot_lowres (7.2), and the op bench's
+wider margins (5.8) found the OTA's first-stage load M4 out of saturation at
+the hot crossings. Both came from the second stage. It was sized at 3 times
+the bias diode when the OTA tail was a quarter of today's (2.8), so M6 ran at
+less than half the loads' current density. M4's VSD is M6's VSG, which then
+sat well below the loads' VSG, which left M4 near triode and gave a
+systematic offset (I(R_ref) x R_ref / vref - 1 = -0.10% at tt). M6's gm sets
+the second pole at vg, which sees about 36 pF: the replica's gates and, through
+the 875 Ohm filter resistor, vbp with the array's gates and the filter's
+20 pF. On a copy of the refloop run at ss_lowres_hot, doubling M7 gave
+67.3 degrees, and doubling M6 with it 75.6 degrees but 61.8 degrees at
+ff_cold. With M7 at 6 times the bias diode, M4 had -34 mV at ff_hot_lowres
+with M6 at 1.5 times its width, and 19.6 mV at fs_hot with M6 unchanged.
+
+M7 is now 96/8 (12 times the bias diode, about 30 uA) and M6 13.2/2, at the
+loads' current density, so M4's VSD equals their VSG at every corner. The
+following table gives single runs (extracted array) before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - M7 24/8, M6 14.4/2
+     - M7 96/8, M6 13.2/2
+   * - Reference PM, least of the four corners (deg)
+     - 66.2 (ff_cold)
+     - 65.3 (ff_cold)
+   * - Reference PM, least of the eight crossings (deg)
+     - 42.9 (ss_lowres_hot)
+     - 70.1 (fs_cold)
+   * - I(R_ref) x R_ref / vref - 1, worst of corners and crossings (%)
+     - -0.41 (ff_hot_lowres)
+     - -0.024 (fs_hot)
+   * - Reference margin, least of corners and crossings (mV)
+     - -34.0 (M4, ff_hot_lowres)
+     - 59.5 (tail M5, ff_cold)
+
 3. Transimpedance amplifier
 ===========================
 
@@ -359,6 +400,22 @@ is 85.4 mV. The noise bench at code 7 gives a dynamic range of 98.35 dB at
 ss_hot, 99.69 dB at tt, 99.95 dB at ss_cold and 100.61 dB at ff_cold with
 50.9 pF, where ss_hot read 98.35 dB before. The sndr, typ, isi, edges, ramp
 and mismatch benches were not run again.
+
+3.10 Output cascode margin at fast, hot NMOS
+--------------------------------------------
+
+With the TIA devices in the op bench's margins (5.8), the output-side mirror
+cascode MNC2 had 56.0 mV at ss_hot (N, code 15), 42 mV at ff_hot_lowres and
+46.5 mV at ff_hot_highres. At code 0 on P (15 on N) the output NMOS MO
+carries the least current, about 200 uA, and its VGS is the first stage's
+output o1, which tops MNC2, the mirror MM2 and MM2's 3 kOhm degeneration.
+Fast NMOS at 125 C gives the least VGS. MNC1 and MNC2 went from 40/1 to 80/1,
+with their bias diode MNB from 20/1 to 40/1 at the same density, so e1 and e2
+stay where they were and the cascodes' VDSAT falls. MO went from 150/1 to
+100/1, which raises o1. The output pole falls with MO's gm, and the least TIA
+phase margin moved from 61.6 to 59.4 degrees (ss_lowres_hot), while the least
+gain margin rose from 11.5 to 13.1 dB (ss_cold). The least TIA margin is now
+62.0 mV at ss_lowres_hot (MM2) and 83.6 mV at ss_hot.
 
 4. Switch drivers and pointer
 =============================
@@ -981,8 +1038,9 @@ Cc = 50.9 pF.
 
 The reference loop has its least phase margin with low resistors
 (66.5 degrees at ss_lowres_hot and 68.1 at ff_hot_lowres, against 82.0 at
-ss_hot, in the first run). Its cause was not traced, and since the move to
-hvt the loop misses at both crossings (7.2).
+ss_hot, in the first run). After the move to hvt it missed at both
+crossings (7.2), because of the OTA's second stage (2.9). Section 7.3 gives
+every crossing with the final circuit.
 
 7.1 Source margin with slow transistors and low resistors
 ---------------------------------------------------------
@@ -1177,12 +1235,91 @@ After the array sources, the replica and the vbk and vbcas half sources moved
 to pfet_01v8_hvt, single refloop runs at the crossings (extracted array,
 schematic reference) read 42.9 degrees at ss_lowres_hot and 52.8 degrees at
 ff_hot_lowres, against the 55 degree row, where the first run read 66.5 and
-68.1 degrees. At ss_lowres_hot the loop crosses 0 dB at 306 kHz with
--137.1 degrees. The other crossings keep 55.7 degrees (sf_hot) or more, and
-single refloop runs at the sign-off corners read 66.2 degrees (ff_cold) to
-69.9 degrees (ss_cold). The TIA's Cc is outside this loop. The reference's compensation was not changed
-here, so both crossings stay in signoff/javel_crossings.toml and on
-signoff/pending.
+68.1 degrees. At ss_lowres_hot the loop crossed 0 dB at 306 kHz with
+-137.1 degrees. The other crossings kept 55.7 degrees (sf_hot) or more, and
+the sign-off corners 66.2 degrees (ff_cold) to 69.9 degrees (ss_cold). The
+cause was the OTA's second stage (2.9), which now runs at 12 times its bias
+diode. Both crossings, with the TIA's, stay in signoff/javel_crossings.toml
+with the loop and refloop benches.
+
+7.3 Crossings with the final circuit
+------------------------------------
+
+After the changes of 1.3, 2.9, 3.9 and 3.10, the op, loop, refloop and
+startup benches were run once more at every crossing (``signoff sim
+benches/crossings/crossings.toml op loop refloop startup``, extracted array,
+the same benches as ``make crossings``). Every row held. The following table
+gives the figures; the stack margin is the least over the array, the TIAs and
+the reference at codes 0, 7 and 15 and both clock phases (5.8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Stack margin (mV)
+     - OTA from rail (mV)
+     - Reference PM (deg)
+     - TIA PM (deg)
+     - TIA GM (dB)
+     - Start-up (us)
+   * - ss_lowres_cold
+     - 63.1
+     - 171.7
+     - 74.0
+     - 67.1
+     - 14.7
+     - 11.3
+   * - ss_lowres_hot
+     - 58.6
+     - 362.5
+     - 78.3
+     - 59.4
+     - 19.6
+     - 11.8
+   * - ff_hot_highres
+     - 74.3
+     - 450.9
+     - 77.1
+     - 69.7
+     - 17.1
+     - 12.7
+   * - ff_hot_lowres
+     - 63.8
+     - 408.8
+     - 77.2
+     - 60.3
+     - 19.0
+     - 11.8
+   * - sf_cold
+     - 68.5
+     - 177.0
+     - 73.0
+     - 73.1
+     - 13.3
+     - 12.1
+   * - sf_hot
+     - 66.2
+     - 373.3
+     - 80.0
+     - 65.2
+     - 17.9
+     - 12.5
+   * - fs_cold
+     - 81.9
+     - 254.6
+     - 70.1
+     - 73.1
+     - 13.9
+     - 11.5
+   * - fs_hot
+     - 73.8
+     - 452.6
+     - 77.2
+     - 65.3
+     - 18.6
+     - 12.2
+
+The reference error stayed within 0.024% and every code error under 0.009%.
 
 8. Run cost
 ===========
