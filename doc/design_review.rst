@@ -216,31 +216,53 @@ marked as not existing yet.
        588.6, and every published TIA phase margin was 17 to 21 degrees too
        high.
      - High
-     - @L1FIX@
-     - @L1COVER@
+     - Ti = iod / (1 - iod), in one include that the loop bench and a
+       known-answer deck share. The gain margin is printed beside the phase
+       margin and held by an own row of 10 dB. Read correctly, the TIA needed
+       more Miller capacitance at 125 C with low resistors (design notes 3.8,
+       3.9).
+     - tests/test_loop_gain.py (DC gain 434.8, phase and gain margins of
+       known loops, both orders, the old sign must miss, garbled input);
+       loop at every corner (``tia_phase_margin``, ``tia_gain_margin``) and
+       at three crossings in signoff/javel_crossings.toml
      - Yes
    * - L2
      - The fault that removes make-before-break was caught by isi at tt only
        (0.237% on the P whole-pattern figure), and the figure moved from
        0.030% to 0.0093% with the maximum step, so the catch was numerical.
      - High
-     - @L2FIX@
-     - @L2COVER@
+     - The isi transient runs at reltol 1e-4 and a 2 ns maximum step,
+       where two settings agree within 0.0008% at tt and 0.0002% at ss_hot.
+       The fault then reads 0.0044% to 0.0076%, so isi does not catch it; it
+       stays as a listed miss with its reason on signoff/pending, and the
+       edges row catches it.
+     - isi at every corner; the faults ``no_make_before_break``
+       (edges, caught) and ``no_make_before_break_isi`` (listed miss); design
+       notes 5.3 and 5.7
      - Yes
    * - L3
      - R_dump (4 um res_high_po) and C_dump (one 50 um MIM) were drawn with the
        generators' limits raised, outside the kit's rules, and no deck
        checked it.
      - Medium
-     - @L3FIX@
-     - @L3COVER@
+     - R_dump is drawn by the kit's 2.85 um generator with the same
+       squares (4.94 kOhm) and C_dump as four MIMs of 25 um (5.06 pF). No
+       generator limit is raised, and the schematic follows.
+     - signoff/javel_array.toml (DRC in both decks, LVS, the array's
+       row); design notes 6.2
      - Yes
    * - L4
      - Each dump gate line coupled 128.7 aF to ion and 69.8 aF to iop, and the
        end cells of the steering bank differed by up to 79% in one coupling.
      - Medium
-     - @L4FIX@
-     - @L4COVER@
+     - The dump gate line runs under the dump drain line, as far from the
+       ion line of its cell as from the iop line of the next, and dummy
+       steering cells close both ends of the bank. Over 30 switches the dump
+       gates couple 2206.9 aF to iop and 2184.8 aF to ion, and no coupling
+       varies by more than 1.37% across units.
+     - ``make couplings`` (scripts/gate_coupling.py with its tests),
+       part of ``make check``, holds each coupling's spread within 5%; the
+       coupling table of *Javel array layout*
      - Yes
    * - L5
      - The model adds the static .noise of the array, which counts every
@@ -273,8 +295,15 @@ marked as not existing yet.
        the margin row covers the array alone at code 7; the virtual-ground
        excursion budget of 60 mV is measured nowhere.
      - Low
-     - @L8FIX@
-     - @L8COVER@
+     - The op bench judges the TIA and reference devices with the array
+       at codes 0, 7 and 15 and both clock phases. The step bench measures
+       the virtual-ground excursion at the 4-code steps (row of 60 mV) and
+       prints the full-scale step as an overload with its recovery. The
+       wider margins led to the OTA and TIA changes of design notes 2.9 and
+       3.10.
+     - op at every corner and at the slow, low-resistor crossings
+       (``stack_margin``, 50 mV); step at every corner
+       (``step_excursion``)
      - Yes
 
 5. Findings on the plan beyond the specification
@@ -305,7 +334,8 @@ the five faults shown and their cover.
        change: the 30 array sources, the 7 replica sources, the vbk and
        vbcas half sources and the four TIA bias mirrors.
      - op at every corner and at both slow, low-resistor crossings
-       (``margin_mv``); @B1COVER@
+       (``margin_mv``); mismatch, noise, startup and refloop at every corner;
+       ``make crossings``
      - Yes
    * - B2
      - A full-scale step (0 to 15) gives about 110 mV at the virtual ground
@@ -315,7 +345,8 @@ the five faults shown and their cover.
      - The budget holds against the largest in-range step of the modulator
        (4 codes); the full-scale step is reported as an overload with its
        recovery.
-     - @B2COVER@
+     - step at every corner: ``step_excursion`` (60 mV) on the 4-code
+       steps; the full-scale excursion and recovery printed
      - Yes
    * - B3
      - A pop judged against zero fails by construction, since code 7 gives
