@@ -189,9 +189,9 @@ transistors and at their low corner with fast transistors.
 4. Electrical characteristics
 =============================
 
-Every figure of this section comes from one whole CI run of the same tree
-(``bash .ci/run`` on a fresh clone, which runs ``signoff run`` on every
-configuration in signoff/). Every transistor figure is simulated with the array
+Every figure of this section comes from one whole CI run (``bash .ci/run``
+on a fresh clone, which runs ``signoff run`` on every configuration in
+signoff/) of commit 14483a1, after which only documents changed. Every transistor figure is simulated with the array
 as its extracted layout (capacitance only) and the reference, drivers and TIAs
 as schematic netlists with estimated wire loads. The typ and ramp benches run
 javel_dwa, built by Verilator, in the loop. The SNDR comes from the
@@ -217,39 +217,39 @@ give the least and greatest of three mismatch samples.
    * - Dynamic range, 20 Hz to 20 kHz, unweighted, .noise estimate at code 7
        (dB)
      - >= 92
-     - 96.8
-     - 95.9
-     - 96.7
-     - 97.4
+     - 99.7
+     - 98.3
+     - 100.0
+     - 100.6
      - Transistors
      - Met
    * - ISI, unit charge after a 1 against after a 0 (%)
      - <= 0.2
-     - 0.010
-     - 0.036
-     - 0.024
-     - 0.011
+     - 0.0094
+     - 0.0067
+     - 0.0051
+     - 0.0066
      - Transistors
      - Met
    * - Unit current sigma/mean, 30 mismatch samples (%)
      - <= 0.7
      - n/a
-     - 0.30
-     - 0.38
+     - 0.37
+     - 0.46
      - n/a
      - Transistors
      - Met
    * - TIA phase margin, codes 0, 7 and 15, both TIAs (deg)
      - >= 55
-     - 84.6
-     - 85.2
-     - 94.0
-     - 81.3
+     - 70.1
+     - 68.9
+     - 77.5
+     - 68.7
      - Transistors
      - Met
    * - Supply current playing a -3 dBFS tone (mA)
      - <= 2.8
-     - 1.73
+     - 1.77
      - n/a
      - n/a
      - n/a
@@ -258,22 +258,22 @@ give the least and greatest of three mismatch samples.
    * - SNDR, 1 kHz at -3 dBFS, with mismatch (dB)
      - >= 88
      - n/a
-     - 90.2 to 90.3
-     - 91.3 to 91.4
+     - 92.1 to 92.3
+     - 93.8 to 94.2
      - n/a
      - Model
      - Met
    * - Model against transistors over the code ramp (% of 0.7 V)
      - <= 0.5
      - 0.157
-     - 0.141
-     - 0.107
-     - 0.139
+     - 0.376
+     - 0.092
+     - 0.174
      - Model and transistors
      - Met
    * - Tone amplitude error, whole channel with the pointer (%)
      - <= 2
-     - 0.27
+     - 0.15
      - n/a
      - n/a
      - n/a
@@ -281,41 +281,41 @@ give the least and greatest of three mismatch samples.
      - Met
    * - Code ramp span error, whole channel with the pointer (%)
      - <= 2
-     - 0.167
-     - 0.263
-     - 0.158
-     - 0.146
+     - 0.051
+     - 0.122
+     - 0.070
+     - 0.030
      - Transistors
      - Met
    * - Reference loop phase margin (deg)
      - >= 55
-     - 68.8
-     - 66.9
-     - 69.1
-     - 65.6
+     - 72.9
+     - 79.3
+     - 72.4
+     - 65.3
      - Transistors
      - Met
    * - Start-up to within 1% of vref / R_ref after a 10 us supply ramp (us)
      - <= 200
-     - 14.6
-     - 20.9
-     - 18.3
      - 11.7
+     - 13.0
+     - 12.2
+     - 10.8
      - Transistors
      - Met
    * - Dynamic range, stretch (dB)
      - >= 98
-     - 96.8
-     - 95.9
-     - 96.7
-     - 97.4
+     - 99.7
+     - 98.3
+     - 100.0
+     - 100.6
      - Transistors
-     - Missed, gates nothing
+     - Met
    * - SNDR, stretch (dB)
      - >= 95
      - n/a
-     - 90.2 to 90.3
-     - 91.3 to 91.4
+     - 92.1 to 92.3
+     - 93.8 to 94.2
      - n/a
      - Model
      - Missed, gates nothing
@@ -356,17 +356,47 @@ goes, so 1.62 V at 125 C and 1.98 V are not timed. The routed block is
 The dynamic range is a static .noise estimate at code 7 with the clock held
 high, because ngspice has no periodic noise analysis and its devices are
 silent in transient. One source of each unit then conducts all the time,
-which is 3 dB pessimistic for flicker noise. At tt the 7.14 uVrms of output
-noise splits into the array (6.23 uVrms), the TIA input pairs (2.60), the
-folding sources and mirrors (1.53), the feedback resistors (1.52) and the
-reference (0.81). The reference's noise multiplies the whole output at full
-signal, and at code 15 it adds 14.3 uVrms at ss_hot and 12.1 uVrms at ss_cold,
-which the model carries into the SNDR. The tone of the typ bench is -3 dBFS
-at 48 kHz, which fills the 256 fitted clocks with two whole cycles. A 1 kHz
-tone is left to the model.
+which is 3 dB pessimistic for flicker noise. The noise bench splits the
+output noise by device group, as given in the following table (uVrms, same
+run).
 
-The project holds the operating point to the rows of the following table,
-from the same run.
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Group
+     - tt
+     - ss_hot
+   * - Array sources
+     - 3.81
+     - 4.14
+   * - TIA input pairs
+     - 2.60
+     - 3.14
+   * - TIA folding sources and mirrors
+     - 1.53
+     - 2.12
+   * - Feedback resistors
+     - 1.52
+     - 1.92
+   * - Reference
+     - 0.65
+     - 0.82
+   * - Other
+     - 0.11
+     - 0.15
+   * - Total at code 7
+     - 5.13
+     - 5.99
+
+The reference's noise multiplies the whole output at full signal, and at
+code 15 it adds 9.8 uVrms at tt and 12.3 uVrms at ss_hot (block runs of the
+ramp bench), which the model carries into the SNDR. The tone of the typ bench
+is -3 dBFS at 48 kHz, which fills the 256 fitted clocks with two whole
+cycles. A 1 kHz tone is left to the model.
+
+The project holds the operating point and the loops to the rows of the
+following table, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -379,30 +409,45 @@ from the same run.
      - Where
    * - I(R_ref) x R_ref / vref - 1 (%)
      - within 1
-     - -0.104
-     - -0.120
+     - -0.009
+     - -0.012
      - ss_hot
    * - Reference OTA output from the nearer rail (mV)
      - >= 100
-     - 535
-     - 272
+     - 469
+     - 205
      - ss_cold
-   * - Least stack margin, sources, cascodes and switches, both clock phases
-       (mV)
+   * - Least stack margin of the array, TIAs and reference, codes 0, 7 and 15,
+       both clock phases (mV)
      - >= 50
-     - 81.7
-     - 69.4
-     - ss_hot
+     - 85.5
+     - 59.5
+     - ff_cold
    * - I_P, I_N and I_dump against the static code (%)
      - <= 1
+     - 0.003
      - 0.006
-     - 0.010
      - ss_hot
+   * - TIA gain margin, codes 0, 7 and 15, both TIAs (dB)
+     - >= 10
+     - 15.7
+     - 13.1
+     - ss_cold
    * - Cascode drain excursion through the switching edges (mV)
      - <= 100
-     - 46.8
-     - 57.3
+     - 39.3
+     - 48.4
      - ff_cold
+   * - Virtual-ground excursion at the four-code steps (mV)
+     - <= 60
+     - 36.6
+     - 47.9
+     - ss_hot
+
+The full-scale step, 0 to 15 and back, is an overload. It takes a virtual
+ground 187 mV (ss_cold) to 242 mV (ss_hot) off its level, and the
+differential output is back within 0.1% of full scale 4 clocks (ff_cold) to
+7 clocks (ss_cold) after the step.
 
 5. Typical performance curves
 =============================
@@ -457,9 +502,10 @@ is shown below.
    the steering bank and the three buses below it, R_dump and C_dump at the
    right.
 
-The array's figures are given in the following table, from a run of its own
-configuration (``signoff run signoff/javel_array.toml``) at tt, ss_hot and
-ff_cold, on the extracted layout without mismatch.
+The array's figures are given in the following table, from its own
+configuration (signoff/javel_array.toml) at tt, ss_hot and ff_cold in the CI
+run of section 4, on the extracted layout without mismatch, and from
+``make couplings`` on the same extraction.
 
 .. list-table::
    :header-rows: 1
@@ -486,8 +532,8 @@ the buses are described in *Javel array layout*, sections 1 to 3.
 7. Not yet met
 ==============
 
-Every binding row of the specification is met. The following table lists
-what is not met or not built.
+Every binding row of the specification is met, and so is the dynamic range's
+stretch row. The following table lists what is not met or not built.
 
 .. list-table::
    :header-rows: 1
@@ -495,12 +541,13 @@ what is not met or not built.
 
    * - Item
      - State
-   * - Dynamic range, stretch
-     - Missed, 95.9 dB at ss_hot against 98 dB. It gates nothing. The array's
-       flicker noise with sources near 80 um2 of gate sets it.
    * - SNDR, stretch
-     - Missed, 90.2 dB at ss_hot against 95 dB. It gates nothing. The
-       output noise at mid-scale and the reference noise at full signal set
-       it.
+     - Missed, 92.1 dB at ss_hot against 95 dB. It gates nothing. The
+       reference noise at full signal (12.3 uVrms at code 15, ss_hot) and the
+       output noise at mid-scale set it.
+   * - Planted fault aimed at ISI
+     - The fault that removes make-before-break reads 0.0049% to 0.0069% on
+       the ISI row, so that row does not catch it; the cascode drain
+       excursion row does. It is listed on signoff/pending.
    * - Reference, drivers and TIAs
      - Not drawn. They are simulated as schematics with estimated wire loads.

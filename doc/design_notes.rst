@@ -417,6 +417,13 @@ phase margin moved from 61.6 to 59.4 degrees (ss_lowres_hot), while the least
 gain margin rose from 11.5 to 13.1 dB (ss_cold). The least TIA margin is now
 62.0 mV at ss_lowres_hot (MM2) and 83.6 mV at ss_hot.
 
+The output stage is slower too. In the whole CI run after 3.9 and 3.10 the
+4-code step took the virtual ground 47.9 mV off its level at ss_hot (40.1 mV
+in single runs before 3.10), and the model agreement at ss_hot rose from
+0.141% to 0.376%, at the first clock edge after a code step, where the
+model's single pole and delay follow the transistors least well. Both rows
+hold. The shares of 3.9 and 3.10 in these moves were not separated.
+
 4. Switch drivers and pointer
 =============================
 
@@ -1327,10 +1334,10 @@ The reference error stayed within 0.024% and every code error under 0.009%.
 The following table gives the time of each bench in the last whole CI run on a
 fresh clone (8 cores, one ngspice thread a run), summed over its corners and
 samples and read from the times of the files in each run folder. The runs
-overlapped, so each is a little longer than alone. The whole run took 129
-CPU-minutes (user and system time of .ci/run), 43 minutes of wall time. The
-last whole run, on the final tree, gave the same figures in 118 CPU-minutes
-and 40 minutes.
+overlapped, so each is longer than alone. The whole run took 146 CPU-minutes
+(user and system time of .ci/run, 142.8 and 2.8 minutes) and 39 minutes of
+wall time, against 129 CPU-minutes in the run before the changes of 1.3, 2.9,
+3.8 to 3.10 and 5.7 to 5.10.
 
 .. list-table::
    :header-rows: 1
@@ -1341,79 +1348,80 @@ and 40 minutes.
      - Minutes
    * - ramp (135 clocks, then the model's block runs and the model)
      - 4
-     - 27.5
+     - 27.9
    * - sndr (block runs and four records of the model, 3 samples)
      - 6
-     - 20.2
+     - 20.6
    * - mismatch (30 samples at ss_hot and ss_cold, and the nominal corners)
      - 64
-     - 16.3
+     - 14.0
    * - typ (288 clocks, tt)
      - 1
-     - 8.5
-   * - isi (44 clocks)
+     - 9.6
+   * - isi (44 clocks, 2 ns and reltol 1e-4)
      - 4
-     - 4.2
+     - 9.4
+   * - step (41 clocks)
+     - 4
+     - 4.9
    * - loop (codes 0, 7 and 15)
      - 4
-     - 3.5
-   * - startup
+     - 3.8
+   * - startup (first solution, then 250 us from zero)
      - 4
-     - 3.3
+     - 2.9
+   * - op (codes 0, 7 and 15, both clock phases)
+     - 4
+     - 2.7
    * - flow (the pointer through OpenROAD)
      - 1
-     - 3.0
-   * - op
-     - 4
-     - 1.5
-   * - edges
-     - 4
-     - 1.3
+     - 2.3
    * - refloop
+     - 4
+     - 1.4
+   * - edges
      - 4
      - 1.3
    * - noise
      - 4
-     - 1.1
+     - 1.3
    * - logic (Verilator bench and Icarus reset test, with their builds)
      - 1
-     - 0.3
+     - 0.2
    * - Fault tia_pullup_half (sndr)
      - 6
-     - 25.9
+     - 40.0
    * - Fault no_make_before_break_isi (isi)
      - 4
-     - 8.2
+     - 17.1
    * - Fault noise_without_nodesets (noise)
      - 4
-     - 4.0
+     - 2.4
    * - Fault no_make_before_break (edges)
      - 4
-     - 2.3
+     - 2.2
    * - Fault dwa_modulo_16 (logic)
      - 1
      - 0.3
+   * - signoff/javel_crossings.toml (op, loop and refloop at three crossings)
+     - 9
+     - 6.1
    * - signoff/javel_array.toml (DRC, LVS, extraction, array bench, fault)
      - 3
      - under 0.5
-   * - signoff/javel_crossings.toml (op, loop and refloop at three corners)
-     - 9
-     - 5.5
 
-The javel_crossings.toml row is the sum of single runs of its benches at
-the crossings, made after loop and refloop joined it, and not from a whole CI
-run. One loop run at tt takes 66 to 75 CPU-seconds alone.
+signoff ran the six runs of the sndr fault side by side with the other
+faults, and they took 22 minutes of wall time. Two cores need at least
+73 minutes for the same CPU time, which stays inside CI's 120 minutes. The
+run was not repeated on a 2-core machine. The tighter isi transient (5.7)
+doubled the cost of isi and of its fault, and the crossings configuration
+grew from op at two crossings to op, loop and refloop at three (7.2).
 
-signoff ran the six runs of the sndr fault one after another, 26 minutes of
-wall time beside the other faults. Two cores need at least 65 minutes for the
-same CPU time, and that serial chain adds at most its own 26, which stays
-inside CI's 120 minutes. The run was not repeated on a 2-core machine.
-
-The benches changed since that run were timed alone, each by one
+Before that run, the changed benches were timed alone, each by one
 ``signoff sim`` at each corner (CPU seconds of the whole command, on a
 machine shared with other runs). They are given in the following table. The
 isi figures at tt and ss_hot are from the same deck run through ngspice
-directly (5.7).
+directly (5.7). One loop run at tt takes 66 to 75 CPU-seconds alone.
 
 .. list-table::
    :header-rows: 1
@@ -1448,13 +1456,6 @@ directly (5.7).
      - 51
      - 49
      - 3.9
-
-The op bench of signoff/javel_crossings.toml took 47 s at ss_lowres_hot and
-44 s at ss_lowres_cold. Against the table above, the isi bench and its fault
-add about 6 CPU-minutes, op about 2.5 with the crossings, and the new step
-bench about 4, so a whole run should take about 12 CPU-minutes more than the
-last one, near 130 to 141 CPU-minutes. No whole run was made with these
-changes.
 
 9. Pointer logic
 ================

@@ -32,10 +32,10 @@ The blocks are listed in the following table.
 
 | Block | Source | Contents |
 |---|---|---|
-| javel_ref | xschem/javel_ref.sch | Two-stage Miller OTA (3.6 uA tail), replica of 7 source-sized pfet_01v8 with lvt cascodes into R_ref = 3 x 3.5 kOhm, vbcas replica, always-on OTA bias, RC filter (875 Ohm, 20 pF), TIA bias outputs |
+| javel_ref | xschem/javel_ref.sch | Two-stage Miller OTA (3.6 uA tail), replica of 7 source-sized pfet_01v8_hvt with lvt cascodes into R_ref = 3 x 3.5 kOhm, vbcas replica, always-on OTA bias, RC filter (875 Ohm, 20 pF), TIA bias outputs |
 | javel_array | xschem/javel_array.sch, layout/javel_array.tcl | 30 pfet_01v8_hvt sources W/L 24/3.35 and lvt cascodes 24/0.5, each in two fingers, 90 lvt switches 4/0.35, R_dump 4.94 kOhm with 5 pF; drawn in common centroid (see Javel array layout) |
 | javel_drivers | xschem/javel_drivers.sch | Per unit a falling-edge and a rising-edge flop and NAND gating; a cross-coupled NOR overlap generator for make-before-break |
-| javel_tia | xschem/javel_tia.sch | NMOS-input folded cascode (1000/5 input devices), class-A output, Miller compensation, Rf = 3.5 kOhm, Cf = 45.6 pF; used twice |
+| javel_tia | xschem/javel_tia.sch | NMOS-input folded cascode (1000/5 input devices), class-A output, Miller compensation (50.9 pF), Rf = 3.5 kOhm, Cf = 45.6 pF; used twice |
 | javel_dac | spice/javel_dac.spice | The channel, with estimated wire loads |
 | javel_dwa | rtl/javel_dwa.sv | Modulo-15 pointer with registered sel[14:0], reset to pointer 0 |
 | Channel model | model/*.sv | Real-number SystemVerilog model of the channel, with parameters from block runs at the corner (see Javel channel model) |
@@ -43,63 +43,90 @@ The blocks are listed in the following table.
 ## 2. Results
 
 Every figure below comes from one whole CI run (`bash .ci/run` on a fresh
-clone, which runs `signoff run` on each configuration in signoff/). It took
-43 minutes on 8 cores and 129 CPU-minutes; the design notes give each
-bench's share. Two later whole runs, the last on the final tree, gave the same
-figures, the last in 40 minutes and 118 CPU-minutes. The array is its extracted layout (capacitance only, from
-`make pex`), and the reference, drivers and TIAs are schematic netlists with
-estimated wire loads on the routes between blocks. Each figure is the worst
-over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V,
--40 C) and ff_cold (1.98 V, -40 C), unless the row names fewer. The table
-lists the rows of the specification.
+clone, which runs `signoff run` on each configuration in signoff/), on the
+tree of commit 14483a1, after which only documents changed. It took 39 minutes on 8 cores and
+146 CPU-minutes; the design notes give each bench's share. The array is its
+extracted layout (capacitance only, from `make pex`), and the reference,
+drivers and TIAs are schematic netlists with estimated wire loads on the
+routes between blocks. Each figure is the worst over the corners tt (1.8 V,
+27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V,
+-40 C), unless the row names fewer. signoff labels these rows "on the
+schematic", after the blocks that stay schematic; the array in them is the
+extracted one. The table lists the rows of the specification.
 
 | Row | Limit | Result | Where | State |
 |---|---|---|---|---|
-| Dynamic range, 20 Hz to 20 kHz, .noise estimate at code 7 | >= 92 dB | 95.9 dB (97.4 dB at ff_cold) | ss_hot | met, extracted array |
-| ISI, unit charge after a 1 against after a 0 | <= 0.2 % | 0.036 % | ss_hot | met, extracted array |
-| Unit current sigma/mean, 30 mismatch samples | <= 0.7 % | 0.38 % (0.30 % at ss_hot) | ss_cold | met, extracted array |
-| TIA phase margin, codes 0, 7 and 15, both TIAs | >= 55 deg | 81.3 deg | ff_cold | met, extracted array |
-| Supply current playing a -3 dBFS tone | <= 2.8 mA | 1.73 mA | tt | met, extracted array |
-| SNDR, 1 kHz at -3 dBFS, 3 mismatch samples | >= 88 dB | 90.2 dB (91.3 dB at ss_cold) | ss_hot | met, model with parameters from the extracted array |
-| Model against transistors over the code ramp | <= 0.5 % | 0.157 % | tt | met, model and extracted array |
-| Tone amplitude error, whole channel with the pointer | <= 2 % | 0.27 % | tt | met, extracted array |
-| Code ramp span error, whole channel with the pointer | <= 2 % | 0.263 % | ss_hot | met, extracted array |
-| Reference loop phase margin | >= 55 deg | 65.6 deg | ff_cold | met, extracted array |
-| Start-up to 1 % of vref / R_ref after a 10 us ramp | <= 200 us | 20.9 us | ss_hot | met, extracted array |
+| Dynamic range, 20 Hz to 20 kHz, .noise estimate at code 7 | >= 92 dB | 98.3 dB (100.6 dB at ff_cold) | ss_hot | met, extracted array |
+| ISI, unit charge after a 1 against after a 0 | <= 0.2 % | 0.0094 % | tt | met, extracted array |
+| Unit current sigma/mean, 30 mismatch samples | <= 0.7 % | 0.46 % (0.37 % at ss_hot) | ss_cold | met, extracted array |
+| TIA phase margin, codes 0, 7 and 15, both TIAs | >= 55 deg | 68.7 deg | ff_cold | met, extracted array |
+| Supply current playing a -3 dBFS tone | <= 2.8 mA | 1.77 mA | tt | met, extracted array |
+| SNDR, 1 kHz at -3 dBFS, 3 mismatch samples | >= 88 dB | 92.1 dB (93.8 dB at ss_cold) | ss_hot | met, model with parameters from the extracted array |
+| Model against transistors over the code ramp | <= 0.5 % | 0.376 % | ss_hot | met, model and extracted array |
+| Tone amplitude error, whole channel with the pointer | <= 2 % | 0.15 % | tt | met, extracted array |
+| Code ramp span error, whole channel with the pointer | <= 2 % | 0.122 % | ss_hot | met, extracted array |
+| Reference loop phase margin | >= 55 deg | 65.3 deg | ff_cold | met, extracted array |
+| Start-up to 1 % of vref / R_ref after a 10 us ramp | <= 200 us | 13.0 us | ss_hot | met, extracted array |
 | Pointer bench and Icarus reset test failures | 0 | 0 | | met, RTL |
 | Pointer setup and hold slack, sky130hd slow and fast, 5 % derate | >= 0 ns | 77.2 ns setup, 0.297 ns hold | | met, routed |
 | Pointer routing violations | 0 | 0 | | met, routed |
-| Dynamic range, stretch | >= 98 dB | 95.9 dB | ss_hot | missed (stretch, gates nothing) |
-| SNDR, stretch | >= 95 dB | 90.2 dB | ss_hot | missed (stretch, gates nothing) |
+| Dynamic range, stretch | >= 98 dB | 98.3 dB | ss_hot | met (stretch) |
+| SNDR, stretch | >= 95 dB | 92.1 dB | ss_hot | missed (stretch, gates nothing) |
 
 The function tone of the typ bench is -3 dBFS at 48 kHz, the 6.144 MHz clock
 over 128. Two whole cycles then fill the 256 fitted clocks, so the fit is
 coherent and the run stays near 20 CPU-minutes. The 1 kHz tone of the SNDR
 row needs 6144 clocks a cycle, which only the model can play: the sndr bench
 simulates the blocks at the corner and sample, derives the model's parameters
-from them and plays four records of 307,200 clocks (20 Hz bins).
+from them and plays four records of 307,200 clocks (20 Hz bins). The model
+agreement at ss_hot is set by the first clock edge after a code step, where
+the model's single pole and delay follow the slower output stage least well.
 
-The project's own rows are listed in the following table, from the same run
-except the stack margins and the step excursion, which are from one
-single-bench run a corner made after it on the same tree with the margins of
-the TIAs and the reference added and the step bench new (design notes 5.8
-and 5.9).
+The project's own rows are listed in the following table, from the same run.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| I(R_ref) x R_ref / vref - 1 | within 1 % | -0.12 % | ss_hot |
-| Reference OTA output from the nearer rail | >= 100 mV | 272 mV | ss_cold |
-| Least stack margin of the array, TIAs and reference, codes 0, 7 and 15, both clock phases | >= 50 mV | 56.0 mV (TIA cascode) | ss_hot |
-| The same at 1.62 V, slow transistors, low resistors (signoff/javel_crossings.toml) | >= 50 mV | 58.5 mV (array source) | ss_lowres_hot |
-| I_P, I_N and I_dump against the static code (op, noise, loop, mismatch) | <= 1 % | 0.010 % | ss_hot |
-| Cascode drain excursion through the switching edges (edges bench) | <= 100 mV | 57.3 mV | ff_cold |
-| Virtual-ground excursion at the four-code steps 5 to 9 and back (step bench) | <= 60 mV | 40.1 mV | ss_hot |
+| I(R_ref) x R_ref / vref - 1 | within 1 % | -0.012 % | ss_hot |
+| Reference OTA output from the nearer rail | >= 100 mV | 205 mV | ss_cold |
+| Least stack margin of the array, TIAs and reference, codes 0, 7 and 15, both clock phases | >= 50 mV | 59.5 mV (reference OTA tail) | ff_cold |
+| I_P, I_N and I_dump against the static code (op, noise, loop, mismatch) | <= 1 % | 0.0062 % | ss_hot |
+| TIA gain margin, codes 0, 7 and 15, both TIAs | >= 10 dB | 13.1 dB | ss_cold |
+| Cascode drain excursion through the switching edges (edges bench) | <= 100 mV | 48.4 mV | ff_cold |
+| Virtual-ground excursion at the four-code steps 5 to 9 and back (step bench) | <= 60 mV | 47.9 mV | ss_hot |
 
-At tt the noise bench splits the 7.1 uVrms output noise at code 7 into the
-array (6.2 uVrms), the TIA input pairs (2.6), the folding sources and mirrors
-(1.5), the feedback resistors (1.5) and the reference (0.8). At code 15 the
-reference adds 14.3 uVrms at ss_hot, which the model carries into the SNDR
-because it multiplies the whole output at full signal.
+The full-scale step, 0 to 15 and back, is an overload: it takes a virtual
+ground up to 242 mV off its level at ss_hot, and the output is back within
+0.1 % of full scale after 4 to 7 clocks (651 ns at ff_cold to 1139 ns at
+ss_cold). The crossed corners that once missed a row have a configuration of
+their own, signoff/javel_crossings.toml (slow transistors with low resistors
+at -40 C and 125 C, fast transistors with low resistors at 125 C, all at
+1.62 V), whose figures from the same run are in the following table.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Least stack margin, codes 0, 7 and 15, both clock phases | >= 50 mV | 58.6 mV (array source) | ss_lowres_hot |
+| I(R_ref) x R_ref / vref - 1 | within 1 % | -0.022 % | ff_hot_lowres |
+| TIA phase margin | >= 55 deg | 59.4 deg | ss_lowres_hot |
+| TIA gain margin | >= 10 dB | 14.7 dB | ss_lowres_cold |
+| Reference loop phase margin | >= 55 deg | 74.0 deg | ss_lowres_cold |
+| I_P, I_N and I_dump against the static code | <= 1 % | 0.0082 % | ss_lowres_hot |
+
+The noise bench splits the output noise at code 7 by device group. The
+following table gives the split at tt and ss_hot in uVrms, from the same run.
+
+| Group | tt | ss_hot |
+|---|---|---|
+| Array sources | 3.81 | 4.14 |
+| TIA input pairs | 2.60 | 3.14 |
+| TIA folding sources and mirrors | 1.53 | 2.12 |
+| Feedback resistors | 1.52 | 1.92 |
+| Reference | 0.65 | 0.82 |
+| Other | 0.11 | 0.15 |
+| Total | 5.13 | 5.99 |
+
+At code 15 the reference adds 9.8 uVrms at tt and 12.3 uVrms at ss_hot
+(the model's block runs of the ramp bench), which the model carries into the
+SNDR because it multiplies the whole output at full signal.
 
 The drawn array has a configuration of its own, signoff/javel_array.toml, at
 tt, ss_hot and ff_cold. The same CI run gives the figures in the following
@@ -109,7 +136,8 @@ table, from the extracted layout without mismatch.
 |---|---|---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors | 0 | |
 | LVS against the schematic | match | match | |
-| I_P : I_N against 7 : 8 at code 7, array alone | within 1 % | 0.0018 % | ss_hot |
+| I_P : I_N against 7 : 8 at code 7, array alone | within 1 % | 0.0016 % | ss_hot |
+| Switch gate coupling to iop, ion and dump, spread over the units (`make couplings`) | within 5 % | 1.37 % | |
 | Planted fault: P/N drain strips swapped | caught | caught by LVS | |
 
 The planted faults of the channel configuration are listed in the following
@@ -117,17 +145,16 @@ table with the figures of the same run.
 
 | Fault | Row aimed at | Figure with the fault | State |
 |---|---|---|---|
-| Static benches without their driver nodesets | noise code check (1 %) | 46.7 % to 53.3 % | caught |
-| Make-before-break removed from the drivers | cascode drain excursion (100 mV) | 178 mV to 225 mV | caught |
-| The same, aimed at ISI | isi (0.2 %) | 0.0044 % to 0.0076 % with the settled isi transient (one run a corner, after this CI run) | not caught, listed on signoff/pending (design note 5.3) |
-| TIA output pull-up at half width | SNDR (88 dB) | 63.3 dB to 70.2 dB at ss_hot (THD -63 dB to -70 dB); ss_cold unchanged | caught |
+| Static benches without their driver nodesets | noise code check (1 %) | 46.7 % to 53.3 % at tt, ss_cold and ff_cold; 0.0062 % at ss_hot, where the latches fell right | caught |
+| Make-before-break removed from the drivers | cascode drain excursion (100 mV) | 172 mV to 217 mV | caught |
+| The same, aimed at ISI | isi (0.2 %) | 0.0049 % to 0.0069 % | not caught, listed on signoff/pending (design note 5.3) |
+| TIA output pull-up at half width | SNDR (88 dB) | 78.8 dB to 84.5 dB at ss_hot (THD -79 dB to -85 dB); ss_cold unchanged | caught |
 | Pointer wrapping modulo 16 | pointer bench failures (0) | 38,248 failures | caught |
 
-Every row of the specification and every part of it is built, and every
-binding row is met. signoff/pending, which CI prints and which lists anything
-not yet met or built with its reason, holds one row: the planted fault aimed
-at ISI, which the isi row does not catch once its transient is settled. The
-two stretch rows are missed and gate nothing.
+signoff/pending, which CI prints, lists what is not met or not built with its
+reason. It holds one row: the ISI-aimed make-before-break fault, which the
+settled isi transient does not catch (design note 5.3). The SNDR stretch row
+is missed and gates nothing.
 
 ## 3. Commands
 
