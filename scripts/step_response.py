@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+from isi_charge import charge
 from wrdata import TableError, read_table
 
 # Steps of benches/step.spice: name, codes, first array period at the new code
@@ -32,12 +33,7 @@ COLUMNS = ["time", "vgp", "vgn", "outp", "outn"]
 
 
 def mean(time, value, start, stop):
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 4:
-        raise TableError(f"fewer than 4 samples between {start:.4g} s and {stop:.4g} s")
-    grid = np.concatenate(([start], time[keep], [stop]))
-    values = np.interp(grid, time, value)
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)) / (stop - start))
+    return charge(time, value, start, stop) / (stop - start)
 
 
 def excursion(time, value, first, period, start, length):
