@@ -16,12 +16,8 @@ def device(name, model):
     return f"@m.{ARRAY}.x{name.lower()}.{model}"
 
 
-def lowest(target, value):
-    """ngspice's control language has no two-argument min."""
-    return f"let {target} = ({target} + {value} - abs({target} - {value})) / 2"
-
-
 def highest(target, value):
+    """ngspice's control language has no two-argument max."""
     return f"let {target} = ({target} + {value} + abs({target} - {value})) / 2"
 
 
