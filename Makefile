@@ -183,12 +183,23 @@ FORCE:
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
+# The channel's configuration runs in the foreground. The small ones run beside
+# it from the start, each with two cores and its log in build/check, and are
+# printed after it; their runs fit in the cores that its faults leave idle.
+CHECK_SIDE := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 check: all test couplings
 	@echo "== signoff/pending"; cat signoff/pending
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/check; rm -f build/check/*.status
+	@for config in $(CHECK_SIDE); do \
+	  ( $(SIGNOFF) run -j 2 $$config > build/check/$$(basename $$config .toml).log 2>&1; \
+	    echo $$? > build/check/$$(basename $$config .toml).status ) & \
+	done; \
+	$(SIGNOFF) run $(CONFIG); status=$$?; wait; \
+	for config in $(CHECK_SIDE); do \
+	  name=$$(basename $$config .toml); echo "== $$config"; cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Crossed corners
