@@ -578,6 +578,40 @@ foreach left [list $rail_left $rail_right] {
 }
 
 # ------------------------------------------------------------------------------
+# vdda straps and bar
+# ------------------------------------------------------------------------------
+# A metal4 strap stands over the gap between each pair of source columns, where
+# the outer source strips of both neighbours come down to the n-tap rows, and
+# drops a via array into every tap row of the grid. The straps hang from a
+# metal4 bar over the top dummy row. The bar joins both rails and carries the
+# vdda port at its centre, so the feed is symmetric about the array centre
+# like the units themselves.
+set strap_width    6.0
+set via_length     1.8
+set bar_bottom     [expr {$tap_rows(3) - 0.6}]
+
+proc via_array {x y length} {
+    set half [expr {$length / 2.0}]
+    rect metal1 [expr {$x - $half - 0.06}] [expr {$y - 0.185}] [expr {$x + $half + 0.06}] [expr {$y + 0.185}]
+    rect metal2 [expr {$x - $half - 0.1}] [expr {$y - 0.25}] [expr {$x + $half + 0.1}] [expr {$y + 0.25}]
+    rect metal3 [expr {$x - $half - 0.12}] [expr {$y - 0.28}] [expr {$x + $half + 0.12}] [expr {$y + 0.28}]
+    rect via1 [expr {$x - $half}] [expr {$y - 0.13}] [expr {$x + $half}] [expr {$y + 0.13}]
+    rect via2 [expr {$x - $half}] [expr {$y - 0.14}] [expr {$x + $half}] [expr {$y + 0.14}]
+    rect via3 [expr {$x - $half}] [expr {$y - 0.16}] [expr {$x + $half}] [expr {$y + 0.16}]
+}
+
+for {set k 0} {$k < $columns - 1} {incr k} {
+    set x [expr {[column_x $k] + $column_pitch / 2.0}]
+    rect metal4 [expr {$x - $strap_width / 2.0}] [expr {$tap_rows(0) - 0.4}] \
+                [expr {$x + $strap_width / 2.0}] $bar_bottom
+    foreach j {0 1 2 3 4} {
+        via_array $x $tap_rows($j) $via_length
+    }
+}
+rect metal4 $rail_left $bar_bottom [expr {$rail_right + $rail_width}] $rail_top
+set bar_center [expr {($rail_left + $rail_right + $rail_width) / 2.0}]
+
+# ------------------------------------------------------------------------------
 # R_dump and its decoupling
 # ------------------------------------------------------------------------------
 # R_dump stands beside the right rail, its lower end on the dump bus. C_dump is
@@ -634,7 +668,7 @@ foreach column $mim_columns {
 # ------------------------------------------------------------------------------
 # Ports, in the schematic's order
 # ------------------------------------------------------------------------------
-tag vdda  metal4 $rail_left [expr {$rail_top - 2.0}] [expr {$rail_left + $rail_width}] $rail_top 1
+tag vdda  metal4 [expr {$bar_center - 1.0}] [expr {$rail_top - 2.0}] [expr {$bar_center + 1.0}] $rail_top 1
 tag vssa  metal1 [expr {$res_x - 0.3}] [expr {$vssa_y - 0.2}] [expr {$res_x + 0.3}] [expr {$vssa_y + 0.2}] 2
 tag vbp   metal2 [expr {$vbp_x - 0.2}] [expr {$vbp_bar(1) + 1.0}] [expr {$vbp_x + 0.2}] [expr {$vbp_bar(1) + 2.0}] 3
 tag vbcas metal1 [expr {$rail_left + $rail_width + 0.4}] $vbcas_low [expr {$rail_left + $rail_width + 1.4}] $vbcas_high 4
