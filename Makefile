@@ -120,7 +120,9 @@ generated: xschem/javel_array.sch probes nodesets
 # ------------------------------------------------------------------------------
 # The benches probe array devices by their schematic names, which Magic's
 # extraction renumbers, so the extracted netlist is rewritten under those names.
-pex: build/pex/javel_array.spice
+SUPPLY    := build/pex/javel_array_supply.spice
+
+pex: build/pex/javel_array.spice $(SUPPLY)
 
 build/extracted/javel_array.spice: $(LAYOUT) build/spice/javel_array.spice
 	$(SIGNOFF) extract -D extracted= signoff/javel_array.toml javel_array
@@ -129,6 +131,18 @@ build/extracted/javel_array.spice: $(LAYOUT) build/spice/javel_array.spice
 build/pex/javel_array.spice: build/extracted/javel_array.spice scripts/pex_netlist.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) scripts/pex_netlist.py javel_array build/spice/javel_array.spice $< $@
+
+# vdda's resistance from Magic's extraction of a flattened copy of the array,
+# joined to the devices of the netlist above, for the drop bench
+build/supply/javel_array_flat.spice: $(LAYOUT) layout/javel_array_supply.tcl
+	@mkdir -p $(dir $@)
+	rm -f build/supply/*
+	cd build/supply && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/javel_array_supply.tcl) \
+	  < /dev/null > ../supply.log 2>&1
+	@test -s $@ || { tail -20 build/supply.log; exit 1; }
+
+$(SUPPLY): build/pex/javel_array.spice build/supply/javel_array_flat.spice scripts/supply_network.py
+	$(PYTHON) scripts/supply_network.py javel_array $< build/supply/javel_array_flat.spice $@
 
 # switch gate coupling to iop, ion and dump per unit, each within 5% over the units
 couplings: build/pex/javel_array.spice

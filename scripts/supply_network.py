@@ -1,0 +1,344 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# supply_network.py   Supply net resistance network for the drop bench
+# ------------------------------------------------------------------------------
+"""Writes the extracted array with the resistance of one supply net. The
+devices and capacitors come from the netlist under schematic names, the
+resistors of the net from Magic's resistance extraction of a flat copy, where
+each device terminal has a piece of its own. The fingers of one schematic
+device have their pieces joined. Two subcircuits are written: CELL_supply
+starts the network at the foot of each source strip, and CELL_contacts keeps
+the resistor that Magic puts between each finger's terminal and its strip."""
+
+import argparse
+import os
+import re
+import sys
+from collections import defaultdict
+
+# one thread, as for every simulation here
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy  # noqa: E402
+
+from pex_netlist import NetlistError, is_transistor, key, logical_lines, number, read_cell, split_parameters
+
+PIECE = re.compile(r"^(.*)\.[nt]\d+$")
+
+
+def base(net):
+    """The net that a piece belongs to."""
+    match = PIECE.match(net)
+    return match.group(1) if match else net
+
+
+def on_net(node, net):
+    return node == net or base(node) == net
+
+
+def read_flat(text, cell, net):
+    """Devices of the flat extraction and the resistors of one net."""
+    devices, resistors = [], []
+    inside = False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif not inside:
+            continue
+        elif keyword[0] == "x":
+            head, parameters = split_parameters(words[1:])
+            if len(head) < 3:
+                raise NetlistError(f"device with too few nets: {line!r}")
+            devices.append({"name": words[0], "nets": head[:-1], "model": head[-1], "parameters": parameters,
+                            "line": line})
+        elif keyword[0] == "r":
+            if len(words) != 4:
+                raise NetlistError(f"resistor is not NAME NODE NODE VALUE: {line!r}")
+            first, second = words[1:3]
+            value = number(words[3])
+            if value <= 0:
+                raise NetlistError(f"resistor without a positive value: {line!r}")
+            if on_net(first, net) and on_net(second, net):
+                resistors.append((first, second, value))
+            elif on_net(first, net) or on_net(second, net):
+                raise NetlistError(f"resistor joins {net} to another net: {line!r}")
+        elif keyword[0] == "c":
+            continue
+        else:
+            raise NetlistError(f"unexpected line in {cell}: {line!r}")
+    if not devices:
+        raise NetlistError(f"no devices in {cell}")
+    if not resistors:
+        raise NetlistError(f"no resistors on {net} in {cell}")
+    return devices, resistors
+
+
+def unpieced(device):
+    return dict(device, nets=[base(node) for node in device["nets"]])
+
+
+def roles(device, net):
+    """Terminal roles of a device on the net: drain and source by their other
+    net, since a finger may be drawn either way round, and the rest by place."""
+    nets = device["nets"]
+    found = {}
+    if is_transistor(device):
+        drain, gate, source, body = nets
+        for node, other in ((drain, source), (source, drain)):
+            if base(node) == net:
+                found[f"channel:{base(other)}"] = node
+        if base(gate) == net:
+            found["gate"] = gate
+        if base(body) == net:
+            found["body"] = body
+    else:
+        for index, node in enumerate(nets):
+            if base(node) == net:
+                found[f"pin{index}"] = node
+    return found
+
+
+class Pieces:
+    """Union-find over the network's nodes."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, first, second):
+        first, second = self.find(first), self.find(second)
+        if first != second:
+            self.parent[second] = first
+
+
+def terminals(schematic, flat, net):
+    """Per schematic device and role, the pieces of its fingers on the net."""
+    targets = {key(device): device["name"] for device in schematic}
+    found = defaultdict(list)
+    for device in flat:
+        plain = unpieced(device)
+        if is_transistor(plain) and plain["nets"][0] == plain["nets"][2]:
+            continue
+        if key(plain) not in targets:
+            raise NetlistError(f"extracted device matches no device of the netlist: {device['line']!r}")
+        for role, node in roles(device, net).items():
+            found[(targets[key(plain)], role)].append(node)
+    named = {targets[key(unpieced(device))] for device in flat
+             if key(unpieced(device)) in targets}
+    missing = sorted(device["name"] for device in schematic
+                     if device["name"] not in named and any(node == net for node in device["nets"]))
+    if missing:
+        raise NetlistError(f"devices on {net} with no extracted finger: {', '.join(missing)}")
+    return found
+
+
+def network(resistors, found, net, join_contacts):
+    """Joined pieces and the resistors left between them. With join_contacts,
+    a transistor terminal's piece with one resistor is joined to its strip."""
+    pieces = Pieces()
+    degree = defaultdict(int)
+    for first, second, _ in resistors:
+        degree[first] += 1
+        degree[second] += 1
+    contacts = []
+    if join_contacts:
+        for (_, role), nodes in found.items():
+            if not role.startswith("channel:"):
+                continue
+            for node in nodes:
+                if degree[node] == 1:
+                    resistor = next(entry for entry in resistors if node in entry[:2])
+                    pieces.join(resistor[0], resistor[1])
+                    contacts.append(resistor[2])
+    for nodes in found.values():
+        for node in nodes[1:]:
+            pieces.join(nodes[0], node)
+
+    joined = []
+    for first, second, value in resistors:
+        first, second = pieces.find(first), pieces.find(second)
+        if first != second:
+            joined.append((first, second, value))
+    return pieces, joined, contacts
+
+
+def resistances(joined, port, targets):
+    """Resistance from the port to each target node, the others open. Every
+    target must reach the port."""
+    nodes = sorted({node for entry in joined for node in entry[:2]} | {port} | set(targets))
+    neighbours = defaultdict(set)
+    for first, second, _ in joined:
+        neighbours[first].add(second)
+        neighbours[second].add(first)
+    reached = {port}
+    frontier = [port]
+    while frontier:
+        node = frontier.pop()
+        for other in neighbours[node] - reached:
+            reached.add(other)
+            frontier.append(other)
+    cut_off = sorted(node for node in targets if node not in reached)
+    if cut_off:
+        raise NetlistError(f"pieces not joined to the port: {', '.join(cut_off)}")
+
+    inner = [node for node in nodes if node in reached and node != port]
+    index = {node: position for position, node in enumerate(inner)}
+    conductance = numpy.zeros((len(inner), len(inner)))
+    for first, second, value in joined:
+        for node, other in ((first, second), (second, first)):
+            if node in index:
+                conductance[index[node], index[node]] += 1.0 / value
+                if other in index:
+                    conductance[index[node], index[other]] -= 1.0 / value
+    wanted = [node for node in targets if node != port]
+    result = {node: 0.0 for node in targets if node == port}
+    if wanted:
+        injected = numpy.zeros((len(inner), len(wanted)))
+        for column, node in enumerate(wanted):
+            injected[index[node], column] = 1.0
+        voltage = numpy.linalg.solve(conductance, injected)
+        for column, node in enumerate(wanted):
+            result[node] = voltage[index[node], column]
+    return result
+
+
+def device_nodes(found, pieces, net):
+    """Node of each device role, under a name of its own."""
+    nodes = {}
+    for (device, role), pieces_of in found.items():
+        representative = pieces.find(pieces_of[0])
+        nodes[(device, role)] = net if representative == pieces.find(net) else representative
+    return nodes
+
+
+def rewrite(device, nodes, net):
+    """A device line of the netlist with its terminals on the net moved to their
+    nodes."""
+    words = device["line"].split()
+    nets = list(device["nets"])
+    if is_transistor(device):
+        drain, gate, source, body = nets
+        if drain == net and source != net:
+            nets[0] = nodes.get((device["name"], f"channel:{source}"), net)
+        if source == net and drain != net:
+            nets[2] = nodes.get((device["name"], f"channel:{drain}"), net)
+        if gate == net:
+            nets[1] = nodes.get((device["name"], "gate"), net)
+        if body == net:
+            nets[3] = nodes.get((device["name"], "body"), net)
+    else:
+        for index, node in enumerate(nets):
+            if node == net:
+                nets[index] = nodes.get((device["name"], f"pin{index}"), net)
+    return " ".join([words[0], *nets, *words[1 + len(nets):]])
+
+
+def subcircuit(name, ports, devices, capacitors, joined, nodes, net):
+    def spice(node):
+        return node.replace(".", "_") if node != net else net
+
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    lines += [rewrite(device, {role: spice(node) for role, node in nodes.items()}, net) for device in devices]
+    lines += capacitors
+    lines += [f"R{index} {spice(first)} {spice(second)} {value:.6g}"
+              for index, (first, second, value) in enumerate(joined)]
+    lines.append(f".ends {name}")
+    return lines
+
+
+def build(cell, net, pex_text, flat_text, flat_cell):
+    ports, devices, capacitors = read_cell(pex_text, cell)
+    if net not in ports:
+        raise NetlistError(f"{net} is not a port of {cell}")
+    flat, resistors = read_flat(flat_text, flat_cell, net)
+    found = terminals(devices, flat, net)
+    if not any(node == net for entry in resistors for node in entry[:2]):
+        raise NetlistError(f"the network has no piece named {net} for the port")
+
+    result = {}
+    for suffix, join_contacts in (("supply", True), ("contacts", False)):
+        pieces, joined, contacts = network(resistors, found, net, join_contacts)
+        nodes = device_nodes(found, pieces, net)
+        ends = resistances(joined, net, set(nodes.values()))
+        resistance = {device: ends[node] for (device, role), node in nodes.items() if role.startswith("channel:")}
+        result[suffix] = {"lines": subcircuit(f"{cell}_{suffix}", ports, devices, capacitors, joined, nodes, net),
+                          "resistance": resistance, "contacts": contacts, "resistors": len(joined)}
+    return result
+
+
+def worst(resistance):
+    name = max(resistance, key=lambda device: resistance[device])
+    return name, resistance[name]
+
+
+def report(result):
+    lines = []
+    for suffix in ("supply", "contacts"):
+        resistance = result[suffix]["resistance"]
+        if not resistance:
+            raise NetlistError("no device draws current from the net")
+        name, value = worst(resistance)
+        least = min(resistance.values())
+        lines.append(f"{suffix}_resistors = {result[suffix]['resistors']}")
+        lines.append(f"{suffix}_least_ohm = {least:.4f}")
+        lines.append(f"{suffix}_worst_ohm = {value:.4f} ({name})")
+    contacts = result["supply"]["contacts"]
+    if contacts:
+        lines.append(f"contacts_joined = {len(contacts)} ({min(contacts):.3f} to {max(contacts):.3f} Ohm)")
+    return lines
+
+
+def write(path, result, cell, net, sources):
+    lines = ["* " + "-" * 78,
+             f"* {path.rsplit('/', 1)[-1]}   {cell} with the resistance of {net}",
+             "* " + "-" * 78,
+             f"* Generated by scripts/supply_network.py from {sources[0]} (devices and",
+             f"* capacitance) and {sources[1]} (resistance of {net}).",
+             ""]
+    for suffix in ("supply", "contacts"):
+        lines += result[suffix]["lines"]
+        lines.append("")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cell")
+    parser.add_argument("netlist", help="extracted netlist under schematic names")
+    parser.add_argument("flat", help="Magic's resistance extraction of the flattened cell")
+    parser.add_argument("output")
+    parser.add_argument("--net", default="vdda")
+    parser.add_argument("--flat-cell", help="subcircuit of the flat extraction (CELL_flat)")
+    args = parser.parse_args(argv)
+    try:
+        texts = []
+        for path in (args.netlist, args.flat):
+            try:
+                with open(path) as handle:
+                    texts.append(handle.read())
+            except OSError as error:
+                raise NetlistError(f"{path}: {error.strerror}") from None
+        result = build(args.cell, args.net, texts[0], texts[1], args.flat_cell or f"{args.cell}_flat")
+        lines = report(result)
+    except (NetlistError, numpy.linalg.LinAlgError) as error:
+        print(f"supply_network: {error}", file=sys.stderr)
+        return 1
+    write(args.output, result, args.cell, args.net, (args.netlist, args.flat))
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
