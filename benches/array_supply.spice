@@ -11,6 +11,9 @@ Javel array: full scale and unit currents with the drop on vdda
 
 .param unit=13.33u
 
+* The shifts sought are near 0.01%, below what the default tolerances hold.
+.option reltol=1e-7 vntol=1e-10 abstol=1e-15
+
 * supplies
 vdda vdda 0 {vdd}
 
@@ -89,12 +92,13 @@ echo full_scale_ideal_ua = $&full_scale_ideal_ua
 echo full_scale_shift_pct = $&full_scale_shift_pct
 echo contacts_full_scale_shift_pct = $&contacts_full_scale_shift_pct
 
-* unit currents, sources a and b
+* unit currents, sources a and b, read at the cascodes, since a source whose
+* fingers draw from separate pieces is split into one device for each
 let mean_shift = 0
 let contacts_mean_shift = 0
 foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   foreach copy ideal supply contacts
-    let unit_{$copy} = abs(@m.x{$copy}.xxmsa{$unit}.msky130_fd_pr__pfet_01v8_hvt[id]) + abs(@m.x{$copy}.xxmsb{$unit}.msky130_fd_pr__pfet_01v8_hvt[id])
+    let unit_{$copy} = abs(@m.x{$copy}.xxmca{$unit}.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.x{$copy}.xxmcb{$unit}.msky130_fd_pr__pfet_01v8_lvt[id])
   end
   let shift_{$unit} = 100 * (unit_supply / unit_ideal - 1)
   let contacts_shift_{$unit} = 100 * (unit_contacts / unit_ideal - 1)

@@ -5,10 +5,12 @@
 """Writes the extracted array with the resistance of one supply net. The
 devices and capacitors come from the netlist under schematic names, the
 resistors of the net from Magic's resistance extraction of a flat copy, where
-each device terminal has a piece of its own. The fingers of one schematic
-device have their pieces joined. Two subcircuits are written: CELL_supply
-starts the network at the foot of each source strip, and CELL_contacts keeps
-the resistor that Magic puts between each finger's terminal and its strip."""
+each device terminal has a piece of its own. A schematic device whose fingers
+draw from separate pieces is written once for each piece, with m set to that
+piece's share of the width, so that the pieces are not shorted together. Two
+subcircuits are written: CELL_supply starts the network at the foot of each
+source strip, and CELL_contacts keeps the resistor that Magic puts between
+each finger's terminal and its strip."""
 
 import argparse
 import os
@@ -132,8 +134,9 @@ def terminals(schematic, flat, net):
             continue
         if key(plain) not in targets:
             raise NetlistError(f"extracted device matches no device of the netlist: {device['line']!r}")
+        width = number(device["parameters"].get("w", "1"))
         for role, node in roles(device, net).items():
-            found[(targets[key(plain)], role)].append(node)
+            found[(targets[key(plain)], role)].append((node, width))
     named = {targets[key(unpieced(device))] for device in flat
              if key(unpieced(device)) in targets}
     missing = sorted(device["name"] for device in schematic
@@ -156,14 +159,11 @@ def network(resistors, found, net, join_contacts):
         for (_, role), nodes in found.items():
             if not role.startswith("channel:"):
                 continue
-            for node in nodes:
+            for node, _ in nodes:
                 if degree[node] == 1:
                     resistor = next(entry for entry in resistors if node in entry[:2])
                     pieces.join(resistor[0], resistor[1])
                     contacts.append(resistor[2])
-    for nodes in found.values():
-        for node in nodes[1:]:
-            pieces.join(nodes[0], node)
 
     joined = []
     for first, second, value in resistors:
@@ -214,42 +214,79 @@ def resistances(joined, port, targets):
 
 
 def device_nodes(found, pieces, net):
-    """Node of each device role, under a name of its own."""
+    """Each device role's nodes, with their shares of the device's width."""
+    port = pieces.find(net)
     nodes = {}
     for (device, role), pieces_of in found.items():
-        representative = pieces.find(pieces_of[0])
-        nodes[(device, role)] = net if representative == pieces.find(net) else representative
+        total = sum(width for _, width in pieces_of)
+        shares = defaultdict(float)
+        for piece, width in pieces_of:
+            node = pieces.find(piece)
+            shares[net if node == port else node] += width / total
+        nodes[(device, role)] = sorted(shares.items())
     return nodes
 
 
+def scaled(words, share):
+    """Parameter words with the multiplier scaled by a share."""
+    result, found = [], False
+    for word in words:
+        name, _, value = word.partition("=")
+        if name.lower() == "m" and value:
+            result.append(f"{name}={number(value) * share:.6g}")
+            found = True
+        else:
+            result.append(word)
+    if not found:
+        result.append(f"m={share:.6g}")
+    return result
+
+
 def rewrite(device, nodes, net):
-    """A device line of the netlist with its terminals on the net moved to their
-    nodes."""
+    """Lines for a device of the netlist, its terminals on the net moved to
+    their nodes; one line for each node of a split channel terminal."""
     words = device["line"].split()
     nets = list(device["nets"])
+    rest = words[1 + len(nets):]
+
+    def first(role):
+        return nodes[(device["name"], role)][0][0] if (device["name"], role) in nodes else net
+
+    split, position = [(net, 1.0)], None
     if is_transistor(device):
         drain, gate, source, body = nets
         if drain == net and source != net:
-            nets[0] = nodes.get((device["name"], f"channel:{source}"), net)
+            split, position = nodes.get((device["name"], f"channel:{source}"), split), 0
         if source == net and drain != net:
-            nets[2] = nodes.get((device["name"], f"channel:{drain}"), net)
+            split, position = nodes.get((device["name"], f"channel:{drain}"), split), 2
         if gate == net:
-            nets[1] = nodes.get((device["name"], "gate"), net)
+            nets[1] = first("gate")
         if body == net:
-            nets[3] = nodes.get((device["name"], "body"), net)
+            nets[3] = first("body")
     else:
         for index, node in enumerate(nets):
             if node == net:
-                nets[index] = nodes.get((device["name"], f"pin{index}"), net)
-    return " ".join([words[0], *nets, *words[1 + len(nets):]])
+                nets[index] = first(f"pin{index}")
+
+    if position is None or len(split) == 1:
+        if position is not None:
+            nets[position] = split[0][0]
+        return [" ".join([words[0], *nets, *rest])]
+    lines = []
+    for count, (node, share) in enumerate(split, 1):
+        nets[position] = node
+        lines.append(" ".join([f"{words[0]}_{count}", *nets, *scaled(rest, share)]))
+    return lines
 
 
 def subcircuit(name, ports, devices, capacitors, joined, nodes, net):
     def spice(node):
         return node.replace(".", "_") if node != net else net
 
+    renamed = {role: [(spice(node), share) for node, share in shares] for role, shares in nodes.items()}
     lines = [f".subckt {name} {' '.join(ports)}"]
-    lines += [rewrite(device, {role: spice(node) for role, node in nodes.items()}, net) for device in devices]
+    for device in devices:
+        lines += rewrite(device, renamed, net)
     lines += capacitors
     lines += [f"R{index} {spice(first)} {spice(second)} {value:.6g}"
               for index, (first, second, value) in enumerate(joined)]
@@ -270,8 +307,9 @@ def build(cell, net, pex_text, flat_text, flat_cell):
     for suffix, join_contacts in (("supply", True), ("contacts", False)):
         pieces, joined, contacts = network(resistors, found, net, join_contacts)
         nodes = device_nodes(found, pieces, net)
-        ends = resistances(joined, net, set(nodes.values()))
-        resistance = {device: ends[node] for (device, role), node in nodes.items() if role.startswith("channel:")}
+        ends = resistances(joined, net, {node for shares in nodes.values() for node, _ in shares})
+        resistance = {device: sum(share * ends[node] for node, share in shares)
+                      for (device, role), shares in nodes.items() if role.startswith("channel:")}
         result[suffix] = {"lines": subcircuit(f"{cell}_{suffix}", ports, devices, capacitors, joined, nodes, net),
                           "resistance": resistance, "contacts": contacts, "resistors": len(joined)}
     return result
