@@ -162,7 +162,8 @@ def network(resistors, found, net, join_contacts):
             for node, _ in nodes:
                 if degree[node] == 1:
                     resistor = next(entry for entry in resistors if node in entry[:2])
-                    pieces.join(resistor[0], resistor[1])
+                    strip = resistor[1] if resistor[0] == node else resistor[0]
+                    pieces.join(strip, node)
                     contacts.append(resistor[2])
 
     joined = []
