@@ -144,7 +144,8 @@ build/supply/javel_array_flat.spice: $(LAYOUT) layout/javel_array_supply.tcl
 $(SUPPLY): build/pex/javel_array.spice build/supply/javel_array_flat.spice scripts/supply_network.py
 	$(PYTHON) scripts/supply_network.py javel_array $< build/supply/javel_array_flat.spice $@
 
-# switch gate coupling to iop, ion and dump per unit, each within 5% over the units
+# each switch gate's coupling to iop, ion and dump, A and B apart, within 5% over
+# the units, and A minus B of every unit
 couplings: build/pex/javel_array.spice
 	$(PYTHON) scripts/gate_coupling.py $< --max-spread 5
 

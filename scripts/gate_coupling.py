@@ -2,9 +2,12 @@
 # ------------------------------------------------------------------------------
 # gate_coupling.py   Switch gate coupling per unit from the extraction
 # ------------------------------------------------------------------------------
-"""Sums the extracted capacitance from each unit's switch gate lines (sources
-a and b together) to iop, ion and dump, and gives each coupling's spread over
-the units as (max - min) / mean. Every coupling must be in the netlist."""
+"""Gives the extracted capacitance from each switch's gate line to iop, ion and
+dump, for sources a and b of every unit separately, and A minus B of each unit.
+One switch moves at each edge and the gates of A and B move oppositely, so
+each switch's coupling must match over the units on its own. The spread of a
+coupling over the units is (max - min) / mean. Every coupling must be in the
+netlist."""
 
 import argparse
 import sys
@@ -14,6 +17,7 @@ from pex_netlist import NetlistError, logical_lines, number
 BUSES = ("iop", "ion", "dump")
 COLUMNS = [("d", "iop"), ("d", "ion"), ("p", "iop"), ("n", "ion"), ("p", "ion"), ("n", "iop"),
            ("d", "dump"), ("p", "dump"), ("n", "dump")]
+SOURCES = ("a", "b")
 
 
 def read_couplings(text):
@@ -32,22 +36,26 @@ def read_couplings(text):
     return couplings
 
 
-def unit_table(couplings, units):
-    """Per unit and column, the coupling of both sources' gate lines in F."""
-    table = []
-    for unit in range(units):
-        row = []
-        for gate, bus in COLUMNS:
-            total = 0.0
-            for source in "ab":
+def switch_table(couplings, units):
+    """Per source, unit and column, the coupling of one switch's gate line in F."""
+    tables = {}
+    for source in SOURCES:
+        table = []
+        for unit in range(units):
+            row = []
+            for gate, bus in COLUMNS:
                 net = f"g{gate}{source}[{unit}]"
                 value = couplings.get(frozenset((net, bus)))
                 if value is None:
                     raise NetlistError(f"no capacitance between {net} and {bus}")
-                total += value
-            row.append(total)
-        table.append(row)
-    return table
+                row.append(value)
+            table.append(row)
+        tables[source] = table
+    return tables
+
+
+def difference(tables):
+    return [[a - b for a, b in zip(row_a, row_b)] for row_a, row_b in zip(tables["a"], tables["b"])]
 
 
 def spread_pct(values):
@@ -57,13 +65,15 @@ def spread_pct(values):
     return 100.0 * (max(values) - min(values)) / mean
 
 
-def spreads(table):
-    return [spread_pct([row[index] for row in table]) for index in range(len(COLUMNS))]
+def spreads(tables):
+    """Spread of every switch's column, keyed by source and column."""
+    return {(source, column): spread_pct([row[column] for row in tables[source]])
+            for source in SOURCES for column in range(len(COLUMNS))}
 
 
 def worst(spread):
-    index = max(range(len(spread)), key=lambda column: spread[column])
-    return index, spread[index]
+    name = max(sorted(spread), key=lambda item: spread[item])
+    return name, spread[name]
 
 
 def label(column):
@@ -71,19 +81,32 @@ def label(column):
     return f"g{gate}-{bus}"
 
 
-def report(table, spread):
-    lines = ["unit " + "".join(f"{label(column):>10}" for column in range(len(COLUMNS))) + "   (aF, a + b)"]
+def section(title, table):
+    lines = [f"{title:<5}" + "".join(f"{label(column):>10}" for column in range(len(COLUMNS))) + "   (aF)"]
     for unit, row in enumerate(table):
         lines.append(f"{unit:>4} " + "".join(f"{value * 1e18:>10.1f}" for value in row))
     lines.append("mean " + "".join(f"{sum(row[column] for row in table) / len(table) * 1e18:>10.1f}"
                                    for column in range(len(COLUMNS))))
-    lines.append("sprd " + "".join(f"{value:>9.2f}%" for value in spread))
-    index, value = worst(spread)
-    lines.append(f"worst_spread_pct = {value:.3f} ({label(index)})")
-    dump_iop = sum(row[0] for row in table)
-    dump_ion = sum(row[1] for row in table)
-    lines.append(f"dump_gates_iop_af = {dump_iop * 1e18:.1f}")
-    lines.append(f"dump_gates_ion_af = {dump_ion * 1e18:.1f}")
+    return lines
+
+
+def report(tables, spread):
+    lines = []
+    for source in SOURCES:
+        lines += section(source.upper(), tables[source])
+        lines.append("sprd " + "".join(f"{spread[(source, column)]:>9.2f}%" for column in range(len(COLUMNS))))
+        lines.append("")
+    lines += section("A-B", difference(tables))
+    lines.append("")
+    for source in SOURCES:
+        (_, column), value = worst({item: spread[item] for item in spread if item[0] == source})
+        lines.append(f"worst_spread_{source}_pct = {value:.3f} ({label(column)})")
+    (source, column), value = worst(spread)
+    lines.append(f"worst_spread_pct = {value:.3f} ({source.upper()} {label(column)})")
+    for bus in ("iop", "ion"):
+        column = COLUMNS.index(("d", bus))
+        total = sum(row[column] for source in SOURCES for row in tables[source])
+        lines.append(f"dump_gates_{bus}_af = {total * 1e18:.1f}")
     return "\n".join(lines)
 
 
@@ -99,16 +122,16 @@ def main(argv=None):
                 text = handle.read()
         except OSError as error:
             raise NetlistError(f"{args.netlist}: {error.strerror}") from None
-        table = unit_table(read_couplings(text), args.units)
-        spread = spreads(table)
+        tables = switch_table(read_couplings(text), args.units)
+        spread = spreads(tables)
     except NetlistError as error:
         print(f"gate_coupling: {error}", file=sys.stderr)
         return 1
-    print(report(table, spread))
-    index, value = worst(spread)
+    print(report(tables, spread))
+    (source, column), value = worst(spread)
     if args.max_spread is not None and value > args.max_spread:
-        print(f"gate_coupling: {label(index)} spreads {value:.2f}% over the units, above {args.max_spread}%",
-              file=sys.stderr)
+        print(f"gate_coupling: {source.upper()} {label(column)} spreads {value:.2f}% over the units, "
+              f"above {args.max_spread}%", file=sys.stderr)
         return 1
     return 0
 

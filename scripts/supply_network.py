@@ -140,7 +140,8 @@ def terminals(schematic, flat, net):
     named = {targets[key(unpieced(device))] for device in flat
              if key(unpieced(device)) in targets}
     missing = sorted(device["name"] for device in schematic
-                     if device["name"] not in named and any(node == net for node in device["nets"]))
+                     if device["name"] not in named and any(node == net for node in device["nets"])
+                     and not (is_transistor(device) and device["nets"][0] == device["nets"][2]))
     if missing:
         raise NetlistError(f"devices on {net} with no extracted finger: {', '.join(missing)}")
     return found

@@ -53,8 +53,34 @@ def test_capacitors_kept_and_dummy_dropped(tmp_path):
     assert "Cw0 iop vssa 2.5e-15" in text
     assert "Cw1 ns0 vdda 1.25e-15" in text
     assert "X2 " not in text
-    assert "1 shorted dummies" in text
+    assert "1 shorted dummies\n* on their body net are left out and 1 on signal nets kept" in text
     assert "XRD vssa iop vssa sky130_fd_pr__res_high_po" in text
+
+
+def test_dummy_on_a_signal_net_kept(tmp_path):
+    _, text = run(tmp_path)
+    words, parameters = device(text, "XDUMMY0")
+    assert words[1:6] == ["iop", "vdda", "iop", "vdda", "sky130_fd_pr__pfet_01v8_lvt"]
+    assert float(parameters["w"]) == 4
+    # the source keeps its own 0.58 and 4.29 of the net's 2.36 and 16.58
+    assert float(parameters["ad"]) == pytest.approx(0.58)
+    assert float(parameters["as"]) == pytest.approx(0.58)
+    assert float(parameters["pd"]) == pytest.approx(4.29)
+    assert float(parameters["ps"]) == pytest.approx(4.29)
+    assert "XDUMMY1" not in text
+
+
+def test_dummy_diffusion_below_the_devices_own_fails(tmp_path):
+    extracted = (CASES / "extracted.spice").read_text().replace("as=2.36 ps=16.58", "as=1.5 ps=16.58")
+    status, _ = run(tmp_path, extracted_text=extracted)
+    assert status == 1
+
+
+def test_dummy_with_every_terminal_on_a_signal_net_kept(tmp_path):
+    extracted = (CASES / "extracted.spice").read_text().replace("X5 iop vdda iop vdda", "X5 iop iop iop vdda")
+    _, text = run(tmp_path, extracted_text=extracted)
+    words, _ = device(text, "XDUMMY0")
+    assert words[1:5] == ["iop", "iop", "iop", "vdda"]
 
 
 def test_switch_on_wrong_net_fails(tmp_path):
