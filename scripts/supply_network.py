@@ -175,9 +175,10 @@ def network(resistors, found, net, join_contacts):
     return pieces, joined, contacts
 
 
-def resistances(joined, port, targets):
-    """Resistance from the port to each target node, the others open. Every
-    target must reach the port."""
+def resistances(joined, port, targets, loads=None):
+    """Resistance from the port to each target node, the others open, and
+    with loads (node to current drawn) the voltage below the port at every
+    target. Every target must reach the port."""
     nodes = sorted({node for entry in joined for node in entry[:2]} | {port} | set(targets))
     neighbours = defaultdict(set)
     for first, second, _ in joined:
@@ -205,14 +206,19 @@ def resistances(joined, port, targets):
                     conductance[index[node], index[other]] -= 1.0 / value
     wanted = [node for node in targets if node != port]
     result = {node: 0.0 for node in targets if node == port}
+    drop = {node: 0.0 for node in targets if node == port}
     if wanted:
-        injected = numpy.zeros((len(inner), len(wanted)))
+        injected = numpy.zeros((len(inner), len(wanted) + 1))
         for column, node in enumerate(wanted):
             injected[index[node], column] = 1.0
+        for node, amps in (loads or {}).items():
+            if node != port:
+                injected[index[node], -1] += amps
         voltage = numpy.linalg.solve(conductance, injected)
         for column, node in enumerate(wanted):
             result[node] = voltage[index[node], column]
-    return result
+            drop[node] = voltage[index[node], -1]
+    return (result, drop) if loads is not None else result
 
 
 def device_nodes(found, pieces, net):
@@ -296,7 +302,7 @@ def subcircuit(name, ports, devices, capacitors, joined, nodes, net):
     return lines
 
 
-def build(cell, net, pex_text, flat_text, flat_cell):
+def build(cell, net, pex_text, flat_text, flat_cell, current=13.33e-6):
     ports, devices, capacitors = read_cell(pex_text, cell)
     if net not in ports:
         raise NetlistError(f"{net} is not a port of {cell}")
@@ -309,11 +315,16 @@ def build(cell, net, pex_text, flat_text, flat_cell):
     for suffix, join_contacts in (("supply", True), ("contacts", False)):
         pieces, joined, contacts = network(resistors, found, net, join_contacts)
         nodes = device_nodes(found, pieces, net)
-        ends = resistances(joined, net, {node for shares in nodes.values() for node, _ in shares})
-        resistance = {device: sum(share * ends[node] for node, share in shares)
-                      for (device, role), shares in nodes.items() if role.startswith("channel:")}
+        channels = {device: shares for (device, role), shares in nodes.items() if role.startswith("channel:")}
+        loads = defaultdict(float)
+        for shares in channels.values():
+            for node, share in shares:
+                loads[node] += current * share
+        ends, below = resistances(joined, net, {node for shares in nodes.values() for node, _ in shares}, loads)
+        resistance = {device: sum(share * ends[node] for node, share in shares) for device, shares in channels.items()}
+        drop = {device: sum(share * below[node] for node, share in shares) for device, shares in channels.items()}
         result[suffix] = {"lines": subcircuit(f"{cell}_{suffix}", ports, devices, capacitors, joined, nodes, net),
-                          "resistance": resistance, "contacts": contacts, "resistors": len(joined)}
+                          "resistance": resistance, "drop": drop, "contacts": contacts, "resistors": len(joined)}
     return result
 
 
@@ -333,6 +344,11 @@ def report(result):
         lines.append(f"{suffix}_resistors = {result[suffix]['resistors']}")
         lines.append(f"{suffix}_least_ohm = {least:.4f}")
         lines.append(f"{suffix}_worst_ohm = {value:.4f} ({name})")
+        drop = result[suffix]["drop"]
+        name, value = worst(drop)
+        lines.append(f"{suffix}_drop_least_mv = {min(drop.values()) * 1e3:.4f}")
+        lines.append(f"{suffix}_drop_mean_mv = {sum(drop.values()) / len(drop) * 1e3:.4f}")
+        lines.append(f"{suffix}_drop_worst_mv = {value * 1e3:.4f} ({name})")
     contacts = result["supply"]["contacts"]
     if contacts:
         lines.append(f"contacts_joined = {len(contacts)} ({min(contacts):.3f} to {max(contacts):.3f} Ohm)")
@@ -361,6 +377,8 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--net", default="vdda")
     parser.add_argument("--flat-cell", help="subcircuit of the flat extraction (CELL_flat)")
+    parser.add_argument("--current", type=float, default=13.33e-6,
+                        help="current of each device drawing on the net, for the printed drop (A)")
     args = parser.parse_args(argv)
     try:
         texts = []
@@ -370,7 +388,7 @@ def main(argv=None):
                     texts.append(handle.read())
             except OSError as error:
                 raise NetlistError(f"{path}: {error.strerror}") from None
-        result = build(args.cell, args.net, texts[0], texts[1], args.flat_cell or f"{args.cell}_flat")
+        result = build(args.cell, args.net, texts[0], texts[1], args.flat_cell or f"{args.cell}_flat", args.current)
         lines = report(result)
     except (NetlistError, numpy.linalg.LinAlgError) as error:
         print(f"supply_network: {error}", file=sys.stderr)

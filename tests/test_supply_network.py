@@ -10,13 +10,13 @@ import supply_network
 CASES = pathlib.Path(__file__).parent / "cases" / "supply"
 
 
-def run(tmp_path, capsys, flat_text=None, netlist_text=None):
+def run(tmp_path, capsys, flat_text=None, netlist_text=None, extra=()):
     netlist = tmp_path / "strip.spice"
     flat = tmp_path / "strip_flat.spice"
     netlist.write_text(netlist_text or (CASES / "strip.spice").read_text())
     flat.write_text(flat_text or (CASES / "strip_flat.spice").read_text())
     output = tmp_path / "strip_supply.spice"
-    status = supply_network.main(["strip", str(netlist), str(flat), str(output)])
+    status = supply_network.main(["strip", str(netlist), str(flat), str(output), *extra])
     text = output.read_text() if output.exists() else ""
     return status, capsys.readouterr().out, text
 
@@ -46,6 +46,21 @@ def test_ladder_with_bypass(tmp_path, capsys):
     assert figure(output, "contacts_joined").startswith("4 (20.000 to 20.000 Ohm)")
 
 
+def test_drop_along_a_plain_ladder(tmp_path, capsys):
+    # without the bypass: 2 mA through R0, 1 mA through R1, 0.5 mA through R2
+    text = flat_case().replace("R3 vdda.n3 vdda 1.41\n", "")
+    status, output, _ = run(tmp_path, capsys, flat_text=text, extra=("--current", "1e-3"))
+    assert status == 0
+    assert float(figure(output, "supply_drop_least_mv")) == pytest.approx(0.94, abs=1e-4)
+    worst = figure(output, "supply_drop_worst_mv")
+    assert worst.endswith("(XMS1)")
+    # half at n2 (0.94 + 0.47) and half at n3 (1.41 + 0.235)
+    assert float(worst.split()[0]) == pytest.approx((1.41 + 1.645) / 2, abs=1e-4)
+    assert float(figure(output, "supply_drop_mean_mv")) == pytest.approx((0.94 + 1.5275) / 2, abs=1e-4)
+    # the contacts carry 0.5 mA each through 20 Ohm
+    assert float(figure(output, "contacts_drop_least_mv")) == pytest.approx(10.94, abs=1e-4)
+
+
 def test_worst_in_either_order(tmp_path, capsys):
     swapped = flat_case().replace("vbp ns0", "vbp nsX").replace("ns0 vbp", "nsX vbp")
     swapped = swapped.replace("vbp ns1", "vbp ns0").replace("ns1 vbp", "ns0 vbp")
@@ -53,6 +68,7 @@ def test_worst_in_either_order(tmp_path, capsys):
     status, output, _ = run(tmp_path, capsys, flat_text=swapped)
     assert status == 0
     assert figure(output, "supply_worst_ohm").endswith("(XMS0)")
+    assert figure(output, "supply_drop_worst_mv").endswith("(XMS0)")
     assert float(figure(output, "supply_least_ohm")) == pytest.approx(0.47 * 2.35 / 2.82, abs=1e-4)
 
 
