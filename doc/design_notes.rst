@@ -922,6 +922,89 @@ The first sign-off run after the bank was rewritten could not apply
 tests/faults/pair_drains_swapped.patch, because the lines it changes had moved
 and lost an indent. The patch was written again against the new lines.
 
+6.16 Supply drop on the n-tap rows
+----------------------------------
+
+Each source row drew its 200 uA along an n-tap row whose metal1 is 0.37 um
+wide and runs the width of the grid, fed from the metal4 rails at its two ends
+by one cut of each via. With the resistance of the drawn vdda net (section 6.17) the
+array_supply bench gave, on that layout, full scale 1.46% low at tt, 1.23% at
+ss_hot and 1.70% at ff_cold, and a worst unit 0.122%, 0.105% and 0.143% off
+the mean shift, against limits of 0.1% and 0.05%. The network dropped 1.39 to
+2.03 mV at the sources with 13.33 uA in each. Metal4 straps now stand over the
+16 gaps between source columns with a via array into every tap row, and hang
+from a metal4 bar over the top dummy row that joins both rails and carries the
+vdda port at its centre. Full scale moves by 0.035% to 0.049% and the worst
+unit by 0.010% to 0.014% (sign-off run of the array's configuration), and the
+drop is 35 to 55 uV. The planted fault no_vdda_straps takes the straps out
+again.
+
+6.17 Source contacts in the resistance extraction
+-------------------------------------------------
+
+Magic's resistance extraction of the flat array puts each source finger's
+terminal at the middle of the finger, 22.9 Ohm from the foot of its strip,
+mostly the strip's licon row at 585 Ohm a contact in Magic's rules. With
+these resistors the drawn straps still moved full scale by 0.16% to 0.22%,
+although the unit spread stayed at 0.010% to 0.013%. The resistance is the
+same in every source and in a replica source drawn by the same generator, so
+it does not move the array against the reference, while the bench's bias
+diode and replica are schematic devices without it. The network of the rows
+now starts at the foot of each strip, and a second copy with the contact
+resistors is simulated and printed beside it. The reference's replica sources
+must be drawn with the array's generator, finger count and contacts.
+
+6.18 Fingers shorted together in the network
+--------------------------------------------
+
+The first network joined the pieces of both fingers of a source into one node
+for the merged device, which shorted the two strip feet of every source. On
+the layout before the straps, where the tap rows carry the current, this put
+15 ideal links along each row, and the worst unit read 0.041% to 0.053%
+instead of 0.105% to 0.143%. A source whose fingers draw from different pieces
+is now written as one device for each piece, with m set to its share of the
+width. The bench reads the unit currents at the cascodes, which are not split.
+
+6.19 Drop bench tolerances
+--------------------------
+
+With ngspice's default tolerances the mean shift of the units read 0.047% at
+tt in a sign-off run while full scale moved by 0.042%, and a plain ngspice run
+of the same deck read 0.042% for both. The shifts sought are close to what
+the default reltol holds.
+The bench sets reltol to 1e-7, vntol to 1e-10 and abstol to 1e-15, and the
+two figures now agree to 1e-7%.
+
+6.20 Network solve time
+-----------------------
+
+The first scripts/supply_network.py solved the network once for every source
+with numpy on all cores, and took 94 s of wall time (344 CPU-seconds). It
+now solves once for all sources on one thread, in under 0.5 s.
+
+6.21 Gate coupling of A and B summed
+------------------------------------
+
+scripts/gate_coupling.py summed the couplings of sources A and B of a unit and
+gave a worst spread of 1.37%. One switch of a source moves at each edge and
+the gates of A and B move oppositely, so each switch must match on its own,
+and the sum divided one end cell's excess by two switches. Per switch the
+spreads are 2.74% (A's P gate to ion), 2.51% (B's N gate to iop) and 2.16%
+(B's dump gate to iop). The script now prints each switch's couplings and
+A minus B of every unit, and checks every switch's spread against 5%.
+
+6.22 Dummy capacitance left out of the netlist
+----------------------------------------------
+
+scripts/pex_netlist.py dropped every shorted dummy, so the dummy P/N pairs on
+iop and ion and the dummy dump switches on dump lost their gates and
+junctions. Kept as extracted, they raised the iop capacitance at 1 MHz from
+0.410 pF to 0.462 pF at tt, because Magic gives the whole diffusion of a net
+(38.28 um2 on iop) to one terminal of such a dummy, and the real switches
+carry their own share as well. The dummies with a terminal off their body net
+are now kept, and that terminal keeps only the diffusion that the net's other
+devices do not carry (3.48 um2 on iop). The iop capacitance is 0.421 pF at tt.
+
 7. Crossed corners
 ==================
 

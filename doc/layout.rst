@@ -52,6 +52,11 @@ rails and passives; the extents are rounded.
    * - vdda rails
      - x 1 to 3, 143.6 to 145.6
      - Metal4, joined by via stacks to every n-tap row and every shield line
+   * - vdda bar and straps
+     - y 28.5 to 84.8
+     - Metal4: a bar 14.9 um tall over the top dummy row, joining both rails,
+       and 16 straps 6 um wide between the source columns, each with a via
+       array into every tap row of the grid
    * - R_dump
      - x 147.5 to 151.6
      - res_high_po_2p85, 2.85 um by 42.07 um (14.76 squares), inside its
@@ -213,9 +218,10 @@ the occupant of every real position, column 1 at the left.
 
 Every drain node ns<s><i> leaves its source on its own metal3 track, at a
 quarter column pitch to the left for the upper row and to the right for the
-lower row, and runs straight down to its cascode. Upper-row tracks are longer,
-so ns carries 13.0 fF of wiring above and 11.1 fF below, and every unit has one
-of each.
+lower row, and runs straight down to its cascode. Upper-row tracks are longer
+and pass under more of the metal4 straps, so ns carries 16.4 fF of wiring above
+(16.5 fF for the end cell a1) and 13.0 fF below, and every unit has one of
+each.
 
 3. Steering bank and buses
 ==========================
@@ -243,185 +249,92 @@ would. The dummy pairs' gates are contacted at the top, away from the end
 cells' gate pads, and the dummy gate lines run down on vdda in place of a
 neighbour's gate lines.
 
-The following table gives each unit's gate coupling, sources a and b
-together, in aF: the dump gates (gd), the P gates (gp) and the N gates (gn) to
-iop, ion and dump. It is printed by scripts/gate_coupling.py (``make
-couplings``) from Magic's extraction of this layout, build/pex/javel_array.spice
-of ``make pex``.
+One switch of each source moves at every clock edge, and the gates of A and B
+move in opposite directions, so each switch's gate coupling must match the same
+switch of the other units on its own, not only the sum of A and B. The
+following table gives the coupling of each switch's gate line in aF, for the
+dump gate (gd), the P gate (gp) and the N gate (gn) to iop, ion and dump. It is
+printed by scripts/gate_coupling.py (``make couplings``), which also prints
+A minus B of every unit, from Magic's extraction of this layout
+(build/pex/javel_array.spice of ``make pex``). Every unit but unit 1 has the
+values of the first column. Unit 1 holds the two end cells (a1 at the left, b1
+at the right). The spread is (max - min) / mean over the 15 units, and ``make
+couplings`` fails above 5% in any column.
 
 .. list-table::
    :header-rows: 1
    :stub-columns: 1
 
-   * - Unit
-     - gd-iop
-     - gd-ion
-     - gp-iop
-     - gn-ion
-     - gp-ion
-     - gn-iop
-     - gd-dump
-     - gp-dump
-     - gn-dump
-   * - 0
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 1
-     - 148.6
-     - 145.3
-     - 898.5
-     - 897.9
-     - 110.9
-     - 111.1
-     - 1073.6
-     - 49.7
-     - 49.8
-   * - 2
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 3
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 4
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 5
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 6
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 7
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 8
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 9
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 10
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 11
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 12
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 13
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
-   * - 14
-     - 147.0
-     - 145.7
-     - 898.4
-     - 897.8
-     - 109.4
-     - 109.8
-     - 1067.1
-     - 49.8
-     - 49.8
+   * - Coupling
+     - A and B, other units
+     - A, unit 1
+     - A spread (%)
+     - B, unit 1
+     - B spread (%)
+   * - gd-iop
+     - 73.5
+     - 73.5
+     - 0.00
+     - 75.1
+     - 2.16
+   * - gd-ion
+     - 72.8
+     - 72.8
+     - 0.00
+     - 72.5
+     - 0.54
+   * - gp-iop
+     - 449.2
+     - 449.3
+     - 0.02
+     - 449.2
+     - 0.00
+   * - gn-ion
+     - 448.9
+     - 448.9
+     - 0.00
+     - 449.0
+     - 0.02
+   * - gp-ion
+     - 54.7
+     - 56.2
+     - 2.74
+     - 54.7
+     - 0.00
+   * - gn-iop
+     - 54.9
+     - 54.9
+     - 0.00
+     - 56.3
+     - 2.51
+   * - gd-dump
+     - 533.5
+     - 536.8
+     - 0.61
+     - 536.8
+     - 0.61
+   * - gp-dump
+     - 24.9
+     - 24.8
+     - 0.36
+     - 24.9
+     - 0.00
+   * - gn-dump
+     - 24.9
+     - 24.9
+     - 0.00
+     - 24.9
+     - 0.08
 
-Every unit but unit 1 has the same couplings. Unit 1 holds the two end cells
-(a1 at the left, b1 at the right). The spread of each coupling over the units,
-(max - min) / mean, is at most 1.37% (gp-ion), and 1.08% for the dump gates to
-iop. Over all 30 switches the dump gates couple 2206.9 aF to iop and 2184.8 aF
-to ion, 22 aF apart, about 0.04 fC into the output at a dump edge. Before the
-dump gate line moved under the dump drain line, it ran beside its own ion line
-and coupled 128.7 aF to ion and 69.8 aF to iop per switch, 1.77 fF apart over
-the 30 switches.
+The largest spread is 2.74%, A's P gate to ion, where unit 1's end cell a1
+sees the dummy pair on ion. A minus B is zero in every unit but unit 1, where
+it is at most 1.6 aF (gd-iop, -1.6 aF, and gp-ion, +1.5 aF). A table of A
+and B summed halves these spreads, because it divides one end cell's excess by
+the coupling of two switches. Over all 30 switches the dump gates couple
+2206.9 aF to iop and 2184.8 aF to ion, 22 aF apart, about 0.04 fC into the
+output at a dump edge. Before the dump gate line moved under the dump drain
+line, it ran beside its own ion line and coupled 128.7 aF to ion and 69.8 aF
+to iop per switch, 1.77 fF apart over the 30 switches.
 
 Every drain line runs on metal2 across the whole channel and drops a via only
 on its own bus. The following table compares the three buses, from the same
@@ -479,9 +392,21 @@ the switches, 1.28 um to 1.36 um apart.
 4. Supplies, bias and ports
 ===========================
 
-vdda reaches the n-well through n-tap rows under each source row, between the
-switches and the cascodes, and below the switches, and the two metal4 rails
-join them with the channel shields. One n-well holds the grid and the bank.
+The 30 sources draw their current from vdda on metal4. A bar 14.9 um tall
+lies over the top dummy row and joins both rails, and the vdda port sits at
+its centre, so the feed is symmetric about the array centre, as every unit is.
+From the bar a strap 6 um wide runs down over each of the 16 gaps between
+source columns, where the outer source strips of the two neighbouring sources
+meet the n-tap rows. Each strap drops a via array (five via1, four via2 and
+four via3 cuts, 1.8 um long) into every tap row of the grid, so a source strip
+reaches metal4 within 0.4 um of where it meets its tap row. The two tap rows
+that feed the real sources are drawn alike (metal1 0.37 um wide), and the
+metal1 along them now carries only the current of one strip over that 0.4 um.
+Section 7 gives the remaining drop.
+
+vdda also reaches the n-well through the n-tap rows between the switches and
+the cascodes and below the switches, and the two metal4 rails join them with
+the channel shields. One n-well holds the grid and the bank.
 vssa taps the substrate only through the substrate ring of R_dump, which is
 joined to R_dump's upper end. A metal4 bar above C_dump joins that end to the
 bottom-plate contacts of both MIM columns. The dump bus runs on to R_dump's
@@ -502,7 +427,7 @@ following table gives their places.
      - Place
    * - vdda
      - metal4
-     - Top of the left rail
+     - Centre of the top bar
    * - vssa
      - metal1
      - Upper end of R_dump
@@ -529,7 +454,14 @@ Magic (X0 to X332), so no device keeps its schematic name. ``make pex``
 therefore rewrites the extraction with scripts/pex_netlist.py into
 build/pex/javel_array.spice, where each schematic device takes its fingers'
 total width, finger count and junction areas under its own name, and every
-extracted capacitor is kept except the MIM overlap below. That netlist is the one that the array's
+extracted capacitor is kept except the MIM overlap below. The dummies whose
+terminals are all on vdda are left out. The dummies of the end steering cells
+(the P/N pairs on iop and ion, and the dump switches on dump) are kept under
+the names XDUMMY0 to XDUMMY7, since their gates and junctions load those nets
+(about 11 fF at iop). Magic gives the whole diffusion of a net to one terminal
+of such a dummy, so that terminal keeps only what the net's other devices do
+not already carry (3.48 um2 on iop, which are the dummy pair's three strips).
+That netlist is the one that the array's
 configuration signs off and the channel's benches simulate, so a bench can
 probe both v(x.nsa3) and @m.x.xxmsa3. The following table lists the devices
 of Magic's extraction.
@@ -578,27 +510,29 @@ shared nets, from the same extraction as section 3.
      - Wiring (fF)
      - Largest part
    * - vbp
-     - 233.0
-     - 143.8 to vdda
+     - 268.9
+     - 179.7 to vdda
    * - vbcas
-     - 84.3
-     - 24.1 to vdda
+     - 85.9
+     - 25.8 to vdda
    * - ns<s><i>
-     - 11.1 to 13.1
+     - 13.0 to 16.5
      - Lower row to upper row
    * - nc<s><i>
      - 5.9
      - Equal in every cell
 
-Magic extracts 2318.0 fF of wiring capacitance. Under each MIM it also counts
+Magic extracts 2413.6 fF of wiring capacitance. Under each MIM it also counts
 the overlap of the metal4 on the top plate over the metal3 bottom plate
 (84.03 aF/um2 in Magic's sky130A rules), although the top plate lies between
 the two and the device model already holds that capacitance. scripts/pex_netlist.py
 takes 84.03 aF/um2 times each MIM's area from the capacitance between its
 plates, 210.07 fF for the four 25 um MIMs, so the simulated netlist carries
-2107.9 fF. The dump net keeps 33.7 fF to vssa, of which about 14 fF is Magic's
+2203.5 fF. The dump net keeps 33.7 fF to vssa, of which about 14 fF is Magic's
 fringe at the plates' edges and the rest the feeds, the bus and R_dump. Wire
-resistance is not extracted.
+resistance is extracted for vdda alone, for the drop check of section 7. The
+metal4 straps added 95.6 fF of wiring, most of it from vbp (35.9 fF) and the
+ns tracks to vdda.
 
 R_dump and C_dump are drawn at sizes that the kit's generators offer. R_dump
 keeps the 14.76 squares that it had at 4 um, and its value rises from 4.90 kOhm
@@ -611,12 +545,13 @@ virtual grounds. C_dump is 5.06 pF from the model (four 25 um MIMs) against
 ===========
 
 The array has its own configuration of kind analog at tt, ss_hot and ff_cold.
-Its bench biases the extracted array from a unit current into a source-sized
-diode and a cascode replica, holds iop and ion at 1.0 V through 100 Ohm, and
-sets the gates for code 7 with the clock high. It prints I_P : I_N against
-7 : 8, held within 1% like the code check of the static benches, and the
-capacitance at iop from the admittance at 1 MHz. The following table gives the
-results of one run of the array's configuration (``signoff run
+Its array bench biases the extracted array from a unit current into a
+source-sized diode and a cascode replica, holds iop and ion at 1.0 V through
+100 Ohm, and sets the gates for code 7 with the clock high. It prints
+I_P : I_N against 7 : 8, held within 1% like the code check of the static
+benches, and the capacitance at iop from the admittance at 1 MHz. The
+array_supply bench of section 7 holds the drop on vdda. The following table
+gives the results of one run of the array's configuration (``signoff run
 signoff/javel_array.toml``, SIGNOFF PASS) on the extracted layout of this
 tree. Mismatch was not simulated.
 
@@ -637,11 +572,95 @@ tree. Mismatch was not simulated.
      - 91.9, 105.0
      - 92.4, 105.6
    * - iop capacitance with the devices (pF)
-     - 0.410
-     - 0.453
-     - 0.393
+     - 0.421
+     - 0.466
+     - 0.403
+   * - Full scale moved by the vdda drop (%), limit 0.1
+     - -0.042
+     - -0.035
+     - -0.049
+   * - Worst unit against the mean shift (%), limit 0.05
+     - 0.012
+     - 0.010
+     - 0.014
 
-DRC finds no error in the kit's KLayout deck or in Magic's full rules, and LVS
-matches. The planted fault pair_drains_swapped takes the P/N pair's drain strips
-the wrong way round in the script. LVS catches it, and the ratio row would read
-about 30% as well. The sign-off run takes about 30 s.
+The iop capacitance rose by 11 fF at tt (0.410 pF before) when the dummy
+pairs were kept in the netlist. DRC finds no error in the kit's KLayout deck or
+in Magic's full rules, and LVS matches. Two planted faults are run. The fault
+pair_drains_swapped takes the P/N pair's drain strips the wrong way round in
+the script. LVS catches it, and the ratio row would read about 30% as well.
+The fault no_vdda_straps leaves the metal4 straps out, and the unit spread
+row catches it at every corner (0.189% to 0.252%). The sign-off run takes
+about 30 s, of which the drop bench takes about 12 CPU-seconds a corner.
+
+7. Supply drop
+==============
+
+The drop check simulates the extracted array with the resistance of its vdda
+net. ``make pex`` flattens a copy of the layout in Magic, extracts the
+resistance of every net (layout/javel_array_supply.tcl, about 1 s), and
+scripts/supply_network.py joins the resistors of vdda to the devices of
+build/pex/javel_array.spice (build/pex/javel_array_supply.spice). In the flat
+extraction each device terminal is a piece of its own. A source whose two
+fingers draw from different pieces is written as two devices with m = 0.5,
+one on each piece, so the network is not shorted between them. All other nets
+stay ideal.
+
+Magic puts each finger's source terminal at the middle of the finger, behind
+22.9 Ohm to the foot of its strip. Most of it is the licon row of the strip
+(585 Ohm a contact in Magic's rules). That resistance belongs to the device as
+drawn by the generator and is the same in every source and in a replica drawn
+the same way, so it does not move the array against its reference. The
+network therefore starts at the foot of each strip (javel_array_supply). A
+second copy keeps the 22.9 Ohm resistors (javel_array_contacts) and is
+printed alongside.
+
+The array_supply bench places three copies of the array on one bias at
+code 7 with the clock high: on an ideal vdda, with the network, and with the
+network and contacts. It prints full scale (I_P + I_N + I_dump) and each
+unit's current (sources a and b, read at the cascodes) in every copy. A unit's
+shift is taken against the mean shift of all units, so the row measures the
+spread that the drop adds. The following table gives the figures of the
+sign-off run of section 6 for this layout, and of the same bench and network
+on the layout before the straps (one ``signoff sim`` run a corner on a copy of
+this tree with that layout script). Both come from the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Full scale shift (%), limit 0.1
+     - -0.042
+     - -0.035
+     - -0.049
+   * - Worst unit against the mean (%), limit 0.05
+     - 0.012
+     - 0.010
+     - 0.014
+   * - With the contacts: full scale, worst unit (%)
+     - -0.187, 0.012
+     - -0.157, 0.010
+     - -0.218, 0.013
+   * - Before the straps: full scale, worst unit (%)
+     - -1.464, 0.122
+     - -1.231, 0.105
+     - -1.701, 0.143
+   * - Before the straps, with the contacts (%)
+     - -1.604, 0.122
+     - -1.350, 0.105
+     - -1.863, 0.142
+
+The worst unit is unit 0, whose sources both sit in the centre column nearest
+the port, 0.012% above the mean at tt. Solved at DC with 13.33 uA in every
+source (``make pex`` prints it), the network drops 35 to 55 uV at the foot of
+the source strips, 48 uV on average, against 1.39 to 2.03 mV before the
+straps. The resistance from the port to a source, with the others open, is
+1.02 to 1.61 Ohm.
+
+The contacts move full scale by a further 0.12% to 0.17% but spread no unit.
+They cancel against the reference only if its replica sources are drawn with
+the same generator, finger count and contacts as the array's.
