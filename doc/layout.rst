@@ -591,7 +591,8 @@ pair_drains_swapped takes the P/N pair's drain strips the wrong way round in
 the script. LVS catches it, and the ratio row would read about 30% as well.
 The fault no_vdda_straps leaves the metal4 straps out, and the unit spread
 row catches it at every corner (0.189% to 0.252%). The sign-off run takes
-about 30 s, of which the drop bench takes about 12 CPU-seconds a corner.
+about 40 s of wall time and 70 CPU-seconds, of which the drop bench takes
+about 12 CPU-seconds a corner.
 
 7. Supply drop
 ==============
