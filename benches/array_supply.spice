@@ -2,10 +2,9 @@ Javel array: full scale and unit currents with the drop on vdda
 * ------------------------------------------------------------------------------
 * array_supply.spice   Array currents with and without the vdda drop
 * ------------------------------------------------------------------------------
-* Three copies of the extracted array share one bias at code 7, clock high:
-* xideal on an ideal vdda, xsupply with the resistance of the drawn vdda net
-* from the foot of each source strip, and xcontacts with Magic's resistor from
-* each finger's terminal to its strip as well. The networks come from make pex.
+* xsupply carries the resistance of the drawn vdda net from the foot of each
+* source strip, and xcontacts also Magic's resistor from each finger's terminal
+* to its strip. Both networks come from make pex.
 
 .include ../build/pex/javel_array_supply.spice
 

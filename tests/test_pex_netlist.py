@@ -70,6 +70,16 @@ def test_dummy_on_a_signal_net_kept(tmp_path):
     assert "XDUMMY1" not in text
 
 
+def test_dummy_diffusion_held_by_either_terminal(tmp_path):
+    extracted = (CASES / "extracted.spice").read_text().replace(
+        "ad=0.58 pd=4.29 as=2.36 ps=16.58", "ad=2.36 pd=16.58 as=0.58 ps=4.29")
+    _, text = run(tmp_path, extracted_text=extracted)
+    _, parameters = device(text, "XDUMMY0")
+    assert float(parameters["ad"]) == pytest.approx(0.58)
+    assert float(parameters["as"]) == pytest.approx(0.58)
+    assert float(parameters["pd"]) == pytest.approx(4.29)
+
+
 def test_dummy_diffusion_below_the_devices_own_fails(tmp_path):
     extracted = (CASES / "extracted.spice").read_text().replace("as=2.36 ps=16.58", "as=1.5 ps=16.58")
     status, _ = run(tmp_path, extracted_text=extracted)
