@@ -30,8 +30,44 @@ rloadn outn vssa 10k
 cloadn outn vssa 20p
 
 * clock held low, code 7
+* The pointer outputs ramp with the supplies. Held at vdig from zero, they
+* would charge the first latch of each selected unit through its pass gate.
 .param static_code=7 clock_high=0
-.include inc/static_inputs.spice
+vclk clk_source 0 0
+rclk clk_source clk 50
+
+vsel0  sel0_source  0 dc {vdig*(static_code > 0 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 0 ? 1 : 0)})
+vsel1  sel1_source  0 dc {vdig*(static_code > 1 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 1 ? 1 : 0)})
+vsel2  sel2_source  0 dc {vdig*(static_code > 2 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 2 ? 1 : 0)})
+vsel3  sel3_source  0 dc {vdig*(static_code > 3 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 3 ? 1 : 0)})
+vsel4  sel4_source  0 dc {vdig*(static_code > 4 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 4 ? 1 : 0)})
+vsel5  sel5_source  0 dc {vdig*(static_code > 5 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 5 ? 1 : 0)})
+vsel6  sel6_source  0 dc {vdig*(static_code > 6 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 6 ? 1 : 0)})
+vsel7  sel7_source  0 dc {vdig*(static_code > 7 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 7 ? 1 : 0)})
+vsel8  sel8_source  0 dc {vdig*(static_code > 8 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 8 ? 1 : 0)})
+vsel9  sel9_source  0 dc {vdig*(static_code > 9 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 9 ? 1 : 0)})
+vsel10 sel10_source 0 dc {vdig*(static_code > 10 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 10 ? 1 : 0)})
+vsel11 sel11_source 0 dc {vdig*(static_code > 11 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 11 ? 1 : 0)})
+vsel12 sel12_source 0 dc {vdig*(static_code > 12 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 12 ? 1 : 0)})
+vsel13 sel13_source 0 dc {vdig*(static_code > 13 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 13 ? 1 : 0)})
+vsel14 sel14_source 0 dc {vdig*(static_code > 14 ? 1 : 0)} pwl(0 0 10u {vdig*(static_code > 14 ? 1 : 0)})
+
+rsel0  sel0_source  sel0  500
+rsel1  sel1_source  sel1  500
+rsel2  sel2_source  sel2  500
+rsel3  sel3_source  sel3  500
+rsel4  sel4_source  sel4  500
+rsel5  sel5_source  sel5  500
+rsel6  sel6_source  sel6  500
+rsel7  sel7_source  sel7  500
+rsel8  sel8_source  sel8  500
+rsel9  sel9_source  sel9  500
+rsel10 sel10_source sel10 500
+rsel11 sel11_source sel11 500
+rsel12 sel12_source sel12 500
+rsel13 sel13_source sel13 500
+rsel14 sel14_source sel14 500
+
 .include inc/nodeset_static.spice
 .include inc/nodeset_analog.spice
 
@@ -51,11 +87,29 @@ set op_ratio = "$&op_ratio"
 echo op_ratio = $&op_ratio
 
 * from all nodes at zero, 2500 fixed steps
+* Under uic ngspice starts a node at its nodeset, not at zero, so the analog
+* guesses are zeroed with the driver .ic lines and the first samples checked.
 alterparam driver_ic = 0
+alterparam analog_ic = 0
 reset
+set start_nodes = ( vref outp outn xdac.vbp xdac.vbcas xdac.vgp xdac.vgn
++ xdac.xref.vtop xdac.xref.vg xdac.xref.o1 xdac.xref.vbo xdac.xref.vbk
++ xdac.xarray.nsa0 xdac.xarray.nca0 xdac.xarray.dump
++ xdac.xtiap.o1 xdac.xtiap.od xdac.xtian.o1 xdac.xtian.od
++ xdac.gda0 xdac.xdrv.clkb xdac.xdrv.fan
++ xdac.xdrv.xu0.ma xdac.xdrv.xu0.qa xdac.xdrv.xu14.man xdac.xdrv.xu14.sa )
 .include inc/array_source_saves.spice
-save v(xdac.xref.vtop) v(vref)
+save $start_nodes
 tran 0.1u 250u 0 0.1u uic
+
+* largest first sample of the saved nodes
+let start_mv = 0
+foreach node $start_nodes
+  let first = 1000 * abs(v($node)[0])
+  if first > start_mv
+    let start_mv = first
+  end
+end
 
 * reference and array errors, worst of the two
 .include inc/array_sources.spice
@@ -73,7 +127,8 @@ while k > 0
   let k = k - 1
 end
 
-* A run that ends outside 1%, or an unhealthy operating point, reads 1000 us.
+* A run that ends outside 1%, starts above 10 mV, or has an unhealthy
+* operating point reads 1000 us.
 let settle_us = time[k] * 1e6
 if k = last
   let settle_us = 1000
@@ -81,9 +136,12 @@ end
 if abs($op_ratio - 1) > 0.01
   let settle_us = 1000
 end
+if start_mv > 10
+  let settle_us = 1000
+end
 let ref_end_pct = 100 * (v(xdac.xref.vtop)[last] / 0.98 - 1)
 let array_end_pct = 100 * (i_src[last] * 7 / 30 / $array_final - 1)
-print ref_end_pct array_end_pct
+print start_mv ref_end_pct array_end_pct
 print settle_us
 .endc
 .end

@@ -101,7 +101,7 @@ def nodeset_lines(netlist):
             return text
         high, low = pick(True), pick(False)
         share = high if high == low else f"(clock_high ? {high} : {low})"
-        lines.append(f".nodeset v({node})={{vdd*{share}}}")
+        lines.append(f".nodeset v({node})={{vdd*{share}*driver_ic}}")
         lines.append(f".ic v({node})={{vdd*{share}*driver_ic}}")
     return lines
 
@@ -116,8 +116,9 @@ def render(netlist):
         "* is a share of vdd, chosen by the deck's parameters static_code (0, 7 or 15,",
         "* units 0 to static_code - 1 selected) and clock_high (1 or 0). A bench that",
         "* changes either must reset the circuit. The same values serve as .ic, so a",
-        "* power-up transient with uic starts from the code's state. A bench that needs",
-        "* every node at zero sets driver_ic to 0 and resets.",
+        "* power-up transient with uic starts from the code's state. Under uic ngspice",
+        "* also starts a node at its nodeset, so both lines carry driver_ic, which a",
+        "* bench that needs every node at zero sets to 0 before a reset.",
         "",
         ".param driver_ic=1",
         "",
