@@ -22,8 +22,19 @@ STEPS = (
 IN_RANGE = ("up", "down")
 OVERLOAD = ("full_up", "full_down")
 
+# Differential output of code 0 less that of code 15, V. The output falls as
+# the code rises.
+FULL_SCALE = 1.4
+CODES = 15
+
 # 0.1% of the 1.4 V differential full scale
 BAND = 1.4e-3
+
+# Largest share of its code step by which a hold's settled level may miss.
+# Four clocks do not settle the output: at ss_hot the last period means of the
+# four-code holds moved 16% and 20% less than their steps. A third of the step
+# covers that and the 2% span row, and still fails a half-size step.
+STEP_TOLERANCE = 1 / 3
 
 # Periods at the end of an overload hold that must lie inside the band, the
 # last one being the settled level itself
@@ -56,6 +67,22 @@ def recovery(time, value, first, period, start, length):
     return (outside[-1] + 1 if outside else 0) * period
 
 
+def level_move(time, value, first, period, start, length):
+    """Last period mean of a hold less that of the hold before it."""
+    def period_mean(index):
+        return mean(time, value, first + index * period, first + (index + 1) * period)
+    return period_mean(start + length - 1) - period_mean(start - 1)
+
+
+def check_moves(figures, steps=STEPS):
+    for name, old, new, _, _ in steps:
+        expected = 1000 * (old - new) * FULL_SCALE / CODES
+        moved = figures[f"move_{name}_mv"]
+        if abs(moved / expected - 1) > STEP_TOLERANCE:
+            raise TableError(f"code {old} to {new}: the output moved {moved:.1f} mV, "
+                             f"not {expected:.1f} mV within {100 * STEP_TOLERANCE:.0f}%")
+
+
 def measure(time, columns, first, period, steps=STEPS):
     last = max(start + length for _, _, _, start, length in steps)
     if time[0] > first or time[-1] < first + last * period:
@@ -65,11 +92,13 @@ def measure(time, columns, first, period, steps=STEPS):
     for name, _, _, start, length in steps:
         figures[f"excursion_{name}_mv"] = 1000 * max(
             excursion(time, columns[node], first, period, start, length) for node in ("vgp", "vgn"))
+        figures[f"move_{name}_mv"] = 1000 * level_move(time, differential, first, period, start, length)
         if name in OVERLOAD:
             figures[f"recovery_{name}_ns"] = 1e9 * recovery(time, differential, first, period, start, length)
     figures["excursion_mv"] = max(figures[f"excursion_{name}_mv"] for name in IN_RANGE)
     figures["overload_excursion_mv"] = max(figures[f"excursion_{name}_mv"] for name in OVERLOAD)
     figures["recovery_ns"] = max(figures[f"recovery_{name}_ns"] for name in OVERLOAD)
+    check_moves(figures, steps)
     return figures
 
 

@@ -2,7 +2,6 @@
 # test_step_response.py   Step measurement on synthetic waveforms
 # ------------------------------------------------------------------------------
 import math
-import pathlib
 
 import numpy as np
 import pytest
@@ -12,7 +11,6 @@ from wrdata import TableError
 
 PERIOD = 1 / 6.144e6
 FIRST = 0.5 * PERIOD
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 # Code of each array period in the bench's sequence
 CODES = [7] + [5] * 4 + [9] * 4 + [5] * 4 + [0] * 4 + [15] * 12 + [0] * 12
@@ -25,9 +23,10 @@ def bump(time, start, height, width=20e-9):
     return np.where(time >= start, height * (after / width) * np.exp(1 - after / width), 0.0)
 
 
-def waveforms(bumps=None, tau=190e-9, ripple=0.0):
+def waveforms(bumps=None, tau=190e-9, ripple=0.0, unit=UNIT, codes=CODES):
     """Virtual grounds at 1.0 V with the given bumps ({(node, step): volts}), and
-    outputs that settle to each code's level with time constant tau."""
+    outputs that settle to each code's level with time constant tau. The
+    differential output falls by 2 x unit a code."""
     time = np.arange(0, FIRST + (len(CODES) + 1) * PERIOD, 0.5e-9)
     columns = {"vgp": np.full_like(time, 1.0), "vgn": np.full_like(time, 1.0)}
     ripple_wave = ripple * np.sin(2 * np.pi * (time - FIRST) / PERIOD)
@@ -37,11 +36,11 @@ def waveforms(bumps=None, tau=190e-9, ripple=0.0):
     for (node, step), height in (bumps or {}).items():
         columns[node] += bump(time, FIRST + starts[step] * PERIOD, height)
 
-    differential = np.full_like(time, (7 - 7.5) * 2 * UNIT)
-    for index in range(1, len(CODES)):
-        if CODES[index] != CODES[index - 1]:
+    differential = np.full_like(time, (7.5 - codes[0]) * 2 * unit)
+    for index in range(1, len(codes)):
+        if codes[index] != codes[index - 1]:
             start = FIRST + index * PERIOD
-            step = (CODES[index] - CODES[index - 1]) * 2 * UNIT
+            step = (codes[index - 1] - codes[index]) * 2 * unit
             after = np.clip(time - start, 0, None)
             differential += np.where(time >= start, step * (1 - np.exp(-after / tau)), 0.0)
     columns["outp"] = 0.65 + differential / 2 + ripple_wave
@@ -151,15 +150,86 @@ def test_missing_file_fails(tmp_path):
     assert step_response.main([str(tmp_path / "none.dat"), "--period", str(PERIOD), "--first", str(FIRST)]) == 1
 
 
-def test_garbled_file_fails():
-    assert step_response.main([str(CASES / "step_garbled.dat"), "--period", str(PERIOD), "--first", str(FIRST)]) == 1
+def write_record(path, time, columns):
+    table = np.column_stack([time] + [columns[name] for name in step_response.COLUMNS[1:]])
+    np.savetxt(path, table, header=" ".join(step_response.COLUMNS), comments="")
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    time, columns = waveforms()
+    path = tmp_path / "step.dat"
+    write_record(path, time, columns)
+    assert step_response.main([str(path), "--period", str(PERIOD), "--first", str(FIRST)]) == 0
+    capsys.readouterr()
+
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    lines[middle] = lines[middle].replace("0", "O", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert step_response.main([str(path), "--period", str(PERIOD), "--first", str(FIRST)]) == 1
+    assert "not numeric" in capsys.readouterr().err
+
+
+def test_settled_moves_read_their_steps():
+    time, columns = waveforms(tau=10e-9)
+    figures = step_response.measure(time, columns, FIRST, PERIOD)
+    four = 4 * 1.4 / 15 * 1000
+    assert figures["move_up_mv"] == pytest.approx(-four, abs=0.01)
+    assert figures["move_down_mv"] == pytest.approx(four, abs=0.01)
+    assert figures["move_full_up_mv"] == pytest.approx(-1400, abs=0.1)
+    assert figures["move_full_down_mv"] == pytest.approx(1400, abs=0.1)
+
+
+def test_flat_record_fails():
+    time, columns = waveforms(codes=[7] * len(CODES))
+    with pytest.raises(TableError, match="moved"):
+        step_response.measure(time, columns, FIRST, PERIOD)
+
+
+def test_half_size_steps_fail():
+    time, columns = waveforms(unit=UNIT / 2)
+    with pytest.raises(TableError, match="moved"):
+        step_response.measure(time, columns, FIRST, PERIOD)
+
+
+def test_steps_of_the_wrong_sign_fail():
+    time, columns = waveforms()
+    columns["outp"], columns["outn"] = columns["outn"], columns["outp"]
+    with pytest.raises(TableError, match="moved"):
+        step_response.measure(time, columns, FIRST, PERIOD)
+
+
+@pytest.mark.parametrize("scale, passes", [(0.7, True), (1.3, True), (0.6, False), (1.4, False)])
+def test_tolerance_is_a_third_of_the_step(scale, passes):
+    time, columns = waveforms(tau=10e-9, unit=UNIT * scale)
+    if passes:
+        step_response.measure(time, columns, FIRST, PERIOD)
+    else:
+        with pytest.raises(TableError, match="moved"):
+            step_response.measure(time, columns, FIRST, PERIOD)
+
+
+@pytest.mark.parametrize("stuck", ["up", "down", "full_up", "full_down"])
+def test_one_missing_step_fails(stuck):
+    """The code stays put at one step, so that hold reads no move while the
+    next step moves twice as far."""
+    starts = {name: (start, old) for name, old, _, start, _ in step_response.STEPS}
+    start, old = starts[stuck]
+    codes = list(CODES)
+    new = codes[start]
+    for index in range(start, len(codes)):
+        if codes[index] != new:
+            break
+        codes[index] = old
+    time, columns = waveforms(tau=10e-9, codes=codes)
+    with pytest.raises(TableError, match=f"code {old} to"):
+        step_response.measure(time, columns, FIRST, PERIOD)
 
 
 def test_file_round_trip(tmp_path, capsys):
     time, columns = waveforms({("vgn", "up"): 0.025})
     path = tmp_path / "step.dat"
-    table = np.column_stack([time] + [columns[name] for name in step_response.COLUMNS[1:]])
-    np.savetxt(path, table, header=" ".join(step_response.COLUMNS), comments="")
+    write_record(path, time, columns)
     assert step_response.main([str(path), "--period", str(PERIOD), "--first", str(FIRST)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["excursion_mv"]) == pytest.approx(25, abs=0.05)
