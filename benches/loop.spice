@@ -32,6 +32,7 @@ set margins_unread = 0
 set code_error_worst = 0
 foreach code 0 7 15
   alterparam static_code = $code
+  reset
   .include inc/analog_guess.spice
 
   * static state of the code
