@@ -766,9 +766,221 @@ reference within 0.07%. The same operating point had also lost the code at
 every corner (every unit on P with the clock low), which no figure showed. It
 now starts from the static benches' first solution (nodeset_static,
 nodeset_analog and analog_guess), and the run from zero sets driver_ic to 0,
-which the driver .ic lines of nodeset_static multiply, so every node still
-starts at zero. The bench reads 14.0 us at tt and 19.8 us at ss_cold (single
-runs, extracted array).
+which the driver .ic lines of nodeset_static multiply. That alone did not
+start every node at zero, because the analog nodesets and the pointer inputs
+stayed up (5.11, 5.12). With both corrected the bench reads 13.3 us at tt and
+17.1 us at ss_cold (single ``signoff sim`` runs, extracted array), where
+14.0 us and 19.8 us were read from the nodesets.
+
+5.11 Start-up run began at the analog guesses
+---------------------------------------------
+
+Under ``tran ... uic`` ngspice-45 starts every node that has a .nodeset at
+the nodeset's value, and an .ic line, where there is one, takes precedence.
+The run from zero set only driver_ic to 0, so the reference, array and TIA
+nodes began at the first solution's guesses, and the start-up time was that
+of a circuit already near its operating point.
+
+The analog nodesets now carry a parameter analog_ic, and the driver nodesets
+carry driver_ic as their .ic lines do. scripts/gen_probes.py and
+scripts/nodesets.py write the factors, and every other bench leaves both at
+1, so its nodesets are unchanged. The run from zero sets both to 0 before its
+reset. It saves 26 nodes (vref, the outputs and virtual grounds, vbp and
+vbcas, the reference's gate line and OTA, the TIA inner stages, unit 0's
+source and cascode nodes, the dump node, and clock and latch nodes of the
+drivers in both states), prints the largest first sample as start_mv, and
+reads 1000 us if that is above 10 mV. With the analog nodesets left up, the check reads
+start_mv = 901.7 mV and settle_us = 1000 us at tt (one ``signoff sim`` on a
+copy of the bench without ``alterparam analog_ic = 0``, extracted array).
+
+5.12 Pointer inputs high at the start of the run from zero
+----------------------------------------------------------
+
+With every nodeset at zero, start_mv still read 813.6 mV at tt, on the first
+latch node ma of unit 0. The static inputs hold each selected pointer output
+at vdig from t = 0 while vdda ramps from zero, and the pass gate's PMOS, with
+its gate and body at the collapsed supply, conducts from sel into the latch.
+The start-up bench now has its own pointer inputs. They keep the static
+levels for the operating point and ramp with the supplies over 10 us in the
+transient. The largest first sample is then 0.16 mV to 0.20 mV at every
+corner and crossing.
+
+The following table gives the start-up time from one ``signoff sim`` of the
+startup bench at each corner (extracted array), from the nodesets and from
+zero, with the CPU time of the run from zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - From the nodesets (us)
+     - From zero (us)
+     - start_mv (mV)
+     - CPU (s)
+   * - tt
+     - 11.65
+     - 13.34
+     - 0.18
+     - 46
+   * - ss_hot
+     - 12.96
+     - 17.46
+     - 0.16
+     - 39
+   * - ss_cold
+     - 12.25
+     - 17.13
+     - 0.16
+     - 40
+   * - ff_cold
+     - 10.84
+     - 10.87
+     - 0.20
+     - 35
+
+The slow corners take 4.5 us to 4.9 us longer from zero, where the
+nodesets had started the reference and the array near their operating
+point. The row of 200 us keeps a wide margin. Section 7.3 gives the
+crossings.
+
+5.13 Step row passed with no step
+---------------------------------
+
+scripts/step_response.py read the virtual grounds only, so a record with the
+outputs flat at the code-7 levels gave an excursion of 0 mV and a recovery of
+0 ns, and the step_excursion row passed a held clock or a stuck code. The
+script now also takes each hold's settled level as the mean of its last
+clock period, less that of the last period before the step, and fails
+unless it moves by (old code - new code) x 1.4 V / 15, which is 373.3 mV for
+the four-code steps and 1400 mV for the full-scale steps. The output falls
+as the code rises, so a swapped output fails too. The moves are printed as
+move_up_mv, move_down_mv, move_full_up_mv and move_full_down_mv.
+
+Four clocks do not settle the output, so the four-code moves fall short of
+their steps, most at ss_hot. The tolerance is a third of the step. It covers
+the 20.5% shortfall at ss_hot and the 2% of the span row, and still fails a
+half-size step. The following table gives the moves and the excursions from
+one ``signoff sim`` of the step bench at each corner (extracted array), with
+the shortfall against the code step. The excursions differ from those of
+5.9, which were read in an earlier run, by up to 8 mV at the four-code
+steps and 44 mV at the full-scale steps, and the recoveries are one or two
+clocks shorter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5 to 9 (mV)
+     - 9 to 5 (mV)
+     - 0 to 15 (mV)
+     - 15 to 0 (mV)
+     - Excursion (mV)
+     - Overload excursion (mV)
+     - Recovery (ns)
+     - CPU (s)
+   * - tt
+     - -356.0 (4.6%)
+     - 350.4 (6.1%)
+     - -1385.2 (1.1%)
+     - 1399.3 (0.1%)
+     - 36.6
+     - 212.5
+     - 814
+     - 81
+   * - ss_hot
+     - -315.4 (15.5%)
+     - 296.9 (20.5%)
+     - -1352.2 (3.4%)
+     - 1398.4 (0.1%)
+     - 47.9
+     - 242.4
+     - 977
+     - 79
+   * - ss_cold
+     - -334.8 (10.3%)
+     - 322.5 (13.6%)
+     - -1367.0 (2.4%)
+     - 1399.0 (0.1%)
+     - 30.9
+     - 187.1
+     - 1139
+     - 86
+   * - ff_cold
+     - -369.8 (0.9%)
+     - 368.7 (1.2%)
+     - -1396.8 (0.2%)
+     - 1399.6 (0.0%)
+     - 31.6
+     - 193.9
+     - 651
+     - 83
+
+The garbled-record test used a four-line file, which the script refused as
+too short whether or not it read the garble. It now garbles one value in
+the middle of a full-length record that passes when repaired.
+
+5.14 Loop bench solved each code from the previous code's guess
+----------------------------------------------------------------
+
+loop.spice set static_code by alterparam and then ran the analog guess
+without a reset. alterparam acts at the next reset, so the guess for code 0
+was simulated at code 7 and that of code 15 at code 0. The bench now resets
+after each alterparam, as the op bench does. At tt the least phase margin
+moved from 70.13 to 70.08 degrees and the least gain margin from 15.735 to
+15.737 dB (one ``signoff sim`` before and after, extracted array), and the
+code error stayed at 0.0031%. Code 0 on the P TIA and code 15 on the N TIA,
+which mirror each other, now read the same 70.08 degrees, where they read
+70.13 and 70.15 degrees. The run takes 58 s at tt.
+
+5.15 Planted slip for the ISI row
+---------------------------------
+
+No planted fault showed the isi row catching anything (5.3). The fault
+source_b_from_flop_a takes the P and N gating of every unit's source B from
+flop A (qa and sa) instead of flop B (qb and sb), a slip of two label pairs in
+the unit's schematic. Flop A changes at the falling clock edge, where source
+B begins its half period, so source B steers the next period's data for
+most of its half, and the charge of a period depends on the bit after it.
+The following table gives the figures of one ``signoff sim`` of the isi bench
+at each corner on a patched copy of the tree (extracted array), with the
+run's CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - isi_pct (%)
+     - Period figure, P (%)
+     - Whole pattern, N (%)
+     - CPU (s)
+   * - tt
+     - 49.61
+     - -49.38
+     - 0.26
+     - 150
+   * - ss_hot
+     - 49.42
+     - -49.16
+     - 0.31
+     - 132
+   * - ss_cold
+     - 49.45
+     - -48.95
+     - 0.52
+     - 151
+   * - ff_cold
+     - 49.71
+     - -49.52
+     - 0.20
+     - 164
+
+The single-period figures carry the catch. In each double pattern the
+second 1 is followed by a 0, which source B steers for most of that period's
+second half, so that period carries about half the charge of the first. The
+whole-pattern figures stay near 0.2% to 0.5%, because every pattern's charge
+still lands inside its frame. The run completes at every corner, so the
+catch is a figure and not a crash. The fault adds four isi runs, about
+10 CPU-minutes, to the faults phase.
 
 6. Array layout
 ===============
@@ -1043,6 +1255,10 @@ Cc = 50.9 pF.
      - 16.7
      - 45.7
 
+The start-up figures of this table and of 7.1 come from runs that began at
+the nodesets (5.11) and are kept as records of those runs. Section 7.3 gives
+the start-up from zero.
+
 The reference loop has its least phase margin with low resistors
 (66.5 degrees at ss_lowres_hot and 68.1 at ff_hot_lowres, against 82.0 at
 ss_hot, in the first run). After the move to hvt it missed at both
@@ -1257,7 +1473,11 @@ startup benches were run once more at every crossing (``signoff sim
 benches/crossings/crossings.toml op loop refloop startup``, extracted array,
 the same benches as ``make crossings``). Every row held. The following table
 gives the figures; the stack margin is the least over the array, the TIAs and
-the reference at codes 0, 7 and 15 and both clock phases (5.8).
+the reference at codes 0, 7 and 15 and both clock phases (5.8). The start-up
+column is from single runs of the startup bench alone after the run from
+zero was corrected (5.11, 5.12), and its largest first sample was 0.16 mV at
+every crossing. The earlier run of the four benches read 11.3 us to 12.7 us
+from the nodesets.
 
 .. list-table::
    :header-rows: 1
@@ -1275,56 +1495,56 @@ the reference at codes 0, 7 and 15 and both clock phases (5.8).
      - 74.0
      - 67.1
      - 14.7
-     - 11.3
+     - 15.5
    * - ss_lowres_hot
      - 58.6
      - 362.5
      - 78.3
      - 59.4
      - 19.6
-     - 11.8
+     - 15.6
    * - ff_hot_highres
      - 74.3
      - 450.9
      - 77.1
      - 69.7
      - 17.1
-     - 12.7
+     - 15.9
    * - ff_hot_lowres
      - 63.8
      - 408.8
      - 77.2
      - 60.3
      - 19.0
-     - 11.8
+     - 14.2
    * - sf_cold
      - 68.5
      - 177.0
      - 73.0
      - 73.1
      - 13.3
-     - 12.1
+     - 16.9
    * - sf_hot
      - 66.2
      - 373.3
      - 80.0
      - 65.2
      - 17.9
-     - 12.5
+     - 16.6
    * - fs_cold
      - 81.9
      - 254.6
      - 70.1
      - 73.1
      - 13.9
-     - 11.5
+     - 14.0
    * - fs_hot
      - 73.8
      - 452.6
      - 77.2
      - 65.3
      - 18.6
-     - 12.2
+     - 15.2
 
 The reference error stayed within 0.024% and every code error under 0.009%.
 
