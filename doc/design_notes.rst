@@ -789,9 +789,10 @@ reset. It saves 26 nodes (vref, the outputs and virtual grounds, vbp and
 vbcas, the reference's gate line and OTA, the TIA inner stages, unit 0's
 source and cascode nodes, the dump node, and clock and latch nodes of the
 drivers in both states), prints the largest first sample as start_mv, and
-reads 1000 us if that is above 10 mV. With the analog nodesets left up, the check reads
-start_mv = 901.7 mV and settle_us = 1000 us at tt (one ``signoff sim`` on a
-copy of the bench without ``alterparam analog_ic = 0``, extracted array).
+reads 1000 us if that is above 10 mV. With the analog nodesets left up, the
+check reads start_mv = 901.7 mV and settle_us = 1000 us at tt (one
+``signoff sim`` on a copy of the bench without ``alterparam analog_ic = 0``,
+extracted array).
 
 5.12 Pointer inputs high at the start of the run from zero
 ----------------------------------------------------------
