@@ -31,9 +31,9 @@ CODES = 15
 BAND = 1.4e-3
 
 # Largest share of its code step by which a hold's settled level may miss.
-# Four clocks do not settle the output: at ss_hot the last period means of the
-# four-code holds moved 16% and 20% less than their steps. A third of the step
-# covers that and the 2% span row, and still fails a half-size step.
+# Four clocks do not settle the output, and at ss_hot the last period means of
+# the four-code holds moved 15.5% and 20.5% less than their steps. A third of
+# the step covers that and the 2% span row, and still fails a half-size step.
 STEP_TOLERANCE = 1 / 3
 
 # Periods at the end of an overload hold that must lie inside the band, the
