@@ -975,7 +975,7 @@ run's CPU time.
      - 0.20
      - 164
 
-The healthy bench read 0.0094% at tt in a run of the same tree. The
+The healthy bench read 0.0094% at tt in a run of the unpatched tree. The
 single-period figures carry the catch. In each double pattern the
 second 1 is followed by a 0, which source B steers for most of that period's
 second half, so that period carries about half the charge of the first. The
