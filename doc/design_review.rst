@@ -376,3 +376,203 @@ the five faults shown and their cover.
      - The CPU time of the whole CI run (design notes, run cost); the
        power-down benches are not built yet
      - Partly
+
+6. Findings on the hvt array and its repairs
+============================================
+
+The hvt array and the repairs of sections 4 and 5 were read by three more
+reviewers with no part in them: one on the circuits and benches in ordinary
+operation and at the limits, one on the drawn array and its extraction, and
+one on the measurements, the model and the documents. They ran single benches
+at one corner in their own clones and one whole CI run on a clean clone. The
+table below lists each finding with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+     - Exists
+   * - L9
+     - The sources drew their supply along 0.37 um metal1 tap rows fed by
+       single vias. The drop moved full scale by 1.2% to 1.7% and spread the
+       units by 0.1% to 0.14% against the mean shift, unseen by
+       capacitance-only extraction.
+     - High
+     - Metal4 vdda straps over the 16 gaps between source columns with via
+       arrays into every tap row, hung from a metal4 bar that joins both
+       rails. The vdda net's resistance comes from Magic's resistance
+       extraction of a flat copy, and the array bench runs with and without
+       it (design notes 6.16 to 6.20).
+     - array_supply in signoff/javel_array.toml at tt, ss_hot and ff_cold
+       (``supply_full_scale``, 0.1%; ``supply_unit_spread``, 0.05%); the
+       fault ``no_vdda_straps``; tests/test_supply_network.py
+     - Yes
+   * - L10
+     - The start-up bench's run from zero began at the analog nodesets,
+       because ngspice-45 starts nodes at their .nodeset values under uic.
+     - High
+     - The run from zero zeroes every analog and driver nodeset, ramps the
+       pointer inputs with the supplies, and reads 1000 us if any saved
+       node's first sample is above 10 mV. On the old deck the check read
+       901.7 mV at tt (design notes 5.11, 5.12).
+     - startup at every corner; the eight crossings, run once with
+       ``signoff sim`` (design notes 7.3)
+     - Yes
+   * - L11
+     - scripts/step_response.py passed a flat record with 0 mV of excursion.
+     - Medium
+     - The script fails unless each hold's settled differential level moves
+       by its code step within a third of it, with the right sign.
+     - tests/test_step_response.py (flat record, half-size steps, swapped
+       outputs, a missing step, a full-length garbled record); step at every
+       corner
+     - Yes
+   * - L12
+     - loop.spice and model_blocks.spice solved each code from the previous
+       code's guess, since alterparam acts at the next reset.
+     - Low
+     - A reset follows each alterparam. The loop figures moved by 0.05 deg
+       at tt, and the code 15 output of model_blocks by less than 1 uV
+       (design notes 5.14, 10.7).
+     - loop at every corner; ramp and sndr
+     - Yes
+   * - L13
+     - The model's single pole and delay decayed 0.457 a clock where the
+       transistors decay 0.35 to 0.49, so agreement was set by the first
+       edge after a step (0.376% at ss_hot) and settled edges missed by
+       0.126%.
+     - Medium
+     - Two real poles behind one delay for each TIA, fitted to a one-unit
+       step of the closed loop at the clock edges in the block run of the
+       same corner and sample. The ramp prints the first-edge and the
+       settled-edge agreement beside agree_pct (design notes 10.6).
+     - ramp at every corner (``agree_first_pct``, ``agree_settled_pct``);
+       tests/test_agree.py. The settled-edge row belongs to the full-signal
+       noise work.
+     - Partly
+   * - L14
+     - model_charges.spice ran at reltol 1e-3 and 10 ns while the isi bench
+       had moved to 1e-4 and 2 ns.
+     - Medium
+     - One include of the isi transient serves both decks (design notes 10.8).
+     - isi at every corner; ramp and sndr
+     - Yes
+   * - L15
+     - The coupling check summed sources A and B, halving the spread of a
+       switch, and the extracted netlist dropped the dummy pairs'
+       capacitance on iop and ion.
+     - Low
+     - Each switch's couplings and A minus B of every unit are printed, and
+       every switch's spread is held within 5%. The dummies are kept with
+       their own diffusion (design notes 6.21, 6.22).
+     - ``make couplings`` in ``make check``; tests/test_gate_coupling.py,
+       tests/test_pex_netlist.py
+     - Yes
+   * - L16
+     - Figures quoted in the pending list and the documents did not come
+       from the runs named beside them, and the garbled step test passed
+       whatever the garble.
+     - Low
+     - Every quoted figure is taken again from the run that it names; the
+       garbled step test uses a full-length record that passes unchanged.
+     - tests/test_step_response.py; README and datasheet from the whole CI
+       run they name
+     - Yes
+   * - L17
+     - No planted fault showed the isi row catching anything.
+     - Medium
+     - The fault ``source_b_from_flop_a``: each unit's source B takes its
+       gating from flop A, so B steers by the previous period's data. The
+       isi row reads about 49.5% at every corner. The make-before-break twin
+       stays as a listed miss (design notes 5.3, 5.15).
+     - isi at every corner under both faults
+     - Yes
+   * - L18
+     - A clean-clone CI run took 84 minutes, 49 of them in the faults, where
+       the model fault ran the sndr bench's six runs one after another.
+     - High
+     - The model fault aims at an own row on the model's THD at ss_hot, one
+       run. The small configurations run beside the channel's, and the
+       sparser TIA sweep and the step transient in place of .ac shorten the
+       block runs (design notes 8, 10.9, 10.10).
+     - The time of the whole CI run (design notes, run cost)
+     - Yes
+
+7. Findings on the plan's drawing, stereo and line-driver sections
+==================================================================
+
+The plan's sections on drawing the TIA, reference and drivers, the stereo
+pair and the line driver were given with the specification to one more
+reviewer with no part in them. The table below lists the five faults shown.
+None of these parts is built yet, so each is marked as not existing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+     - Exists
+   * - B6
+     - 1.77 mA, two TIAs grown by 140 uA each and a 0.8 mA line driver come
+       to 2.85 mA quiescent, over the 2.8 mA row, and the driver's virtual
+       ground above the TIA outputs makes each TIA sink current rather than
+       source it.
+     - High
+     - No class-A growth of the TIAs. The channel with its line driver is
+       budgeted while playing, javel_line at most 0.8 mA with its DC feed,
+       and the TIA output NMOS's margin at 0.30 V joins the op rows.
+     - typ with javel_line attached (``supply_current``); op
+     - No
+   * - B7
+     - The line-out noise budget left out the amplifier. At ss_hot 97.5 dB
+       leaves 0.9 uVrms input-referred, and at ss_cold only an
+       nfet_01v8_lvt input pair leaves its tail headroom.
+     - High
+     - The plan names the input flavour, the amplifier's share of the noise
+       and a capacitor across each feedback resistor; where the current does
+       not close the budget, the row is set where it lands, with its split.
+     - The line driver's noise bench at every corner
+     - No
+   * - B8
+     - Pulling the line pins to ground in power-down steps each external
+       3 kOhm node by 0.68 V and puts 50 to 61 mV across an AC-coupled load
+       with 10% capacitors.
+     - High
+     - The line pins go to high impedance in power-down, the class-AB bias
+       comes up before the common-mode loop, and the first power-up ramps
+       slowly or states its pop.
+     - A pop bench with 9 uF and 11 uF precharged by .ic, judged at each
+       external node and their difference
+     - No
+   * - B9
+     - Full scale follows the array's vdda against the replica's at about
+       0.8% a mV, so a drop check on one block cannot see the drop that sets
+       full scale and channel match, and an .ac crosstalk run on ideal
+       supplies passes by construction.
+     - Medium
+     - One vdda star for the replica and both arrays, other currents on
+       separate straps, the reference between the channels; the drop check
+       on the stereo pair's drawn vdda; gain match split into a systematic
+       0.02 dB and a recorded random sigma; crosstalk with the supply
+       network's resistances.
+     - The stereo pair's configuration; the array's own drop is checked now
+       (L9)
+     - No
+   * - B10
+     - The stereo pair in the typ bench alone would take 34 minutes on one
+       thread.
+     - Medium
+     - The locked rows stay on one channel. The stereo pair gets a
+       configuration of short benches, the two channels playing tones is a
+       recorded make target, and no fault runs on a stereo bench.
+     - The stereo pair's configuration and the CI time
+     - No
