@@ -13,16 +13,15 @@ Javel isi: unit charge after a 1 against after a 0
 .include inc/isi_sequence.spice
 rsel8 sequence sel8 500
 
-* The figure is a difference of charges near 1e-4 of a unit's, so Newton's
-* tolerance is tightened tenfold and steps are held to 2 ns.
-.options klu reltol=1e-4
+.options klu
+.include inc/isi_transient.spice
 
 .control
 .include inc/held_clock_guess.spice
 
 save @m.xdac.xarray.xxspa8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xarray.xxspb8.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdac.xarray.xxsna8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xarray.xxsnb8.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 1n 7.1u 0 2n
+run
 
 * positive switch currents of unit 8
 let i_pa = abs(@m.xdac.xarray.xxspa8.msky130_fd_pr__pfet_01v8_lvt[id])

@@ -35,11 +35,12 @@ rsel13 sequence   sel13 500
 rsel14 sequence   sel14 500
 
 .options klu
+.include inc/isi_transient.spice
 
 .control
 .include inc/held_clock_guess.spice
 .include inc/unit_switch_saves.spice
-tran 1n 7.1u 0 10n
+run
 
 set wr_singlescale
 set wr_vecnames
