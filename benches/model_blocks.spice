@@ -5,6 +5,8 @@ Javel model blocks: TIA transfer, closed-loop pole and noise of the channel
 * The whole channel at its operating point, clock high. Each TIA's transfer
 * is swept over the whole array current by a test current drawn from its
 * virtual ground, with the array, the dump node and the output load attached.
+* A step of one unit's current into each virtual ground gives the pole and
+* delay that the model fits at the clock edges.
 
 .include ../spice/javel_dac.spice
 .include inc/channel_fixture.spice
@@ -16,6 +18,11 @@ Javel model blocks: TIA transfer, closed-loop pole and noise of the channel
 * test currents out of the virtual grounds
 itestp xdac.vgp vssa dc 0 ac 0
 itestn xdac.vgn vssa dc 0 ac 0
+
+* one unit up on P and down on N, 100 ns into the step transient
+.param step_current=13.33u
+istepp vssa xdac.vgp pulse(0 {step_current} 100n 0.1n 0.1n 10u 20u)
+istepn xdac.vgn vssa pulse(0 {step_current} 100n 0.1n 0.1n 10u 20u)
 
 .control
 set wr_singlescale
@@ -38,15 +45,9 @@ wrdata tia_p.dat v(outp)
 dc itestn -140u 140u 5u
 wrdata tia_n.dat v(outn)
 
-* closed-loop response of each TIA to its input current
-alter itestp acmag = 1
-ac dec 40 1k 100meg
-wrdata ac_p.dat v(outp)
-alter itestp acmag = 0
-alter itestn acmag = 1
-ac dec 40 1k 100meg
-wrdata ac_n.dat v(outn)
-alter itestn acmag = 0
+* step response of both TIAs, 15 clocks after the step
+tran 1n 2.6u 0 1n
+wrdata step.dat v(outp) v(outn)
 
 * output noise, device parts integrated over the band
 alter @vvref[acmag] = 1
@@ -60,6 +61,7 @@ alter @vvref[acmag] = 0
 * Reference noise cancels at mid-scale. At code 15 every unit steers into P,
 * so it scales the whole full-scale output.
 alterparam static_code = 15
+reset
 .include inc/analog_guess.spice
 op
 let code = 15

@@ -19,6 +19,14 @@ TIA_ORDER = 5
 
 REFERENCE = "xdac.xref."
 
+# model_blocks.spice steps each input by one unit at 100 ns. The output
+# before the step and the final one are means over STEP_BASE, and the last
+# fitted edge must lie STEP_SETTLED before the end of the record.
+STEP_TIME = 100e-9
+STEP_EDGES = 8
+STEP_BASE = 20e-9
+STEP_SETTLED = 100e-9
+
 
 def other_path(name):
     return {"p": "n", "n": "p"}[name[0]] + name[1:]
@@ -63,39 +71,48 @@ def tia_polynomial(test_current, output, array_current, full_scale):
 # ------------------------------------------------------------------------------
 # Closed-loop pole
 # ------------------------------------------------------------------------------
-def read_response(path):
-    """Frequency and complex response from a wrdata table of one complex vector."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            data = np.array([line.split() for line in handle if line.strip()], dtype=float)
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from None
-    except ValueError:
-        raise TableError(f"{path}: a row is not numeric") from None
-    if len(header) != 3 or header[0] != "frequency" or data.ndim != 2 or data.shape[1] != 3:
-        raise TableError(f"{path}: expected frequency and one complex vector")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise TableError(f"{path}: frequency does not rise or a value is not finite")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+def step_residual(time, output, step_time, instants):
+    """Share of the step still to come at each instant after the step, from the
+    output before the step and at the end of the record."""
+    if not time[0] <= step_time - STEP_BASE < time[-1] - STEP_SETTLED:
+        raise TableError(f"the record does not span the step at {step_time:.4g} s and its settling")
+    if instants[-1] > time[-1] - STEP_SETTLED:
+        raise TableError(f"the record ends at {time[-1]:.4g} s, before the last fitted edge and "
+                         f"{STEP_SETTLED:.3g} s of settling")
+    before = np.mean(output[(time >= step_time - STEP_BASE) & (time <= step_time)])
+    after = np.mean(output[time >= time[-1] - STEP_BASE])
+    if abs(after - before) < 1e-6:
+        raise TableError("the output does not step")
+    return (np.interp(instants, time, output) - after) / (before - after)
 
 
-def pole(frequency, response):
-    """Time constant from the -3 dB frequency, and the delay of the phase in
-    excess of a single pole there."""
-    gain = np.abs(response / response[0])
-    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
-    if not len(below) or below[0] == 0:
-        raise TableError("the response does not fall through -3 dB inside the sweep")
-    index = below[0]
-    # interpolate in log frequency
-    low, high = np.log(frequency[index - 1]), np.log(frequency[index])
-    share = (gain[index - 1] - 1 / math.sqrt(2)) / (gain[index - 1] - gain[index])
-    corner = math.exp(low + share * (high - low))
-    phase = np.unwrap(np.angle(response / response[0]))
-    phase_corner = float(np.interp(math.log(corner), np.log(frequency), phase))
-    omega = 2 * math.pi * corner
-    return 1 / omega, (-phase_corner - math.pi / 4) / omega
+def step_pole(residual, period):
+    """Time constant and delay of the single pole whose step, sampled at the
+    same edges, leaves residual[k] = a_d a^k to come at edge k + 1, with
+    a = exp(-T / tau) and a_d = exp(-(T - delay) / tau). Least squares over
+    the edges: for each a the best a_d is linear, so a is searched on a grid
+    and refined once."""
+    powers = np.arange(len(residual))
+
+    # A response with a fast part and a slow tail is fitted best with a
+    # negative delay, which the model cannot take, so a_d is held at a or
+    # above (delay 0 or more).
+    def best(decay):
+        basis = decay ** powers
+        share = max(np.dot(residual, basis) / np.dot(basis, basis), decay)
+        return share, float(np.sum((residual - share * basis) ** 2))
+
+    grid = np.linspace(0.005, 0.995, 199)
+    decay = grid[int(np.argmin([best(value)[1] for value in grid]))]
+    fine = np.linspace(max(decay - 0.005, 1e-4), min(decay + 0.005, 1 - 1e-4), 1001)
+    decay = fine[int(np.argmin([best(value)[1] for value in fine]))]
+    share = best(decay)[0]
+    if not share < 1:
+        raise TableError(f"the step leaves {share:.3g} at the first edge, a delay of a period or more")
+    tau = -period / math.log(decay)
+    delay = period + tau * math.log(share)
+    fitted = share * decay ** powers
+    return tau, delay, float(np.max(np.abs(residual - fitted)))
 
 
 # ------------------------------------------------------------------------------
@@ -202,7 +219,11 @@ def parameters(blocks, charges, array_p, array_n, code15_output, period, first, 
     figures["unit_spread_pct"] = 100 * float(np.std([unit["current"] for unit in units]) / mean)
     figures["unit_isi_worst_pct"] = 100 * max(max(abs(unit["isi_p"]), abs(unit["isi_n"])) for unit in units)
 
-    excess_delays = []
+    # The step of the current arrives one switch delay after the edge, so the
+    # step response is read that much before each edge.
+    step = dict(zip(("time", "p", "n"), read_table(f"{blocks}/step.dat", ["time", "v(outp)", "v(outn)"])))
+    instants = STEP_TIME + period * np.arange(1, STEP_EDGES + 1) - switch_delay
+    delays = []
     for side, array_current in (("p", array_p), ("n", array_n)):
         test_current, output = read_table(f"{blocks}/tia_{side}.dat", ["i-sweep", f"v(out{side})"])
         coefficients, residual = tia_polynomial(test_current, output, array_current, array_p + array_n)
@@ -210,15 +231,15 @@ def parameters(blocks, charges, array_p, array_n, code15_output, period, first, 
             values[f"tia_{side}_c{index}"] = float(coefficient)
         figures[f"tia_{side}_fit_uv"] = 1e6 * residual
 
-        tau, excess = pole(*read_response(f"{blocks}/ac_{side}.dat"))
+        tau, side_delay, miss = step_pole(step_residual(step["time"], step[side], STEP_TIME, instants), period)
         values[f"tau_{side}_s"] = tau
-        excess_delays.append(excess)
-        figures[f"pole_excess_{side}_ns"] = 1e9 * excess
+        delays.append(side_delay)
+        figures[f"step_delay_{side}_ns"] = 1e9 * side_delay
+        figures[f"step_fit_{side}_pct"] = 100 * miss
 
-    # The TIA's phase lag beyond its pole acts as a delay at audio and ramp
-    # frequencies, so it adds to the switches' delay. Whole periods of it go
-    # into the latency.
-    delay = switch_delay + float(np.mean(excess_delays))
+    # The model has one delay for both sides. Whole periods of it go into the
+    # latency.
+    delay = float(np.mean(delays))
     if not 0 <= delay < 3 * period:
         raise TableError(f"the delay of {delay:.4g} s is negative or over three periods")
     values["latency_clocks"] = latency + int(delay // period)

@@ -9,7 +9,7 @@ import pytest
 import isi_charge
 import model_params
 from test_isi_charge import EDGE, FIRST, PERIOD, UNIT, currents
-from wrdata import TableError
+from wrdata import TableError, read_table
 
 COMPLEMENT = "".join("1" if bit == "0" else "0" for bit in isi_charge.SEQUENCE)
 
@@ -59,34 +59,93 @@ def test_polynomial_needs_the_whole_range():
 # ------------------------------------------------------------------------------
 # Closed-loop pole
 # ------------------------------------------------------------------------------
-def response(tau, delay, gain=-3500.0):
-    frequency = np.logspace(3, 8, 201)
-    s = 2j * math.pi * frequency
-    return frequency, gain * np.exp(-s * delay) / (1 + s * tau)
+STEP_PERIOD = 162.760417e-9
+SWITCH_DELAY = 1e-9
 
 
-def test_pole_and_excess_delay():
-    tau, excess = model_params.pole(*response(150e-9, 50e-9))
-    assert tau == pytest.approx(150e-9, rel=0.01)
-    assert excess == pytest.approx(50e-9, abs=1e-9)
+def step_record(tau, delay, second_tau=None, second_share=0.0, swing=-0.093, stop=2.6e-6):
+    """Output of one or two poles to a current step at STEP_TIME, arriving
+    delay later, on uneven time points."""
+    generator = np.random.default_rng(2)
+    time = np.unique(np.concatenate(([0.0], np.cumsum(generator.uniform(0.2e-9, 1.5e-9, 4000)))))
+    time = time[time <= stop]
+    since = np.clip(time - model_params.STEP_TIME - delay, 0, None)
+    left = (1 - second_share) * np.exp(-since / tau)
+    if second_tau:
+        left += second_share * np.exp(-since / second_tau)
+    return time, 0.65 + swing * (1 - left)
 
 
-def test_pole_of_a_plain_pole_has_no_excess():
-    tau, excess = model_params.pole(*response(200e-9, 0.0))
-    assert tau == pytest.approx(200e-9, rel=0.01)
-    assert abs(excess) < 1e-9
+def step_fit(tau, delay, **options):
+    time, output = step_record(tau, delay, **options)
+    instants = model_params.STEP_TIME + STEP_PERIOD * np.arange(1, 9) - SWITCH_DELAY
+    residual = model_params.step_residual(time, output, model_params.STEP_TIME, instants)
+    return model_params.step_pole(residual, STEP_PERIOD)
 
 
-def test_pole_outside_the_sweep_fails():
-    with pytest.raises(TableError, match="-3 dB"):
-        model_params.pole(*response(1e-10, 0.0))
+@pytest.mark.parametrize("tau, delay", [(150e-9, 50e-9), (250e-9, 20e-9), (120e-9, 100e-9)])
+def test_step_of_one_pole_gives_its_tau_and_delay(tau, delay):
+    # the switch delay adds to the delay that the model is given
+    found_tau, found_delay, miss = step_fit(tau, delay)
+    assert found_tau == pytest.approx(tau, rel=2e-3)
+    assert found_delay == pytest.approx(delay + SWITCH_DELAY, abs=0.5e-9)
+    assert miss < 1e-4
 
 
-def test_response_file_garbled(tmp_path):
-    path = tmp_path / "ac.dat"
-    path.write_text(" frequency v(outp) v(outp)\n1e3 3500 -4\n2e3 x -8\n")
+@pytest.mark.parametrize("swing", [-0.093, 0.093])
+def test_step_either_way_gives_the_same_pole(swing):
+    found_tau, found_delay, _ = step_fit(150e-9, 50e-9, swing=swing)
+    assert found_tau == pytest.approx(150e-9, rel=2e-3)
+    assert found_delay == pytest.approx(51e-9, abs=0.5e-9)
+
+
+def test_two_poles_give_one_pole_between_them_and_no_negative_delay():
+    # 80 % at 120 ns and 20 % at 400 ns, with no delay, is fitted best by a
+    # negative delay; the fit holds the delay at zero and still follows the
+    # edges within 3 % of the step
+    tau, delay, miss = step_fit(120e-9, 0.0, second_tau=400e-9, second_share=0.2)
+    assert 120e-9 < tau < 400e-9
+    assert delay == pytest.approx(0.0, abs=1e-15)
+    assert 0.001 < miss < 0.03
+
+
+def test_two_poles_behind_a_delay_follow_the_edges():
+    tau, delay, miss = step_fit(120e-9, 60e-9, second_tau=400e-9, second_share=0.1)
+    instants = STEP_PERIOD * np.arange(1, 9) - SWITCH_DELAY - 60e-9
+    exact = 0.9 * np.exp(-instants / 120e-9) + 0.1 * np.exp(-instants / 400e-9)
+    fitted = np.exp(-(STEP_PERIOD * np.arange(1, 9) - delay) / tau)
+    assert np.max(np.abs(fitted - exact)) == pytest.approx(miss, rel=0.05)
+    assert miss < 0.015
+    assert 0 < delay < 61e-9
+
+
+def test_step_record_short_of_the_edges_fails():
+    time, output = step_record(150e-9, 50e-9, stop=1.2e-6)
+    instants = model_params.STEP_TIME + STEP_PERIOD * np.arange(1, 9)
+    with pytest.raises(TableError, match="ends"):
+        model_params.step_residual(time, output, model_params.STEP_TIME, instants)
+
+
+def test_record_without_a_step_fails():
+    time, output = step_record(150e-9, 50e-9, swing=0.0)
+    instants = model_params.STEP_TIME + STEP_PERIOD * np.arange(1, 9)
+    with pytest.raises(TableError, match="does not step"):
+        model_params.step_residual(time, output, model_params.STEP_TIME, instants)
+
+
+def test_step_faster_than_the_edges_allow_fails():
+    # more than a whole period of delay leaves more than the fitted decay
+    # could give at the first edge
+    residual = np.array([1.2, 1.0, 0.9, 0.5, 0.2, 0.1, 0.05, 0.02])
+    with pytest.raises(TableError, match="first edge"):
+        model_params.step_pole(residual, STEP_PERIOD)
+
+
+def test_step_file_garbled(tmp_path):
+    path = tmp_path / "step.dat"
+    path.write_text(" time v(outp) v(outn)\n0 0.65 0.65\n1e-9 x 0.65\n")
     with pytest.raises(TableError):
-        model_params.read_response(path)
+        read_table(path, ["time", "v(outp)", "v(outn)"])
 
 
 # ------------------------------------------------------------------------------
