@@ -231,7 +231,7 @@ module javel_model_tb;
     if (!$value$plusargs("edges=%d", edges) || edges <= 0)
       $fatal(1, "javel_model: give +edges=N with N above 0");
     tone_mode    = (mode == "tone");
-    noise_enable = tone_mode;
+    noise_enable = tone_mode && !$test$plusargs("noiseless");
     seed_value   = 0;
     if (tone_mode && !$value$plusargs("seed=%d", seed_value))
       $fatal(1, "javel_model: tone mode needs +seed=N");

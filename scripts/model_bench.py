@@ -9,6 +9,7 @@ the model's parameters from them, and runs the model in $SIGNOFF_DIR."""
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -36,6 +37,11 @@ RAMP_SPAN = 1.4
 TONE_SETTLE = 8192
 TONE_SAMPLES = 307200
 TONE_RECORDS = 4
+
+# THD plays the same tone with every noise source off, so the harmonics lie
+# under nothing but the modulator's shaped quantisation noise, some 130 dB
+# below the tone in their bins, and one record holds them exactly.
+THD_RECORDS = 1
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -81,13 +87,21 @@ def figures_of(text):
     return found
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def simulate(name, folder, header, netlist):
     """Runs benches/NAME.spice in the run folder; its printed figures."""
     deck = folder / f"{name}.sp"
     deck.write_text(render(ROOT / "benches" / f"{name}.spice", header, netlist))
+    before = cpu_seconds()
     with open(folder / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
+    with open(folder / "cpu.txt", "a") as record:
+        record.write(f"{name} {cpu_seconds() - before:.1f}\n")
     text = (folder / f"{name}.log").read_text(errors="replace")
     errors = [line for line in text.split("\n") if ERROR.match(line)]
     if status or errors:
@@ -128,11 +142,11 @@ def parameters(folder, header, netlist):
     return fits
 
 
-def run_model(folder, mode, edges, seed):
+def run_model(folder, mode, edges, seed, noise=True):
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is missing; run make model")
     arguments = [str(MODEL), "+params=params.txt", f"+mode={mode}", f"+edges={edges}",
-                 f"+seed={seed}", "+out=model.dat"]
+                 f"+seed={seed}", "+out=model.dat"] + ([] if noise else ["+noiseless"])
     with open(folder / "model.log", "w") as log:
         status = subprocess.run(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     if status:
@@ -148,6 +162,15 @@ def sndr(folder, header, netlist, seed):
     return figures
 
 
+def thd(folder, header, netlist, seed):
+    figures = parameters(folder, header, netlist)
+    run_model(folder, "tone", TONE_SETTLE + THD_RECORDS * TONE_SAMPLES, seed, noise=False)
+    tone = script(folder, ["sndr.py", "model.dat", "--settle", str(TONE_SETTLE),
+                           "--samples", str(TONE_SAMPLES), "--records", str(THD_RECORDS)])
+    figures["thd_db"], figures["signal_dbfs"] = need(tone, "thd_db", "signal_dbfs")
+    return figures
+
+
 def ramp(folder, header, netlist, seed):
     figures = simulate("ramp", folder, header, netlist)
     first = RAMP_EDGE_ZERO + RAMP_FIRST_EDGE * PERIOD
@@ -159,14 +182,15 @@ def ramp(folder, header, netlist, seed):
     last = RAMP_FIRST_EDGE + 16 * RAMP_HOLD
     figures.update(script(folder, ["agree.py", "model.dat", "ramp.dat", "--period", repr(PERIOD),
                                    "--first-edge-time", repr(RAMP_EDGE_ZERO),
-                                   "--from-edge", str(RAMP_FIRST_EDGE), "--to-edge", str(last)]))
-    need(figures, "span_error_pct", "agree_pct")
+                                   "--from-edge", str(RAMP_FIRST_EDGE), "--to-edge", str(last),
+                                   "--hold", str(RAMP_HOLD)]))
+    need(figures, "span_error_pct", "agree_pct", "agree_first_pct", "agree_settled_pct")
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["sndr", "ramp"])
+    parser.add_argument("bench", choices=["sndr", "ramp", "thd"])
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -176,7 +200,8 @@ def main(argv=None):
         print(f"model_bench: signoff's environment is incomplete ({error})", file=sys.stderr)
         return 1
     try:
-        figures = (sndr if args.bench == "sndr" else ramp)(folder, header, netlist, seed)
+        bench = {"sndr": sndr, "ramp": ramp, "thd": thd}[args.bench]
+        figures = bench(folder, header, netlist, seed)
     except (BenchError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -48,12 +48,14 @@ def write_parameters(path, values):
     path.write_text("".join(f"{name} {value!r}\n" for name, value in values.items()))
 
 
-def run(binary, directory, mode, edges, values, seed=None, name="run"):
+def run(binary, directory, mode, edges, values, seed=None, name="run", noiseless=False):
     write_parameters(directory / f"{name}.params", values)
     command = [str(binary), f"+mode={mode}", f"+params={directory / f'{name}.params'}",
                f"+out={directory / f'{name}.txt'}", f"+edges={edges}"]
     if seed is not None:
         command.append(f"+seed={seed}")
+    if noiseless:
+        command.append("+noiseless")
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     output = read_output(directory / f"{name}.txt")
@@ -209,6 +211,17 @@ def test_tone_without_noise(quiet_tone):
 def test_silent_noise_is_exact(binary, tmp_path, quiet_tone):
     _, _, volts = run(binary, tmp_path, "tone", TONE_EDGES, nominal(), seed=99)
     assert np.array_equal(volts, quiet_tone[2])
+
+
+def test_noiseless_tone_ignores_the_noise_densities(binary, tmp_path, quiet_tone):
+    values = nominal()
+    values["noise_white_v2_per_hz"] = 1e-13
+    values["noise_flicker_v2"] = 1e-12
+    values["ref_white_per_hz"] = 1e-14
+    _, _, noisy = run(binary, tmp_path, "tone", TONE_EDGES, values, seed=1, name="noisy")
+    _, _, volts = run(binary, tmp_path, "tone", TONE_EDGES, values, seed=1, noiseless=True)
+    assert np.array_equal(volts, quiet_tone[2])
+    assert not np.array_equal(noisy, quiet_tone[2])
 
 
 def test_seed_repeats_and_changes_the_noise(binary, tmp_path):

@@ -178,3 +178,31 @@ def test_garbled_line_fails(tmp_path, capsys, bad):
     (tmp_path / "tone.txt").write_text("\n".join(lines) + "\n")
     status, figures = run(tmp_path / "tone.txt", capsys)
     assert status == 1 and not figures
+
+
+# ------------------------------------------------------------------------------
+# THD of a noiseless record, as the thd bench reads it
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("levels", [(-100.0, -106.0), (-106.0, -100.0)])
+def test_thd_of_two_harmonics_in_either_order(levels):
+    # -100 and -106 dBc add to -99.03 dBc, 0.97 dB above the larger alone
+    figures = measure(tone(harmonics=((3, levels[0]), (5, levels[1]))))
+    assert figures["thd_db"] == pytest.approx(10 * math.log10(1e-10 + 10 ** -10.6), abs=0.01)
+
+
+def test_thd_from_a_file_with_settling(tmp_path, capsys):
+    # -95 dBc of second harmonic behind 8192 settling edges; twice its power
+    # would read 3 dB high and half of it 3 dB low
+    write(tmp_path / "tone.txt", tone(harmonics=((2, -95.0),)), settle=8192)
+    status, figures = run(tmp_path / "tone.txt", capsys, settle=8192)
+    assert status == 0
+    assert figures["thd_db"] == pytest.approx(-95.0, abs=0.01)
+
+
+def test_thd_from_a_garbled_file_fails(tmp_path, capsys):
+    write(tmp_path / "tone.txt", tone(harmonics=((2, -95.0),)), settle=8192)
+    lines = (tmp_path / "tone.txt").read_text().splitlines()
+    lines[9000] = lines[9000].replace(" 7 ", " 7 x")
+    (tmp_path / "tone.txt").write_text("\n".join(lines) + "\n")
+    status, figures = run(tmp_path / "tone.txt", capsys, settle=8192)
+    assert status == 1 and "thd_db" not in figures
