@@ -22,6 +22,8 @@ module javel_model #(
   input  real         delay,                        // s after the edge
   input  real         tau_p,                        // s
   input  real         tau_n,                        // s
+  input  real         tau2_p,                       // s, below tau_p or 0
+  input  real         tau2_n,                       // s, below tau_n or 0
 
   // units
   input  real         unit_current [UNITS],         // A
@@ -126,21 +128,39 @@ module javel_model #(
   end
 
   // ------------------------------------------------------------------------------
-  // Closed-loop pole
+  // Closed-loop poles
   // ------------------------------------------------------------------------------
-  // Exact for a current that steps delay after the edge:
+  // Each TIA is two real poles tau and tau2 behind the delay, taken as two
+  // first-order sections in parallel with weights tau / (tau - tau2) and
+  // -tau2 / (tau - tau2). Each section is exact for a current that steps
+  // delay after the edge:
   // y[n] = a y[n-1] + (1 - a_d) x[n] + (a_d - a) x[n-1]
-  real pole_p, pole_p_delayed, pole_n, pole_n_delayed;  // a, a_d
-  real filtered_p, filtered_n;                          // y[n-1]
+  // With tau2 = 0 the second section has no weight.
+  real pole_p [2], pole_p_delayed [2], weight_p [2];    // a, a_d, weight
+  real pole_n [2], pole_n_delayed [2], weight_n [2];
+  real section_p [2], section_n [2];                    // y[n-1]
   real current_p_last, current_n_last;                  // x[n-1]
-  real filtered_p_next, filtered_n_next;                // y[n]
+  real section_p_next [2], section_n_next [2];          // y[n]
+  real filtered_p_next, filtered_n_next;
 
   always_comb begin
-    filtered_p_next = pole_p * filtered_p + (1.0 - pole_p_delayed) * current_p
-                    + (pole_p_delayed - pole_p) * current_p_last;
-    filtered_n_next = pole_n * filtered_n + (1.0 - pole_n_delayed) * current_n
-                    + (pole_n_delayed - pole_n) * current_n_last;
+    filtered_p_next = 0.0;
+    filtered_n_next = 0.0;
+    for (int section = 0; section < 2; section++) begin
+      section_p_next[section] = pole_p[section] * section_p[section]
+                              + (1.0 - pole_p_delayed[section]) * current_p
+                              + (pole_p_delayed[section] - pole_p[section]) * current_p_last;
+      section_n_next[section] = pole_n[section] * section_n[section]
+                              + (1.0 - pole_n_delayed[section]) * current_n
+                              + (pole_n_delayed[section] - pole_n[section]) * current_n_last;
+      filtered_p_next += weight_p[section] * section_p_next[section];
+      filtered_n_next += weight_n[section] * section_n_next[section];
+    end
   end
+
+  function automatic real decay(input real time_span, input real tau);
+    return (tau > 0.0) ? $exp(-time_span / tau) : 0.0;
+  endfunction
 
   // ------------------------------------------------------------------------------
   // Amplifier transfer
@@ -161,20 +181,28 @@ module javel_model #(
   // constants must not change after reset.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      pole_p         <= $exp(-period / tau_p);
-      pole_n         <= $exp(-period / tau_n);
-      pole_p_delayed <= $exp(-(period - delay) / tau_p);
-      pole_n_delayed <= $exp(-(period - delay) / tau_n);
-      filtered_p     <= 0.0;
-      filtered_n     <= settled_n;
-      current_p_last <= 0.0;
-      current_n_last <= settled_n;
-      differential   <= transfer(0.0, tia_p) - transfer(settled_n, tia_n);
+      pole_p[0]         <= decay(period, tau_p);
+      pole_p[1]         <= decay(period, tau2_p);
+      pole_n[0]         <= decay(period, tau_n);
+      pole_n[1]         <= decay(period, tau2_n);
+      pole_p_delayed[0] <= decay(period - delay, tau_p);
+      pole_p_delayed[1] <= decay(period - delay, tau2_p);
+      pole_n_delayed[0] <= decay(period - delay, tau_n);
+      pole_n_delayed[1] <= decay(period - delay, tau2_n);
+      weight_p[0]       <= tau_p / (tau_p - tau2_p);
+      weight_p[1]       <= -tau2_p / (tau_p - tau2_p);
+      weight_n[0]       <= tau_n / (tau_n - tau2_n);
+      weight_n[1]       <= -tau2_n / (tau_n - tau2_n);
+      section_p         <= '{0.0, 0.0};
+      section_n         <= '{settled_n, settled_n};
+      current_p_last    <= 0.0;
+      current_n_last    <= settled_n;
+      differential      <= transfer(0.0, tia_p) - transfer(settled_n, tia_n);
     end else begin
-      filtered_p     <= filtered_p_next;
-      filtered_n     <= filtered_n_next;
-      current_p_last <= current_p;
-      current_n_last <= current_n;
+      section_p         <= section_p_next;
+      section_n         <= section_n_next;
+      current_p_last    <= current_p;
+      current_n_last    <= current_n;
       differential   <= transfer(filtered_p_next, tia_p) - transfer(filtered_n_next, tia_n) + output_noise;
     end
   end

@@ -23,7 +23,7 @@ module javel_model_tb;
   // ------------------------------------------------------------------------------
   // Model parameters
   // ------------------------------------------------------------------------------
-  real period, delay, tau_p, tau_n;
+  real period, delay, tau_p, tau_n, tau2_p, tau2_n;
   int  latency_clocks;
   real unit_current [UNITS];
   real isi_p        [UNITS];
@@ -72,6 +72,8 @@ module javel_model_tb;
     .delay          (delay),
     .tau_p          (tau_p),
     .tau_n          (tau_n),
+    .tau2_p         (tau2_p),
+    .tau2_n         (tau2_n),
     .unit_current   (unit_current),
     .isi_p          (isi_p),
     .isi_n          (isi_n),
@@ -182,6 +184,8 @@ module javel_model_tb;
     delay         = take("delay_s");
     tau_p         = take("tau_p_s");
     tau_n         = take("tau_n_s");
+    tau2_p        = take("tau2_p_s");
+    tau2_n        = take("tau2_n_s");
     noise_white   = take("noise_white_v2_per_hz");
     noise_flicker = take("noise_flicker_v2");
     ref_white     = take("ref_white_per_hz");
@@ -209,6 +213,8 @@ module javel_model_tb;
       $fatal(1, "javel_model: delay_s must lie from 0 to below period_s");
     if (!(tau_p > 0.0 && tau_n > 0.0))
       $fatal(1, "javel_model: tau_p_s and tau_n_s must be positive");
+    if (!(tau2_p >= 0.0 && tau2_p < tau_p && tau2_n >= 0.0 && tau2_n < tau_n))
+      $fatal(1, "javel_model: tau2_p_s and tau2_n_s must lie from 0 to below tau_p_s and tau_n_s");
     for (int unit = 0; unit < UNITS; unit++)
       if (!(unit_current[unit] > 0.0 && isi_p[unit] > -1.0 && isi_n[unit] > -1.0))
         $fatal(1, "javel_model: unit %0d needs a positive current and ISI above -1", unit);

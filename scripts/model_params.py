@@ -21,11 +21,13 @@ REFERENCE = "xdac.xref."
 
 # model_blocks.spice steps each input by one unit at 100 ns. The output
 # before the step and the final one are means over STEP_BASE, and the last
-# fitted edge must lie STEP_SETTLED before the end of the record.
+# fitted edge must lie STEP_SETTLED before the end of the record. A fit that
+# misses any edge by more than STEP_MISS of the step stops the run.
 STEP_TIME = 100e-9
 STEP_EDGES = 8
 STEP_BASE = 20e-9
 STEP_SETTLED = 100e-9
+STEP_MISS = 0.05
 
 
 def other_path(name):
@@ -86,33 +88,53 @@ def step_residual(time, output, step_time, instants):
     return (np.interp(instants, time, output) - after) / (before - after)
 
 
-def step_pole(residual, period):
-    """Time constant and delay of the single pole whose step, sampled at the
-    same edges, leaves residual[k] = a_d a^k to come at edge k + 1, with
-    a = exp(-T / tau) and a_d = exp(-(T - delay) / tau). Least squares over
-    the edges: for each a the best a_d is linear, so a is searched on a grid
-    and refined once."""
-    powers = np.arange(len(residual))
+def two_pole_residual(since, tau, tau2, delay):
+    """Share of a step still to come through poles tau and tau2 (below tau, or
+    0 for one pole) at times since a step that arrives delay later."""
+    after = np.clip(since - delay, 0, None)
+    weight = tau / (tau - tau2)
+    second = np.exp(-after / np.where(tau2 > 0, tau2, 1e-30))
+    return weight * np.exp(-after / tau) + (1 - weight) * second
 
-    # A response with a fast part and a slow tail is fitted best with a
-    # negative delay, which the model cannot take, so a_d is held at a or
-    # above (delay 0 or more).
-    def best(decay):
-        basis = decay ** powers
-        share = max(np.dot(residual, basis) / np.dot(basis, basis), decay)
-        return share, float(np.sum((residual - share * basis) ** 2))
 
-    grid = np.linspace(0.005, 0.995, 199)
-    decay = grid[int(np.argmin([best(value)[1] for value in grid]))]
-    fine = np.linspace(max(decay - 0.005, 1e-4), min(decay + 0.005, 1 - 1e-4), 1001)
-    decay = fine[int(np.argmin([best(value)[1] for value in fine]))]
-    share = best(decay)[0]
-    if not share < 1:
-        raise TableError(f"the step leaves {share:.3g} at the first edge, a delay of a period or more")
-    tau = -period / math.log(decay)
-    delay = period + tau * math.log(share)
-    fitted = share * decay ** powers
-    return tau, delay, float(np.max(np.abs(residual - fitted)))
+def grid_costs(residual, edges, taus, ratios, delays):
+    """Sum of squared misses over a grid of tau, tau2 / tau and delay."""
+    tau, ratio, delay = np.meshgrid(taus, ratios, delays, indexing="ij")
+    fitted = two_pole_residual(edges, tau[..., None], (tau * ratio)[..., None], delay[..., None])
+    return np.sum((fitted - residual) ** 2, axis=-1)
+
+
+def window(centre, step, low, high, count=31):
+    return np.linspace(max(centre - 3 * step, low), min(centre + 3 * step, high), count)
+
+
+def step_poles(residuals, edges, period):
+    """Poles of each side and one delay for both, least squares over the edges
+    (times after the edge at which the current steps). The grid is searched
+    four times, each time five times finer about the best point. Returns
+    (tau, tau2) of each side, the delay and each side's largest miss."""
+    taus = [np.linspace(20e-9, 1e-6, 197)] * len(residuals)
+    ratios = [np.linspace(0.0, 0.9, 91)] * len(residuals)
+    delays = np.linspace(0.0, 0.98 * period, 50)
+    for _ in range(4):
+        costs = [grid_costs(residual, edges, side_taus, side_ratios, delays)
+                 for residual, side_taus, side_ratios in zip(residuals, taus, ratios)]
+        column = int(np.argmin(sum(np.min(cost, axis=(0, 1)) for cost in costs)))
+        delay_step = delays[1] - delays[0]
+        found = []
+        for side, cost in enumerate(costs):
+            row, place = np.unravel_index(int(np.argmin(cost[:, :, column])), cost.shape[:2])
+            tau, ratio = taus[side][row], ratios[side][place]
+            found.append((float(tau), float(tau * ratio)))
+            taus[side] = window(tau, taus[side][1] - taus[side][0], 1e-9, 2e-6)
+            ratios[side] = window(ratio, ratios[side][1] - ratios[side][0], 0.0, 0.9)
+        chosen = float(delays[column])
+        delays = window(chosen, delay_step, 0.0, 0.98 * period)
+    misses = [float(np.max(np.abs(two_pole_residual(edges, tau_one, tau_two, chosen) - residual)))
+              for (tau_one, tau_two), residual in zip(found, residuals)]
+    if max(misses) > STEP_MISS:
+        raise TableError(f"two poles miss the step by {100 * max(misses):.2g} % at an edge")
+    return found, chosen, misses
 
 
 # ------------------------------------------------------------------------------
@@ -222,24 +244,21 @@ def parameters(blocks, charges, array_p, array_n, code15_output, period, first, 
     # The step of the current arrives one switch delay after the edge, so the
     # step response is read that much before each edge.
     step = dict(zip(("time", "p", "n"), read_table(f"{blocks}/step.dat", ["time", "v(outp)", "v(outn)"])))
-    instants = STEP_TIME + period * np.arange(1, STEP_EDGES + 1) - switch_delay
-    delays = []
-    for side, array_current in (("p", array_p), ("n", array_n)):
+    edges = period * np.arange(1, STEP_EDGES + 1)
+    residuals = [step_residual(step["time"], step[side], STEP_TIME, STEP_TIME + edges - switch_delay)
+                 for side in "pn"]
+    poles, delay, misses = step_poles(residuals, edges, period)
+    for side, array_current, (tau, tau2), miss in zip("pn", (array_p, array_n), poles, misses):
         test_current, output = read_table(f"{blocks}/tia_{side}.dat", ["i-sweep", f"v(out{side})"])
         coefficients, residual = tia_polynomial(test_current, output, array_current, array_p + array_n)
         for index, coefficient in enumerate(coefficients):
             values[f"tia_{side}_c{index}"] = float(coefficient)
         figures[f"tia_{side}_fit_uv"] = 1e6 * residual
-
-        tau, side_delay, miss = step_pole(step_residual(step["time"], step[side], STEP_TIME, instants), period)
         values[f"tau_{side}_s"] = tau
-        delays.append(side_delay)
-        figures[f"step_delay_{side}_ns"] = 1e9 * side_delay
+        values[f"tau2_{side}_s"] = tau2
         figures[f"step_fit_{side}_pct"] = 100 * miss
 
-    # The model has one delay for both sides. Whole periods of it go into the
-    # latency.
-    delay = float(np.mean(delays))
+    # Whole periods of the delay go into the latency.
     if not 0 <= delay < 3 * period:
         raise TableError(f"the delay of {delay:.4g} s is negative or over three periods")
     values["latency_clocks"] = latency + int(delay // period)

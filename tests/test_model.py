@@ -156,6 +156,29 @@ def test_step_through_pole_and_delay(binary, tmp_path):
         assert volts[14 + late] == pytest.approx(expected, abs=1e-9)
 
 
+@pytest.mark.parametrize("sides", [(150e-9, 100e-9, 170e-9, 60e-9), (170e-9, 60e-9, 150e-9, 100e-9)])
+def test_step_through_two_poles_and_delay(binary, tmp_path, sides):
+    values = nominal()
+    values["tau_p_s"], values["tau2_p_s"], values["tau_n_s"], values["tau2_n_s"] = sides
+    values["delay_s"] = 20e-9
+    _, _, volts = run(binary, tmp_path, "ramp", RAMP_EDGES, values)
+    period, delay = values["period_s"], values["delay_s"]
+    unit = values["unit_current_a_0"]
+    start = 15 * unit * 0.7 / FULL_SCALE_CURRENT
+
+    def left(time, tau, tau2):
+        return (tau * math.exp(-time / tau) - tau2 * math.exp(-time / tau2)) / (tau - tau2)
+
+    # code 1 moves one unit from N to P; each side follows its own poles
+    assert volts[14] == pytest.approx(start, abs=1e-12)
+    for late in (1, 2, 3, 5):
+        time = late * period - delay
+        p_side = unit * (1 - left(time, *sides[:2]))
+        n_side = unit * (1 - left(time, *sides[2:]))
+        expected = start - (p_side + n_side) * 0.7 / FULL_SCALE_CURRENT
+        assert volts[14 + late] == pytest.approx(expected, abs=1e-9)
+
+
 def test_unit_error_follows_the_pointer(binary, tmp_path):
     values = fast_pole(nominal())
     _, codes, plain = run(binary, tmp_path, "ramp", RAMP_EDGES, values, name="plain")
@@ -284,12 +307,15 @@ def broken(values, case):
         values["unit_current_a_15"] = 13.333e-6
     elif case == "negative_tau":
         values["tau_n_s"] = -1e-9
+    elif case == "second_pole_above_first":
+        values["tau2_p_s"] = values["tau_p_s"]
     elif case == "latency_fraction":
         values["latency_clocks"] = 1.5
     return values
 
 
-@pytest.mark.parametrize("case", ["missing", "unknown", "negative_tau", "latency_fraction"])
+@pytest.mark.parametrize("case", ["missing", "unknown", "negative_tau", "second_pole_above_first",
+                                  "latency_fraction"])
 def test_bad_parameters_stop_the_run(binary, tmp_path, case):
     write_parameters(tmp_path / "bad.params", broken(nominal(), case))
     result = subprocess.run([str(binary), "+mode=ramp", f"+params={tmp_path / 'bad.params'}",

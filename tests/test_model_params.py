@@ -61,62 +61,79 @@ def test_polynomial_needs_the_whole_range():
 # ------------------------------------------------------------------------------
 STEP_PERIOD = 162.760417e-9
 SWITCH_DELAY = 1e-9
+EDGES = STEP_PERIOD * np.arange(1, 9)
+SINCE = EDGES - SWITCH_DELAY
 
 
-def step_record(tau, delay, second_tau=None, second_share=0.0, swing=-0.093, stop=2.6e-6):
-    """Output of one or two poles to a current step at STEP_TIME, arriving
+def step_record(tau, delay, tau2=0.0, swing=-0.093, stop=2.6e-6):
+    """Output of poles tau and tau2 to a current step at STEP_TIME, arriving
     delay later, on uneven time points."""
     generator = np.random.default_rng(2)
     time = np.unique(np.concatenate(([0.0], np.cumsum(generator.uniform(0.2e-9, 1.5e-9, 4000)))))
     time = time[time <= stop]
-    since = np.clip(time - model_params.STEP_TIME - delay, 0, None)
-    left = (1 - second_share) * np.exp(-since / tau)
-    if second_tau:
-        left += second_share * np.exp(-since / second_tau)
+    after = np.clip(time - model_params.STEP_TIME - delay, 0, None)
+    left = np.exp(-after / tau) if not tau2 else \
+        (tau * np.exp(-after / tau) - tau2 * np.exp(-after / tau2)) / (tau - tau2)
     return time, 0.65 + swing * (1 - left)
 
 
-def step_fit(tau, delay, **options):
-    time, output = step_record(tau, delay, **options)
-    instants = model_params.STEP_TIME + STEP_PERIOD * np.arange(1, 9) - SWITCH_DELAY
-    residual = model_params.step_residual(time, output, model_params.STEP_TIME, instants)
-    return model_params.step_pole(residual, STEP_PERIOD)
+def residual_of(tau, delay, tau2=0.0, **options):
+    time, output = step_record(tau, delay, tau2, **options)
+    return model_params.step_residual(time, output, model_params.STEP_TIME, model_params.STEP_TIME + SINCE)
 
 
-@pytest.mark.parametrize("tau, delay", [(150e-9, 50e-9), (250e-9, 20e-9), (120e-9, 100e-9)])
-def test_step_of_one_pole_gives_its_tau_and_delay(tau, delay):
-    # the switch delay adds to the delay that the model is given
-    found_tau, found_delay, miss = step_fit(tau, delay)
-    assert found_tau == pytest.approx(tau, rel=2e-3)
-    assert found_delay == pytest.approx(delay + SWITCH_DELAY, abs=0.5e-9)
-    assert miss < 1e-4
+# Only the response at the edges reaches the model, and there a second pole
+# and a longer delay look much alike, so the fits are judged at the edges. The
+# current steps one switch delay after each edge.
+def at_edges(tau, tau2, delay):
+    return model_params.two_pole_residual(SINCE, tau, tau2, delay)
+
+
+@pytest.mark.parametrize("tau, tau2, delay", [(150e-9, 0.0, 50e-9), (165e-9, 115e-9, 15e-9),
+                                              (250e-9, 60e-9, 80e-9)])
+def test_step_gives_poles_that_follow_it_at_the_edges(tau, tau2, delay):
+    poles, found_delay, misses = model_params.step_poles([residual_of(tau, delay, tau2)], EDGES, STEP_PERIOD)
+    fitted = model_params.two_pole_residual(EDGES, *poles[0], found_delay)
+    assert np.max(np.abs(fitted - at_edges(tau, tau2, delay))) < 5e-4
+    assert max(misses) < 5e-4
+    assert 0 <= found_delay < STEP_PERIOD
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_sides_keep_their_own_poles_in_either_order(order):
+    sides = [(150e-9, 100e-9), (230e-9, 40e-9)]
+    sides = [sides[index] for index in order]
+    residuals = [residual_of(tau, 30e-9, tau2) for tau, tau2 in sides]
+    poles, delay, misses = model_params.step_poles(residuals, EDGES, STEP_PERIOD)
+    for (tau, tau2), found in zip(sides, poles):
+        fitted = model_params.two_pole_residual(EDGES, *found, delay)
+        assert np.max(np.abs(fitted - at_edges(tau, tau2, 30e-9))) < 5e-4
+    assert np.max(np.abs(at_edges(*sides[0], 30e-9) - at_edges(*sides[1], 30e-9))) > 0.02
+    assert max(misses) < 5e-4
 
 
 @pytest.mark.parametrize("swing", [-0.093, 0.093])
-def test_step_either_way_gives_the_same_pole(swing):
-    found_tau, found_delay, _ = step_fit(150e-9, 50e-9, swing=swing)
-    assert found_tau == pytest.approx(150e-9, rel=2e-3)
-    assert found_delay == pytest.approx(51e-9, abs=0.5e-9)
+def test_step_either_way_gives_the_same_poles(swing):
+    poles, delay, _ = model_params.step_poles([residual_of(165e-9, 15e-9, 115e-9, swing=swing)], EDGES, STEP_PERIOD)
+    fitted = model_params.two_pole_residual(EDGES, *poles[0], delay)
+    assert np.max(np.abs(fitted - at_edges(165e-9, 115e-9, 15e-9))) < 5e-4
 
 
-def test_two_poles_give_one_pole_between_them_and_no_negative_delay():
-    # 80 % at 120 ns and 20 % at 400 ns, with no delay, is fitted best by a
-    # negative delay; the fit holds the delay at zero and still follows the
-    # edges within 3 % of the step
-    tau, delay, miss = step_fit(120e-9, 0.0, second_tau=400e-9, second_share=0.2)
-    assert 120e-9 < tau < 400e-9
-    assert delay == pytest.approx(0.0, abs=1e-15)
-    assert 0.001 < miss < 0.03
+def test_one_pole_with_delay_misses_a_two_pole_step():
+    # the fit of 10.6 in the design notes: one pole and a delay leave about
+    # 1.6 % of the step at an edge, where two poles leave almost nothing
+    residual = residual_of(165e-9, 15e-9, 115e-9)
+    ones = model_params.two_pole_residual(EDGES, 214e-9, 0.0, 92e-9)
+    assert np.max(np.abs(ones - residual)) > 0.01
+    _, _, misses = model_params.step_poles([residual], EDGES, STEP_PERIOD)
+    assert misses[0] < 1e-3
 
 
-def test_two_poles_behind_a_delay_follow_the_edges():
-    tau, delay, miss = step_fit(120e-9, 60e-9, second_tau=400e-9, second_share=0.1)
-    instants = STEP_PERIOD * np.arange(1, 9) - SWITCH_DELAY - 60e-9
-    exact = 0.9 * np.exp(-instants / 120e-9) + 0.1 * np.exp(-instants / 400e-9)
-    fitted = np.exp(-(STEP_PERIOD * np.arange(1, 9) - delay) / tau)
-    assert np.max(np.abs(fitted - exact)) == pytest.approx(miss, rel=0.05)
-    assert miss < 0.015
-    assert 0 < delay < 61e-9
+def test_step_no_pair_of_poles_can_follow_fails():
+    # a step that overshoots is not two real poles
+    residual = np.array([0.5, -0.2, 0.1, -0.05, 0.02, -0.01, 0.0, 0.0])
+    with pytest.raises(TableError, match="miss"):
+        model_params.step_poles([residual], EDGES, STEP_PERIOD)
 
 
 def test_step_record_short_of_the_edges_fails():
@@ -131,14 +148,6 @@ def test_record_without_a_step_fails():
     instants = model_params.STEP_TIME + STEP_PERIOD * np.arange(1, 9)
     with pytest.raises(TableError, match="does not step"):
         model_params.step_residual(time, output, model_params.STEP_TIME, instants)
-
-
-def test_step_faster_than_the_edges_allow_fails():
-    # more than a whole period of delay leaves more than the fitted decay
-    # could give at the first edge
-    residual = np.array([1.2, 1.0, 0.9, 0.5, 0.2, 0.1, 0.05, 0.02])
-    with pytest.raises(TableError, match="first edge"):
-        model_params.step_pole(residual, STEP_PERIOD)
 
 
 def test_step_file_garbled(tmp_path):
