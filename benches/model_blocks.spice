@@ -3,10 +3,10 @@ Javel model blocks: TIA transfer, closed-loop pole and noise of the channel
 * model_blocks.spice   Static parameters of the channel model
 * ------------------------------------------------------------------------------
 * The whole channel at its operating point, clock high. Each TIA's transfer
-* is swept over the whole array current by a test current drawn from its
-* virtual ground, with the array, the dump node and the output load attached.
-* A step of one unit's current into each virtual ground gives the pole and
-* delay that the model fits at the clock edges.
+* is swept over the array's full-scale current by a test current drawn from
+* its virtual ground, with the array, the dump node and the output load
+* attached. A step of one unit's current into each virtual ground gives the
+* poles and delay that the model fits at the clock edges.
 
 .include ../spice/javel_dac.spice
 .include inc/channel_fixture.spice
@@ -16,8 +16,8 @@ Javel model blocks: TIA transfer, closed-loop pole and noise of the channel
 .include inc/nodeset_analog.spice
 
 * test currents out of the virtual grounds
-itestp xdac.vgp vssa dc 0 ac 0
-itestn xdac.vgn vssa dc 0 ac 0
+itestp xdac.vgp vssa dc 0
+itestn xdac.vgn vssa dc 0
 
 * one unit up on P and down on N, 100 ns into the step transient
 .param step_current=13.33u
@@ -39,14 +39,22 @@ echo code_error_pct = $&code_error
 echo array_p_a = $&i_p
 echo array_n_a = $&i_n
 
-* transfer of each TIA, input over the whole array current and beyond
-dc itestp -140u 140u 5u
+* Transfer of each TIA. The test current spans 0.55 of the corner's full
+* scale either way in 23 points, so each input covers -5% to 105% of full
+* scale at every corner, which is all that the fit reads. Each point costs
+* about half a second, so the sweep holds no more points than the fit needs.
+let full_scale_a = i_p + i_n
+let sweep_low = -0.55 * full_scale_a
+let sweep_high = 0.5501 * full_scale_a
+let sweep_step = 0.05 * full_scale_a
+set sweep = ( $&sweep_low $&sweep_high $&sweep_step )
+dc itestp $sweep[1] $sweep[2] $sweep[3]
 wrdata tia_p.dat v(outp)
-dc itestn -140u 140u 5u
+dc itestn $sweep[1] $sweep[2] $sweep[3]
 wrdata tia_n.dat v(outn)
 
 * step response of both TIAs, 15 clocks after the step
-tran 1n 2.6u 0 1n
+tran 2n 2.6u 0 2n
 wrdata step.dat v(outp) v(outn)
 
 * output noise, device parts integrated over the band
