@@ -22,12 +22,17 @@ cell the charge of a period is I_k T, and the residual ISI scales it by
 1 + isi_n_k into N when it was on N before. A reference and bias noise r[n]
 multiplies every unit current by 1 + r[n].
 
-Each virtual-ground current passes the closed-loop pole of its TIA. The step
-arrives ``delay_s`` after the edge, and the pole is discretised exactly for
-that piecewise-constant input, with a = exp(-T/tau) and
+Each virtual-ground current passes the closed-loop response of its TIA, two
+real poles tau and tau2 behind a delay. The current steps ``delay_s`` after
+the edge. Each pole is a first-order section, discretised exactly for that
+piecewise-constant input, with a = exp(-T/tau) and
 a_d = exp(-(T - delay)/tau)::
 
     y[n] = a y[n-1] + (1 - a_d) x[n] + (a_d - a) x[n-1]
+
+The two sections are added with weights tau / (tau - tau2) and
+-tau2 / (tau - tau2), which gives the step response of the two poles in
+cascade at every edge. With tau2 = 0 the model has one pole.
 
 Each TIA output is a fifth-order polynomial of its filtered current over
 200 uA, and the model prints outp - outn plus the output noise.
@@ -65,7 +70,10 @@ with an error. The following table lists the names.
      - Current step after the edge, 0 to below T
    * - tau_p_s, tau_n_s
      - s
-     - Closed-loop time constant of each TIA
+     - Slower closed-loop pole of each TIA
+   * - tau2_p_s, tau2_n_s
+     - s
+     - Faster pole of each TIA, 0 to below tau_p_s and tau_n_s
    * - unit_current_a_0 to unit_current_a_14
      - A
      - Current of each unit
@@ -86,8 +94,8 @@ with an error. The following table lists the names.
      - Fractional density of r[n], white + flicker / f
 
 tests/cases/model/params_nominal.txt holds an ideal channel: 13.333 uA units,
-no ISI, 1.0 V - 0.7 V x I / 200 uA at each TIA, 160 ns poles, a 1 ns delay and
-no noise.
+no ISI, 1.0 V - 0.7 V x I / 200 uA at each TIA, one 160 ns pole, a 1 ns delay
+and no noise.
 
 3. Runs
 =======
@@ -111,13 +119,14 @@ one that the source presents after it. The following table lists the modes.
    * - tone
      - Second-order 4-bit error-feedback modulator with NTF (1 - z^-1)^2,
        1 kHz at -3 dBFS (6144 clocks a cycle)
-     - On, seeded by +seed
+     - On, seeded by +seed, or off with +noiseless
 
 ``make model`` builds build/model/javel_model with Verilator. It runs 320,000
 edges of the tone with every noise source on in about 1.2 s. The commands are::
 
     build/model/javel_model +mode=ramp +params=PARAMS +out=ramp.txt +edges=140
     build/model/javel_model +mode=tone +params=PARAMS +out=tone.txt +edges=320000 +seed=1
+    build/model/javel_model +mode=tone +params=PARAMS +out=thd.txt +edges=315392 +seed=1 +noiseless
 
 4. Measurements
 ===============
@@ -134,10 +143,14 @@ many consecutive records are averaged before the sums::
 
 scripts/agree.py reads the transistor ramp record (time, v(outp), v(outn)),
 interpolates it at each rising edge and prints the largest difference from the
-model as a share of 0.7 V, with the edge where it lies::
+model as a share of 0.7 V, with the edge where it lies. Each code plays
+``--hold`` clocks from ``--from-edge`` on, so its output is read at the next
+``--hold`` edges. The script prints the same figure over the first edge of
+every code after the first (``agree_first_pct``) and over the last four edges
+of every code (``agree_settled_pct``)::
 
     python3 scripts/agree.py ramp.txt ramp.dat --period 162.760417e-9 \
-      --first-edge-time 20e-9 --from-edge 6 --to-edge 134
+      --first-edge-time 20e-9 --from-edge 6 --to-edge 134 --hold 8
 
 One record's in-band flicker noise scatters by about 1 dB, because half of it
 lies below 630 Hz in a few bins, so the sndr bench averages four records.
@@ -159,10 +172,15 @@ its checks with the nominal parameters unless a row says otherwise.
      - within 0.1 mV
    * - Step of code 1 through the pole and delay, three edges
      - within 1 nV of the exact step
+   * - Step of code 1 through two poles on each side, unequal sides in both
+       orders, four edges
+     - within 1 nV of the exact step
    * - One unit 1 % high, ISI, TIA curvature, latency 0 and 2, fast pole
      - within 1 nV of a prediction from the pointer rules and the codes
    * - Tone without noise
      - SNDR 119.2 dB, -3.0008 dBFS
+   * - Tone with +noiseless and every density set
+     - equal to the tone without noise
    * - White output noise, 4 seeds
      - -0.01 dB from density x 20 kHz
    * - Flicker output noise, 32 seeds
@@ -173,14 +191,35 @@ its checks with the nominal parameters unless a row says otherwise.
 6. Benches
 ==========
 
-Two command benches of signoff/javel.toml run the model
+Three command benches of signoff/javel.toml run the model
 (scripts/model_bench.py). Each first runs benches/model_blocks.spice and
 benches/model_charges.spice through ngspice at the corner and mismatch sample
 that signoff sets, and scripts/model_params.py turns those runs into the
 parameter file (*Javel design notes*, section 10, lists which run gives which
-parameter). The sndr bench then plays the tone for 8192 settling edges and four
-records of 307,200, with the sample's seed, and prints ``sndr_db``. The ramp
-bench first runs the transistor ramp (benches/ramp.spice), prints its
-``span_error_pct``, then runs the model over the same codes and prints
-``agree_pct`` over edges 6 to 134. Each run folder keeps the parameter file
-(params.txt), the model's output (model.dat) and the logs.
+parameter). The following table lists what each bench does next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - Bench
+     - Model run
+     - Figures
+   * - sndr
+     - Tone for 8192 settling edges and four records of 307,200, with the
+       sample's seed
+     - ``sndr_db``
+   * - thd
+     - Tone without noise for 8192 settling edges and one record of 307,200
+     - ``thd_db``, ``signal_dbfs``
+   * - ramp
+     - The transistor ramp (benches/ramp.spice) first, then the model over
+       the same codes, compared over edges 6 to 134
+     - ``span_error_pct``, ``agree_pct``, ``agree_first_pct``,
+       ``agree_settled_pct``
+
+Without noise, the harmonics of the thd bench lie over the modulator's shaped
+quantisation noise alone, which is 150 dB or more below the tone in each
+harmonic's bins (ss_hot), so one record reads them. Each run folder keeps the
+parameter file (params.txt), the model's output (model.dat), the logs and the
+CPU seconds of each block run (cpu.txt).
