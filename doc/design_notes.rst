@@ -1599,17 +1599,19 @@ lists where each parameter comes from.
    * - Unit currents, ISI on P and N
      - benches/model_charges.spice: units 7 to 14 play the isi sequence and
        units 0 to 6 its complement, each unit's switch currents integrated
-       per pattern as in the isi bench
-   * - Delay and latency
-     - The same run's charge centroid after the clock edge, plus the TIA's
-       phase lag beyond its pole from .ac; whole periods go into the latency
+       per pattern as in the isi bench, with the isi bench's tolerance and
+       steps
+   * - Switch delay
+     - The same run's charge centroid after the clock edge
    * - TIA transfer
      - benches/model_blocks.spice: a test current drawn from each virtual
-       ground, -140 uA to 140 uA, fitted over -5% to 105% of the corner's
-       full-scale current
-   * - Closed-loop pole
-     - The same run's .ac of each output against its test current, at its
-       -3 dB frequency
+       ground, 0.55 of the corner's full-scale current either way, fitted
+       over -5% to 105% of full scale
+   * - Closed-loop poles and delay
+     - The same run's step of one unit's current into each virtual ground,
+       read one switch delay before each of the first eight clock edges after
+       it. Two poles for each TIA and one delay are fitted by least squares;
+       whole periods of the delay go into the latency
    * - Output noise
      - .noise at code 7, white and flicker parts integrated over 20 Hz to
        20 kHz, without the reference's share
@@ -1664,3 +1666,58 @@ count as a catch. The fault kept is the same source at half width
 (tests/faults/tia_pullup_half.patch). In the last whole CI run it gave
 63.3 dB to 70.2 dB of SNDR at ss_hot, with -63 dB to -70 dB of harmonics, and
 left ss_cold at 91.4 dB. The model sees it only through the TIA sweep.
+
+10.6 One pole missed the step of the closed loop
+------------------------------------------------
+
+The pole of 10.1, taken at the -3 dB frequency of each TIA's .ac response
+with the phase lag beyond it as a delay (208 ns and 101 ns at ss_hot), decays
+by 0.457 a clock. After a code step the transistor ramp at ss_hot decays by
+0.49, 0.44, 0.41, 0.38 and 0.35 on the first five clocks, because each closed
+loop has a second pole near its first. The model then missed the ramp by
+0.376% of full scale at ss_hot, on the first edge after a step at mid-scale,
+and by 0.115% on settled edges (0.157% and 0.043% at tt).
+
+model_blocks.spice now steps each virtual ground by one unit's current in a
+transient. The model takes two real poles for each TIA behind one delay,
+fitted by least squares to that step at the first eight clock edges after it,
+read one switch delay early because the array's current steps that much after
+the edge. One pole and a delay fitted the same way still missed the step by
+1.6% at an edge, where two poles miss it by 0.11% at ss_hot (172 ns and
+110 ns on P, 158 ns and 124 ns on N, 15.1 ns of delay). Only the response at
+the edges reaches the model, and there a faster second pole and a longer delay
+look much alike, so the split between them is not a measured property of the
+loop.
+
+10.7 Code 15 started from the code 7 guess
+------------------------------------------
+
+model_blocks.spice set static_code to 15 and went on to the analog guess
+without a reset. Because alterparam acts only at the next reset, the guess's
+power-up transient ran at code 7. A reset now follows the alterparam. The
+operating point converges to the same solution from either guess, so the code
+15 output stays at -0.699695 V at tt and -0.699528 V at ss_hot, but it now
+starts from its own code.
+
+10.8 Unit ISI from a looser transient than the isi bench
+--------------------------------------------------------
+
+model_charges.spice kept reltol 1e-3 and 10 ns steps after the isi bench
+moved to 1e-4 and 2 ns (5.7). Its unit ISI differed from the settled values by
+up to 0.0034% at ss_hot and 0.011% at tt, about as much as the values
+themselves. Both decks now include benches/inc/isi_transient.spice, which
+holds the options and the .tran line and is run with run from the control
+section, so the isi deck simulates exactly what it did before.
+
+10.9 Model fault on a six-run row
+---------------------------------
+
+The TIA pull-up fault (10.5) aimed at the sndr row, which runs three mismatch
+samples at ss_hot and at ss_cold. The faults share the cores, so this fault
+ran the six block runs one after another for some 40 minutes of a CI run. It
+now aims at its own row, model_thd, one run of the thd bench at ss_hot
+without mismatch. The bench plays the sndr bench's tone with the noise off,
+so one record reads the harmonics. With signoff sim at ss_hot the model reads
+-114.1 dB, and -92.7 dB with the fault applied to a copy of the tree. The row
+allows at most -103 dB, about 11 dB from each. The fault's hunk was refreshed
+because the size note beside it in the schematic had changed.

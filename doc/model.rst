@@ -223,3 +223,39 @@ quantisation noise alone, which is 150 dB or more below the tone in each
 harmonic's bins (ss_hot), so one record reads them. Each run folder keeps the
 parameter file (params.txt), the model's output (model.dat), the logs and the
 CPU seconds of each block run (cpu.txt).
+
+7. Agreement with the transistors
+=================================
+
+The ramp bench was run with ``signoff sim signoff/javel.toml ramp`` at tt and
+at ss_hot without mismatch, on the schematic reference, drivers and TIAs with
+the extracted array. The model took two poles and one delay fitted to the
+one-unit step at code 7 of each run. The following table gives the differences
+from the transistor ramp as a share of 0.7 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - agree_pct
+     - agree_first_pct
+     - agree_settled_pct
+   * - tt
+     - 0.063% (edge 127)
+     - 0.063%
+     - 0.006%
+   * - ss_hot
+     - 0.234% (edge 127)
+     - 0.234%
+     - 0.012%
+
+The settled edges agree within 0.012% at both corners. The worst edge is the
+first after a code step, and its miss grows toward the ends of the range. At
+ss_hot it is 0.017% to 0.022% for codes 6 to 9, 0.18% for code 1 and 0.23%
+for code 15, where one TIA carries almost none or all of the array current
+while the poles are fitted at code 7. At tt the same edges miss by 0.014% to
+0.063%. With one pole at the -3 dB frequency of each TIA, taken from the
+earlier block runs at the same corners and compared with the same transistor
+ramps, the model missed by 0.376% at ss_hot and 0.157% at tt, and by 0.115%
+and 0.043% on settled edges.
