@@ -1687,7 +1687,9 @@ the edge. One pole and a delay fitted the same way still missed the step by
 110 ns on P, 158 ns and 124 ns on N, 15.1 ns of delay). Only the response at
 the edges reaches the model, and there a faster second pole and a longer delay
 look much alike, so the split between them is not a measured property of the
-loop.
+loop. The ramp now agrees within 0.234% at ss_hot and 0.063% at tt, and within
+0.012% and 0.006% on settled edges. The worst edges are the first after the
+steps to codes 1 and 15 (*Javel channel model*, section 7).
 
 10.7 Code 15 started from the code 7 guess
 ------------------------------------------
@@ -1721,3 +1723,46 @@ so one record reads the harmonics. With signoff sim at ss_hot the model reads
 -114.1 dB, and -92.7 dB with the fault applied to a copy of the tree. The row
 allows at most -103 dB, about 11 dB from each. The fault's hunk was refreshed
 because the size note beside it in the schematic had changed.
+
+10.10 Cost of the block runs
+----------------------------
+
+The block runs go with every ramp, sndr and thd run. In model_blocks.spice
+the two TIA sweeps took 51 s of the 75 s at tt, 57 points each at about 0.45 s
+a point, many of them beyond the range that the fit reads. Each sweep now
+spans 0.55 of the corner's full-scale current either way in 23 points. The
+step transient that replaced the .ac runs at 2 ns steps. The following table
+gives the CPU seconds of each deck, before from the earlier decks run alone at
+the same corners and after from the ramp runs of section 7 of *Javel channel
+model*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Deck
+     - Corner
+     - Before (s)
+     - After (s)
+   * - model_blocks
+     - tt
+     - 75.1
+     - 67.6
+   * - model_blocks
+     - ss_hot
+     - 79.2
+     - 66.7
+   * - model_charges
+     - tt
+     - 76.5
+     - 157.7
+   * - model_charges
+     - ss_hot
+     - 68.2
+     - 156.1
+
+model_charges doubled with the isi tolerance and steps (10.8), and its 7.1 us
+sequence cannot be shortened without dropping a pattern that the ISI fit
+reads. The sparser sweep moved the TIA polynomials by at most 0.14 uV over the
+range at ss_hot, and the thd figure by 0.007 dB. The 2 ns steps moved the
+fitted poles by at most 0.12 ns and the delay by 0.03 ns.
