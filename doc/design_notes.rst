@@ -1709,7 +1709,8 @@ moved to 1e-4 and 2 ns (5.7). Its unit ISI differed from the settled values by
 up to 0.0034% at ss_hot and 0.011% at tt, about as much as the values
 themselves. Both decks now include benches/inc/isi_transient.spice, which
 holds the options and the .tran line and is run with run from the control
-section, so the isi deck simulates exactly what it did before.
+section. The isi bench at tt wrote the same isi.dat, byte for byte, before and
+after the move, and reads 0.009434%.
 
 10.9 Model fault on a six-run row
 ---------------------------------
