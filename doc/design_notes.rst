@@ -1769,5 +1769,5 @@ range at ss_hot, and the thd figure by 0.007 dB. The 2 ns steps moved the
 fitted poles by at most 0.12 ns and the delay by 0.03 ns. On the final decks
 the sndr bench reads 93.79 dB and 93.98 dB at tt and 92.11 dB and 92.31 dB at
 ss_hot (signoff sim with two mismatch samples at each corner). The CPU seconds
-of one deck vary by up to a fifth between runs while other simulations share
+of one deck vary by up to a third between runs while other simulations share
 the machine.
