@@ -38,9 +38,9 @@ TONE_SETTLE = 8192
 TONE_SAMPLES = 307200
 TONE_RECORDS = 4
 
-# THD plays the same tone with every noise source off, so the harmonics lie
-# under nothing but the modulator's shaped quantisation noise, some 130 dB
-# below the tone in their bins, and one record holds them exactly.
+# THD plays the same tone with every noise source off. The harmonics then lie
+# over the modulator's shaped quantisation noise alone, 150 dB or more below
+# the tone in their bins at ss_hot, so one record reads them.
 THD_RECORDS = 1
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)

@@ -71,7 +71,7 @@ def tia_polynomial(test_current, output, array_current, full_scale):
 
 
 # ------------------------------------------------------------------------------
-# Closed-loop pole
+# Closed-loop poles
 # ------------------------------------------------------------------------------
 def step_residual(time, output, step_time, instants):
     """Share of the step still to come at each instant after the step, from the
