@@ -227,9 +227,9 @@ CPU seconds of each block run (cpu.txt).
 7. Agreement with the transistors
 =================================
 
-The ramp bench was run with ``signoff sim signoff/javel.toml ramp`` at tt and
-at ss_hot without mismatch, on the schematic reference, drivers and TIAs with
-the extracted array. The model took two poles and one delay fitted to the
+The ramp bench was run with ``signoff sim signoff/javel.toml ramp`` at each
+corner without mismatch, on the schematic reference, drivers and TIAs with the
+extracted array. The model took two poles and one delay fitted to the
 one-unit step at code 7 of each run. The following table gives the differences
 from the transistor ramp as a share of 0.7 V.
 
@@ -249,10 +249,18 @@ from the transistor ramp as a share of 0.7 V.
      - 0.234% (edge 127)
      - 0.234%
      - 0.012%
+   * - ss_cold
+     - 0.041% (edge 80)
+     - 0.038%
+     - 0.022%
+   * - ff_cold
+     - 0.013% (edge 55)
+     - 0.013%
+     - 0.004%
 
-The settled edges agree within 0.012% at both corners. The worst edge is the
-first after a code step, and its miss grows toward the ends of the range. At
-ss_hot it is 0.017% to 0.022% for codes 6 to 9, 0.18% for code 1 and 0.23%
+The settled edges agree within 0.022% at every corner. At ss_hot and tt the
+worst edge is the first after a code step, and its miss grows toward the ends
+of the range. At ss_hot it is 0.017% to 0.022% for codes 6 to 9, 0.18% for code 1 and 0.23%
 for code 15, where one TIA carries almost none or all of the array current
 while the poles are fitted at code 7. At tt the same edges miss by 0.014% to
 0.063%. With one pole at the -3 dB frequency of each TIA, taken from the
