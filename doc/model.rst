@@ -260,10 +260,10 @@ from the transistor ramp as a share of 0.7 V.
 
 The settled edges agree within 0.022% at every corner. At ss_hot and tt the
 worst edge is the first after a code step, and its miss grows toward the ends
-of the range. At ss_hot it is 0.017% to 0.022% for codes 6 to 9, 0.18% for code 1 and 0.23%
-for code 15, where one TIA carries almost none or all of the array current
-while the poles are fitted at code 7. At tt the same edges miss by 0.014% to
-0.063%. With one pole at the -3 dB frequency of each TIA, taken from the
+of the range. At ss_hot it is 0.017% to 0.022% for codes 6 to 9, 0.18% for
+code 1 and 0.23% for code 15, where one TIA carries almost none or all of the
+array current while the poles are fitted at code 7. At tt the same edges miss
+by 0.014% to 0.063%. With one pole at the -3 dB frequency of each TIA, taken from the
 earlier block runs at the same corners and compared with the same transistor
 ramps, the model missed by 0.376% at ss_hot and 0.157% at tt, and by 0.115%
 and 0.043% on settled edges.
