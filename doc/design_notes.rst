@@ -1904,17 +1904,19 @@ lists where each parameter comes from.
    * - Unit currents, ISI on P and N
      - benches/model_charges.spice: units 7 to 14 play the isi sequence and
        units 0 to 6 its complement, each unit's switch currents integrated
-       per pattern as in the isi bench
-   * - Delay and latency
-     - The same run's charge centroid after the clock edge, plus the TIA's
-       phase lag beyond its pole from .ac; whole periods go into the latency
+       per pattern as in the isi bench, with the isi bench's tolerance and
+       steps
+   * - Switch delay
+     - The same run's charge centroid after the clock edge
    * - TIA transfer
      - benches/model_blocks.spice: a test current drawn from each virtual
-       ground, -140 uA to 140 uA, fitted over -5% to 105% of the corner's
-       full-scale current
-   * - Closed-loop pole
-     - The same run's .ac of each output against its test current, at its
-       -3 dB frequency
+       ground, 0.55 of the corner's full-scale current either way, fitted
+       over -5% to 105% of full scale
+   * - Closed-loop poles and delay
+     - The same run's step of one unit's current into each virtual ground,
+       read one switch delay before each of the first eight clock edges after
+       it. Two poles for each TIA and one delay are fitted by least squares;
+       whole periods of the delay go into the latency
    * - Output noise
      - .noise at code 7, white and flicker parts integrated over 20 Hz to
        20 kHz, without the reference's share
@@ -1969,3 +1971,108 @@ count as a catch. The fault kept is the same source at half width
 (tests/faults/tia_pullup_half.patch). In the last whole CI run it gave
 63.3 dB to 70.2 dB of SNDR at ss_hot, with -63 dB to -70 dB of harmonics, and
 left ss_cold at 91.4 dB. The model sees it only through the TIA sweep.
+
+10.6 One pole missed the step of the closed loop
+------------------------------------------------
+
+The pole of 10.1, taken at the -3 dB frequency of each TIA's .ac response
+with the phase lag beyond it as a delay (208 ns and 101 ns at ss_hot), decays
+by 0.457 a clock. After a code step the transistor ramp at ss_hot decays by
+0.49, 0.44, 0.41, 0.38 and 0.35 on the first five clocks, because each closed
+loop has a second pole near its first. The model then missed the ramp by
+0.376% of full scale at ss_hot, on the first edge after a step at mid-scale,
+and by 0.115% on settled edges (0.157% and 0.043% at tt).
+
+model_blocks.spice now steps each virtual ground by one unit's current in a
+transient. The model takes two real poles for each TIA behind one delay,
+fitted by least squares to that step at the first eight clock edges after it,
+read one switch delay early because the array's current steps that much after
+the edge. One pole and a delay fitted the same way still missed the step by
+1.6% at an edge, where two poles miss it by 0.11% at ss_hot (172 ns and
+110 ns on P, 158 ns and 124 ns on N, 15.1 ns of delay). Only the response at
+the edges reaches the model, and there a faster second pole and a longer delay
+look much alike, so the split between them is not a measured property of the
+loop. The ramp now agrees within 0.234% at ss_hot and 0.063% at tt, and within
+0.012% and 0.006% on settled edges. The worst edges are the first after the
+steps to codes 1 and 15 (*Javel channel model*, section 7).
+
+10.7 Code 15 started from the code 7 guess
+------------------------------------------
+
+model_blocks.spice set static_code to 15 and went on to the analog guess
+without a reset. Because alterparam acts only at the next reset, the guess's
+power-up transient ran at code 7. A reset now follows the alterparam. The
+operating point converges to the same solution from either guess, so the code
+15 output stays at -0.699695 V at tt and -0.699528 V at ss_hot, but it now
+starts from its own code.
+
+10.8 Unit ISI from a looser transient than the isi bench
+--------------------------------------------------------
+
+model_charges.spice kept reltol 1e-3 and 10 ns steps after the isi bench
+moved to 1e-4 and 2 ns (5.7). Its unit ISI differed from the settled values by
+up to 0.0034% at ss_hot and 0.011% at tt, about as much as the values
+themselves. Both decks now include benches/inc/isi_transient.spice, which
+holds the options and the .tran line and is run with run from the control
+section. The isi bench at tt wrote the same isi.dat, byte for byte, before and
+after the move, and reads 0.009434%.
+
+10.9 Model fault on a six-run row
+---------------------------------
+
+The TIA pull-up fault (10.5) aimed at the sndr row, which runs three mismatch
+samples at ss_hot and at ss_cold. The faults share the cores, so this fault
+ran the six block runs one after another for some 40 minutes of a CI run. It
+now aims at its own row, model_thd, one run of the thd bench at ss_hot
+without mismatch. The bench plays the sndr bench's tone with the noise off,
+so one record reads the harmonics. With signoff sim at ss_hot the model reads
+-114.1 dB, and -92.7 dB with the fault applied to a copy of the tree. The row
+allows at most -103 dB, about 11 dB from each. The fault's hunk was refreshed
+because the size note beside it in the schematic had changed.
+
+10.10 Cost of the block runs
+----------------------------
+
+The block runs go with every ramp, sndr and thd run. In model_blocks.spice
+the two TIA sweeps took 51 s of the 75 s at tt, 57 points each at about 0.45 s
+a point, many of them beyond the range that the fit reads. Each sweep now
+spans 0.55 of the corner's full-scale current either way in 23 points. The
+step transient that replaced the .ac runs at 2 ns steps. The following table
+gives the CPU seconds of each deck, before from the earlier decks run alone at
+the same corners and after from the ramp runs of section 7 of *Javel channel
+model*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Deck
+     - Corner
+     - Before (s)
+     - After (s)
+   * - model_blocks
+     - tt
+     - 75.1
+     - 67.6
+   * - model_blocks
+     - ss_hot
+     - 79.2
+     - 66.7
+   * - model_charges
+     - tt
+     - 76.5
+     - 157.7
+   * - model_charges
+     - ss_hot
+     - 68.2
+     - 156.1
+
+model_charges doubled with the isi tolerance and steps (10.8), and its 7.1 us
+sequence cannot be shortened without dropping a pattern that the ISI fit
+reads. The sparser sweep moved the TIA polynomials by at most 0.14 uV over the
+range at ss_hot, and the thd figure by 0.007 dB. The 2 ns steps moved the
+fitted poles by at most 0.12 ns and the delay by 0.03 ns. On the final decks
+the sndr bench reads 93.79 dB and 93.98 dB at tt and 92.11 dB and 92.31 dB at
+ss_hot (signoff sim with two mismatch samples at each corner). The CPU seconds
+of one deck vary by up to a third between runs while other simulations share
+the machine.

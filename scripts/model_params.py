@@ -19,6 +19,16 @@ TIA_ORDER = 5
 
 REFERENCE = "xdac.xref."
 
+# model_blocks.spice steps each input by one unit at 100 ns. The output
+# before the step and the final one are means over STEP_BASE, and the last
+# fitted edge must lie STEP_SETTLED before the end of the record. A fit that
+# misses any edge by more than STEP_MISS of the step stops the run.
+STEP_TIME = 100e-9
+STEP_EDGES = 8
+STEP_BASE = 20e-9
+STEP_SETTLED = 100e-9
+STEP_MISS = 0.05
+
 
 def other_path(name):
     return {"p": "n", "n": "p"}[name[0]] + name[1:]
@@ -61,41 +71,70 @@ def tia_polynomial(test_current, output, array_current, full_scale):
 
 
 # ------------------------------------------------------------------------------
-# Closed-loop pole
+# Closed-loop poles
 # ------------------------------------------------------------------------------
-def read_response(path):
-    """Frequency and complex response from a wrdata table of one complex vector."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            data = np.array([line.split() for line in handle if line.strip()], dtype=float)
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from None
-    except ValueError:
-        raise TableError(f"{path}: a row is not numeric") from None
-    if len(header) != 3 or header[0] != "frequency" or data.ndim != 2 or data.shape[1] != 3:
-        raise TableError(f"{path}: expected frequency and one complex vector")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise TableError(f"{path}: frequency does not rise or a value is not finite")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+def step_residual(time, output, step_time, instants):
+    """Share of the step still to come at each instant after the step, from the
+    output before the step and at the end of the record."""
+    if not time[0] <= step_time - STEP_BASE < time[-1] - STEP_SETTLED:
+        raise TableError(f"the record does not span the step at {step_time:.4g} s and its settling")
+    if instants[-1] > time[-1] - STEP_SETTLED:
+        raise TableError(f"the record ends at {time[-1]:.4g} s, before the last fitted edge and "
+                         f"{STEP_SETTLED:.3g} s of settling")
+    before = np.mean(output[(time >= step_time - STEP_BASE) & (time <= step_time)])
+    after = np.mean(output[time >= time[-1] - STEP_BASE])
+    if abs(after - before) < 1e-6:
+        raise TableError("the output does not step")
+    return (np.interp(instants, time, output) - after) / (before - after)
 
 
-def pole(frequency, response):
-    """Time constant from the -3 dB frequency, and the delay of the phase in
-    excess of a single pole there."""
-    gain = np.abs(response / response[0])
-    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
-    if not len(below) or below[0] == 0:
-        raise TableError("the response does not fall through -3 dB inside the sweep")
-    index = below[0]
-    # interpolate in log frequency
-    low, high = np.log(frequency[index - 1]), np.log(frequency[index])
-    share = (gain[index - 1] - 1 / math.sqrt(2)) / (gain[index - 1] - gain[index])
-    corner = math.exp(low + share * (high - low))
-    phase = np.unwrap(np.angle(response / response[0]))
-    phase_corner = float(np.interp(math.log(corner), np.log(frequency), phase))
-    omega = 2 * math.pi * corner
-    return 1 / omega, (-phase_corner - math.pi / 4) / omega
+def two_pole_residual(since, tau, tau2, delay):
+    """Share of a step still to come through poles tau and tau2 (below tau, or
+    0 for one pole) at times since a step that arrives delay later."""
+    after = np.clip(since - delay, 0, None)
+    weight = tau / (tau - tau2)
+    second = np.exp(-after / np.where(tau2 > 0, tau2, 1e-30))
+    return weight * np.exp(-after / tau) + (1 - weight) * second
+
+
+def grid_costs(residual, edges, taus, ratios, delays):
+    """Sum of squared misses over a grid of tau, tau2 / tau and delay."""
+    tau, ratio, delay = np.meshgrid(taus, ratios, delays, indexing="ij")
+    fitted = two_pole_residual(edges, tau[..., None], (tau * ratio)[..., None], delay[..., None])
+    return np.sum((fitted - residual) ** 2, axis=-1)
+
+
+def window(centre, step, low, high, count=31):
+    return np.linspace(max(centre - 3 * step, low), min(centre + 3 * step, high), count)
+
+
+def step_poles(residuals, edges, period):
+    """Poles of each side and one delay for both, least squares over the edges
+    (times after the edge at which the current steps). The grid is searched
+    four times, each time five times finer about the best point. Returns
+    (tau, tau2) of each side, the delay and each side's largest miss."""
+    taus = [np.linspace(20e-9, 1e-6, 197)] * len(residuals)
+    ratios = [np.linspace(0.0, 0.9, 91)] * len(residuals)
+    delays = np.linspace(0.0, 0.98 * period, 50)
+    for _ in range(4):
+        costs = [grid_costs(residual, edges, side_taus, side_ratios, delays)
+                 for residual, side_taus, side_ratios in zip(residuals, taus, ratios)]
+        column = int(np.argmin(sum(np.min(cost, axis=(0, 1)) for cost in costs)))
+        delay_step = delays[1] - delays[0]
+        found = []
+        for side, cost in enumerate(costs):
+            row, place = np.unravel_index(int(np.argmin(cost[:, :, column])), cost.shape[:2])
+            tau, ratio = taus[side][row], ratios[side][place]
+            found.append((float(tau), float(tau * ratio)))
+            taus[side] = window(tau, taus[side][1] - taus[side][0], 1e-9, 2e-6)
+            ratios[side] = window(ratio, ratios[side][1] - ratios[side][0], 0.0, 0.9)
+        chosen = float(delays[column])
+        delays = window(chosen, delay_step, 0.0, 0.98 * period)
+    misses = [float(np.max(np.abs(two_pole_residual(edges, tau_one, tau_two, chosen) - residual)))
+              for (tau_one, tau_two), residual in zip(found, residuals)]
+    if max(misses) > STEP_MISS:
+        raise TableError(f"two poles miss the step by {100 * max(misses):.2g} % at an edge")
+    return found, chosen, misses
 
 
 # ------------------------------------------------------------------------------
@@ -202,23 +241,24 @@ def parameters(blocks, charges, array_p, array_n, code15_output, period, first, 
     figures["unit_spread_pct"] = 100 * float(np.std([unit["current"] for unit in units]) / mean)
     figures["unit_isi_worst_pct"] = 100 * max(max(abs(unit["isi_p"]), abs(unit["isi_n"])) for unit in units)
 
-    excess_delays = []
-    for side, array_current in (("p", array_p), ("n", array_n)):
+    # The step of the current arrives one switch delay after the edge, so the
+    # step response is read that much before each edge.
+    step = dict(zip(("time", "p", "n"), read_table(f"{blocks}/step.dat", ["time", "v(outp)", "v(outn)"])))
+    edges = period * np.arange(1, STEP_EDGES + 1)
+    residuals = [step_residual(step["time"], step[side], STEP_TIME, STEP_TIME + edges - switch_delay)
+                 for side in "pn"]
+    poles, delay, misses = step_poles(residuals, edges, period)
+    for side, array_current, (tau, tau2), miss in zip("pn", (array_p, array_n), poles, misses):
         test_current, output = read_table(f"{blocks}/tia_{side}.dat", ["i-sweep", f"v(out{side})"])
         coefficients, residual = tia_polynomial(test_current, output, array_current, array_p + array_n)
         for index, coefficient in enumerate(coefficients):
             values[f"tia_{side}_c{index}"] = float(coefficient)
         figures[f"tia_{side}_fit_uv"] = 1e6 * residual
-
-        tau, excess = pole(*read_response(f"{blocks}/ac_{side}.dat"))
         values[f"tau_{side}_s"] = tau
-        excess_delays.append(excess)
-        figures[f"pole_excess_{side}_ns"] = 1e9 * excess
+        values[f"tau2_{side}_s"] = tau2
+        figures[f"step_fit_{side}_pct"] = 100 * miss
 
-    # The TIA's phase lag beyond its pole acts as a delay at audio and ramp
-    # frequencies, so it adds to the switches' delay. Whole periods of it go
-    # into the latency.
-    delay = switch_delay + float(np.mean(excess_delays))
+    # Whole periods of the delay go into the latency.
     if not 0 <= delay < 3 * period:
         raise TableError(f"the delay of {delay:.4g} s is negative or over three periods")
     values["latency_clocks"] = latency + int(delay // period)

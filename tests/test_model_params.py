@@ -9,7 +9,7 @@ import pytest
 import isi_charge
 import model_params
 from test_isi_charge import EDGE, FIRST, PERIOD, UNIT, currents
-from wrdata import TableError
+from wrdata import TableError, read_table
 
 COMPLEMENT = "".join("1" if bit == "0" else "0" for bit in isi_charge.SEQUENCE)
 
@@ -57,36 +57,104 @@ def test_polynomial_needs_the_whole_range():
 
 
 # ------------------------------------------------------------------------------
-# Closed-loop pole
+# Closed-loop poles
 # ------------------------------------------------------------------------------
-def response(tau, delay, gain=-3500.0):
-    frequency = np.logspace(3, 8, 201)
-    s = 2j * math.pi * frequency
-    return frequency, gain * np.exp(-s * delay) / (1 + s * tau)
+STEP_PERIOD = 162.760417e-9
+SWITCH_DELAY = 1e-9
+EDGES = STEP_PERIOD * np.arange(1, 9)
+SINCE = EDGES - SWITCH_DELAY
 
 
-def test_pole_and_excess_delay():
-    tau, excess = model_params.pole(*response(150e-9, 50e-9))
-    assert tau == pytest.approx(150e-9, rel=0.01)
-    assert excess == pytest.approx(50e-9, abs=1e-9)
+def step_record(tau, delay, tau2=0.0, swing=-0.093, stop=2.6e-6):
+    """Output of poles tau and tau2 to a current step at STEP_TIME, arriving
+    delay later, on uneven time points."""
+    generator = np.random.default_rng(2)
+    time = np.unique(np.concatenate(([0.0], np.cumsum(generator.uniform(0.2e-9, 1.5e-9, 4000)))))
+    time = time[time <= stop]
+    after = np.clip(time - model_params.STEP_TIME - delay, 0, None)
+    left = np.exp(-after / tau) if not tau2 else \
+        (tau * np.exp(-after / tau) - tau2 * np.exp(-after / tau2)) / (tau - tau2)
+    return time, 0.65 + swing * (1 - left)
 
 
-def test_pole_of_a_plain_pole_has_no_excess():
-    tau, excess = model_params.pole(*response(200e-9, 0.0))
-    assert tau == pytest.approx(200e-9, rel=0.01)
-    assert abs(excess) < 1e-9
+def residual_of(tau, delay, tau2=0.0, **options):
+    time, output = step_record(tau, delay, tau2, **options)
+    return model_params.step_residual(time, output, model_params.STEP_TIME, model_params.STEP_TIME + SINCE)
 
 
-def test_pole_outside_the_sweep_fails():
-    with pytest.raises(TableError, match="-3 dB"):
-        model_params.pole(*response(1e-10, 0.0))
+# Only the response at the edges reaches the model, and there a second pole
+# and a longer delay look much alike, so the fits are judged at the edges. The
+# current steps one switch delay after each edge.
+def at_edges(tau, tau2, delay):
+    return model_params.two_pole_residual(SINCE, tau, tau2, delay)
 
 
-def test_response_file_garbled(tmp_path):
-    path = tmp_path / "ac.dat"
-    path.write_text(" frequency v(outp) v(outp)\n1e3 3500 -4\n2e3 x -8\n")
+@pytest.mark.parametrize("tau, tau2, delay", [(150e-9, 0.0, 50e-9), (165e-9, 115e-9, 15e-9),
+                                              (250e-9, 60e-9, 80e-9)])
+def test_step_gives_poles_that_follow_it_at_the_edges(tau, tau2, delay):
+    poles, found_delay, misses = model_params.step_poles([residual_of(tau, delay, tau2)], EDGES, STEP_PERIOD)
+    fitted = model_params.two_pole_residual(EDGES, *poles[0], found_delay)
+    assert np.max(np.abs(fitted - at_edges(tau, tau2, delay))) < 5e-4
+    assert max(misses) < 5e-4
+    assert 0 <= found_delay < STEP_PERIOD
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_sides_keep_their_own_poles_in_either_order(order):
+    sides = [(150e-9, 100e-9), (230e-9, 40e-9)]
+    sides = [sides[index] for index in order]
+    residuals = [residual_of(tau, 30e-9, tau2) for tau, tau2 in sides]
+    poles, delay, misses = model_params.step_poles(residuals, EDGES, STEP_PERIOD)
+    for (tau, tau2), found in zip(sides, poles):
+        fitted = model_params.two_pole_residual(EDGES, *found, delay)
+        assert np.max(np.abs(fitted - at_edges(tau, tau2, 30e-9))) < 5e-4
+    assert np.max(np.abs(at_edges(*sides[0], 30e-9) - at_edges(*sides[1], 30e-9))) > 0.02
+    assert max(misses) < 5e-4
+
+
+@pytest.mark.parametrize("swing", [-0.093, 0.093])
+def test_step_either_way_gives_the_same_poles(swing):
+    poles, delay, _ = model_params.step_poles([residual_of(165e-9, 15e-9, 115e-9, swing=swing)], EDGES, STEP_PERIOD)
+    fitted = model_params.two_pole_residual(EDGES, *poles[0], delay)
+    assert np.max(np.abs(fitted - at_edges(165e-9, 115e-9, 15e-9))) < 5e-4
+
+
+def test_one_pole_with_delay_misses_a_two_pole_step():
+    # the fit of 10.6 in the design notes: one pole and a delay leave about
+    # 1.6 % of the step at an edge, where two poles leave almost nothing
+    residual = residual_of(165e-9, 15e-9, 115e-9)
+    ones = model_params.two_pole_residual(EDGES, 214e-9, 0.0, 92e-9)
+    assert np.max(np.abs(ones - residual)) > 0.01
+    _, _, misses = model_params.step_poles([residual], EDGES, STEP_PERIOD)
+    assert misses[0] < 1e-3
+
+
+def test_step_no_pair_of_poles_can_follow_fails():
+    # a step that overshoots is not two real poles
+    residual = np.array([0.5, -0.2, 0.1, -0.05, 0.02, -0.01, 0.0, 0.0])
+    with pytest.raises(TableError, match="miss"):
+        model_params.step_poles([residual], EDGES, STEP_PERIOD)
+
+
+def test_step_record_short_of_the_edges_fails():
+    time, output = step_record(150e-9, 50e-9, stop=1.2e-6)
+    instants = model_params.STEP_TIME + STEP_PERIOD * np.arange(1, 9)
+    with pytest.raises(TableError, match="ends"):
+        model_params.step_residual(time, output, model_params.STEP_TIME, instants)
+
+
+def test_record_without_a_step_fails():
+    time, output = step_record(150e-9, 50e-9, swing=0.0)
+    instants = model_params.STEP_TIME + STEP_PERIOD * np.arange(1, 9)
+    with pytest.raises(TableError, match="does not step"):
+        model_params.step_residual(time, output, model_params.STEP_TIME, instants)
+
+
+def test_step_file_garbled(tmp_path):
+    path = tmp_path / "step.dat"
+    path.write_text(" time v(outp) v(outn)\n0 0.65 0.65\n1e-9 x 0.65\n")
     with pytest.raises(TableError):
-        model_params.read_response(path)
+        read_table(path, ["time", "v(outp)", "v(outn)"])
 
 
 # ------------------------------------------------------------------------------
