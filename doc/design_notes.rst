@@ -1968,9 +1968,12 @@ seeds to 88.5 dB to 89.0 dB. Each sample keeps its fixed seed.
 A pull-up source of a tenth of its width collapsed the TIA outputs at code 15,
 so the bench could not scale the reference noise and stopped, which does not
 count as a catch. The fault kept is the same source at half width
-(tests/faults/tia_pullup_half.patch). In the last whole CI run it gave
-63.3 dB to 70.2 dB of SNDR at ss_hot, with -63 dB to -70 dB of harmonics, and
-left ss_cold at 91.4 dB. The model sees it only through the TIA sweep.
+(tests/faults/tia_pullup_half.patch). The model sees it only through the TIA
+sweep. In the whole CI run of 1f49fad it gave 63.3 dB to 70.2 dB of SNDR at
+ss_hot. In the whole CI run of 14483a1, after the TIA's output stage had
+changed (3.10), it gave 78.8 dB to 84.5 dB at ss_hot (THD -79 dB to -85 dB)
+and left ss_cold unchanged, so its margin under the 88 dB row had fallen from
+18 to 25 dB to 3.5 to 9 dB. Section 10.9 gives the row that it aims at now.
 
 10.6 One pole missed the step of the closed loop
 ------------------------------------------------

@@ -117,8 +117,8 @@ brief, the fix or the state of the part, and the run that covers it.
        over the working range.
      - sndr at ss_hot and ss_cold, 3 samples, and ramp at every corner
        (benches/model_blocks.spice); the planted fault ``tia_pullup_half``
-       (half-width output pull-up) drops SNDR to 63 dB to 70 dB at ss_hot
-       through that sweep
+       (half-width output pull-up) moves the model's THD at ss_hot through
+       that sweep and is caught by the own row ``model_thd``
      - Yes
    * - S2
      - Reference noise measured at code 7 nearly cancels; at full signal it
