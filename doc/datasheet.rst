@@ -191,7 +191,7 @@ transistors and at their low corner with fast transistors.
 
 Every figure of this section comes from one whole CI run (``bash .ci/run``
 on a fresh clone, which runs ``signoff run`` on every configuration in
-signoff/) of commit 14483a1, after which only documents changed. Every transistor figure is simulated with the array
+signoff/) of commit ee3bfb3, after which only documents changed. Every transistor figure is simulated with the array
 as its extracted layout (capacitance only) and the reference, drivers and TIAs
 as schematic netlists with estimated wire loads. The typ and ramp benches run
 javel_dwa, built by Verilator, in the loop. The SNDR comes from the
@@ -225,9 +225,9 @@ give the least and greatest of three mismatch samples.
      - Met
    * - ISI, unit charge after a 1 against after a 0 (%)
      - <= 0.2
-     - 0.0094
-     - 0.0067
-     - 0.0051
+     - 0.0095
+     - 0.0068
+     - 0.0056
      - 0.0066
      - Transistors
      - Met
@@ -259,16 +259,16 @@ give the least and greatest of three mismatch samples.
      - >= 88
      - n/a
      - 92.1 to 92.3
-     - 93.8 to 94.2
+     - 94.0 to 94.2
      - n/a
      - Model
      - Met
    * - Model against transistors over the code ramp (% of 0.7 V)
      - <= 0.5
-     - 0.157
-     - 0.376
-     - 0.092
-     - 0.174
+     - 0.062
+     - 0.235
+     - 0.041
+     - 0.013
      - Model and transistors
      - Met
    * - Tone amplitude error, whole channel with the pointer (%)
@@ -292,15 +292,16 @@ give the least and greatest of three mismatch samples.
      - 72.9
      - 79.3
      - 72.4
-     - 65.3
+     - 65.4
      - Transistors
      - Met
-   * - Start-up to within 1% of vref / R_ref after a 10 us supply ramp (us)
+   * - Start-up from zero to within 1% of vref / R_ref after a 10 us supply
+       ramp (us)
      - <= 200
-     - 11.7
-     - 13.0
-     - 12.2
-     - 10.8
+     - 13.4
+     - 17.4
+     - 17.1
+     - 10.9
      - Transistors
      - Met
    * - Dynamic range, stretch (dB)
@@ -315,7 +316,7 @@ give the least and greatest of three mismatch samples.
      - >= 95
      - n/a
      - 92.1 to 92.3
-     - 93.8 to 94.2
+     - 94.0 to 94.2
      - n/a
      - Model
      - Missed, gates nothing
@@ -435,7 +436,7 @@ following table, from the same run.
      - ss_cold
    * - Cascode drain excursion through the switching edges (mV)
      - <= 100
-     - 39.3
+     - 39.2
      - 48.4
      - ff_cold
    * - Virtual-ground excursion at the four-code steps (mV)
@@ -443,11 +444,50 @@ following table, from the same run.
      - 36.6
      - 47.9
      - ss_hot
+   * - Model THD at -3 dBFS, 1 kHz, harmonics 2 to 9, without noise and
+       mismatch (dB)
+     - <= -103
+     - n/a
+     - -113.2
+     - ss_hot
 
-The full-scale step, 0 to 15 and back, is an overload. It takes a virtual
-ground 187 mV (ss_cold) to 242 mV (ss_hot) off its level, and the
-differential output is back within 0.1% of full scale 4 clocks (ff_cold) to
-7 clocks (ss_cold) after the step.
+The step row holds only when each hold's settled differential output has
+moved by its code step within a third of it. At ss_hot the four-code moves
+fall 15% and 20% short of their settled size, because four clocks do not
+settle the output. The full-scale step, 0 to 15 and back, is an overload. It
+takes a virtual ground 187 mV (ss_cold) to 242 mV (ss_hot) off its level, and
+the differential output is back within 0.1% of full scale 4 clocks (ff_cold)
+to 7 clocks (ss_cold) after the step.
+
+The start-up run begins with every node at zero, the analog and driver
+nodesets zeroed with the driver .ic lines, and the pointer inputs ramp with
+the supplies. It reads 1000 us, a miss, if any of its 26 saved nodes starts
+above 10 mV. The largest first sample was 0.20 mV (ff_cold).
+
+The model's agreement is printed in two more ways by the ramp bench, at the
+first edge after each code step and over the last four edges of each code.
+They are given in the following table (% of 0.7 V, same run). No row holds
+them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - First edge after a code step
+     - 0.062
+     - 0.235
+     - 0.038
+     - 0.013
+   * - Settled edges
+     - 0.006
+     - 0.012
+     - 0.022
+     - 0.004
 
 5. Typical performance curves
 =============================
@@ -492,8 +532,10 @@ the CI run of section 4 wrote.
 =========
 
 The current array (javel_array) is drawn by one Magic Tcl script from the
-kit's device generators. The rest of the channel is not drawn yet. The array
-is shown below.
+kit's device generators. Its vdda reaches the sources on metal4 straps over
+the gaps between source columns, with via arrays into every n-tap row, from a
+metal4 bar that joins both rails. The rest of the channel is not drawn yet.
+The array is shown below.
 
 .. figure:: javel_array_layout.png
    :width: 100%
@@ -505,7 +547,9 @@ is shown below.
 The array's figures are given in the following table, from its own
 configuration (signoff/javel_array.toml) at tt, ss_hot and ff_cold in the CI
 run of section 4, on the extracted layout without mismatch, and from
-``make couplings`` on the same extraction.
+``make couplings`` on the same extraction. The drop rows come from the array
+bench run with the resistance of the drawn vdda net (Magic's resistance
+extraction, from the foot of each source strip) and without it.
 
 .. list-table::
    :header-rows: 1
@@ -523,8 +567,12 @@ run of section 4, on the extracted layout without mismatch, and from
      - Within 0.0016%
    * - Wiring capacitance, iop, ion, dump (fF)
      - 119.6, 119.5, 156.2
-   * - Switch gate coupling, spread over the units
-     - At most 1.4%
+   * - Switch gate coupling, each switch's spread over the units
+     - At most 2.74%
+   * - Full scale moved by the drop on the drawn vdda net, code 7
+     - -0.042%, -0.035%, -0.049% (tt, ss_hot, ff_cold)
+   * - Worst unit's shift from that drop, against the mean shift
+     - 0.012%, 0.010%, 0.014% (tt, ss_hot, ff_cold)
 
 The floorplan, the common-centroid order of the sources and the matching of
 the buses are described in *Javel array layout*, sections 1 to 3.
@@ -546,8 +594,10 @@ stretch row. The following table lists what is not met or not built.
        reference noise at full signal (12.3 uVrms at code 15, ss_hot) and the
        output noise at mid-scale set it.
    * - Planted fault aimed at ISI
-     - The fault that removes make-before-break reads 0.0049% to 0.0069% on
+     - The fault that removes make-before-break reads 0.0041% to 0.0066% on
        the ISI row, so that row does not catch it; the cascode drain
-       excursion row does. It is listed on signoff/pending.
+       excursion row does. It is listed on signoff/pending. The fault that
+       gates every source B from flop A's latch reads 49.4% to 49.7% and is
+       caught by the ISI row at every corner.
    * - Reference, drivers and TIAs
      - Not drawn. They are simulated as schematics with estimated wire loads.

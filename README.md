@@ -33,7 +33,7 @@ The blocks are listed in the following table.
 | Block | Source | Contents |
 |---|---|---|
 | javel_ref | xschem/javel_ref.sch | Two-stage Miller OTA (3.6 uA tail), replica of 7 source-sized pfet_01v8_hvt with lvt cascodes into R_ref = 3 x 3.5 kOhm, vbcas replica, always-on OTA bias, RC filter (875 Ohm, 20 pF), TIA bias outputs |
-| javel_array | xschem/javel_array.sch, layout/javel_array.tcl | 30 pfet_01v8_hvt sources W/L 24/3.35 and lvt cascodes 24/0.5, each in two fingers, 90 lvt switches 4/0.35, R_dump 4.94 kOhm with 5 pF; drawn in common centroid (see Javel array layout) |
+| javel_array | xschem/javel_array.sch, layout/javel_array.tcl | 30 pfet_01v8_hvt sources W/L 24/3.35 and lvt cascodes 24/0.5, each in two fingers, 90 lvt switches 4/0.35, R_dump 4.94 kOhm with 5 pF; drawn in common centroid, vdda on metal4 straps over every source column (see Javel array layout) |
 | javel_drivers | xschem/javel_drivers.sch | Per unit a falling-edge and a rising-edge flop and NAND gating; a cross-coupled NOR overlap generator for make-before-break |
 | javel_tia | xschem/javel_tia.sch | NMOS-input folded cascode (1000/5 input devices), class-A output, Miller compensation (50.9 pF), Rf = 3.5 kOhm, Cf = 45.6 pF; used twice |
 | javel_dac | spice/javel_dac.spice | The channel, with estimated wire loads |
@@ -44,8 +44,9 @@ The blocks are listed in the following table.
 
 Every figure below comes from one whole CI run (`bash .ci/run` on a fresh
 clone, which runs `signoff run` on each configuration in signoff/), on the
-tree of commit 14483a1, after which only documents changed. It took 39 minutes on 8 cores and
-146 CPU-minutes; the design notes give each bench's share. The array is its
+tree of commit ee3bfb3, after which only documents changed. It took 24 minutes on 8 cores and
+132 CPU-minutes, faults included; the design notes give each phase and each
+bench's share. The array is its
 extracted layout (capacitance only, from `make pex`), and the reference,
 drivers and TIAs are schematic netlists with estimated wire loads on the
 routes between blocks. Each figure is the worst over the corners tt (1.8 V,
@@ -57,16 +58,16 @@ extracted one. The table lists the rows of the specification.
 | Row | Limit | Result | Where | State |
 |---|---|---|---|---|
 | Dynamic range, 20 Hz to 20 kHz, .noise estimate at code 7 | >= 92 dB | 98.3 dB (100.6 dB at ff_cold) | ss_hot | met, extracted array |
-| ISI, unit charge after a 1 against after a 0 | <= 0.2 % | 0.0094 % | tt | met, extracted array |
+| ISI, unit charge after a 1 against after a 0 | <= 0.2 % | 0.0095 % | tt | met, extracted array |
 | Unit current sigma/mean, 30 mismatch samples | <= 0.7 % | 0.46 % (0.37 % at ss_hot) | ss_cold | met, extracted array |
 | TIA phase margin, codes 0, 7 and 15, both TIAs | >= 55 deg | 68.7 deg | ff_cold | met, extracted array |
 | Supply current playing a -3 dBFS tone | <= 2.8 mA | 1.77 mA | tt | met, extracted array |
-| SNDR, 1 kHz at -3 dBFS, 3 mismatch samples | >= 88 dB | 92.1 dB (93.8 dB at ss_cold) | ss_hot | met, model with parameters from the extracted array |
-| Model against transistors over the code ramp | <= 0.5 % | 0.376 % | ss_hot | met, model and extracted array |
+| SNDR, 1 kHz at -3 dBFS, 3 mismatch samples | >= 88 dB | 92.1 dB (94.0 dB at ss_cold) | ss_hot | met, model with parameters from the extracted array |
+| Model against transistors over the code ramp | <= 0.5 % | 0.235 % | ss_hot | met, model and extracted array |
 | Tone amplitude error, whole channel with the pointer | <= 2 % | 0.15 % | tt | met, extracted array |
 | Code ramp span error, whole channel with the pointer | <= 2 % | 0.122 % | ss_hot | met, extracted array |
-| Reference loop phase margin | >= 55 deg | 65.3 deg | ff_cold | met, extracted array |
-| Start-up to 1 % of vref / R_ref after a 10 us ramp | <= 200 us | 13.0 us | ss_hot | met, extracted array |
+| Reference loop phase margin | >= 55 deg | 65.4 deg | ff_cold | met, extracted array |
+| Start-up from zero to 1 % of vref / R_ref after a 10 us ramp | <= 200 us | 17.4 us | ss_hot | met, extracted array |
 | Pointer bench and Icarus reset test failures | 0 | 0 | | met, RTL |
 | Pointer setup and hold slack, sky130hd slow and fast, 5 % derate | >= 0 ns | 77.2 ns setup, 0.297 ns hold | | met, routed |
 | Pointer routing violations | 0 | 0 | | met, routed |
@@ -75,12 +76,17 @@ extracted one. The table lists the rows of the specification.
 
 The function tone of the typ bench is -3 dBFS at 48 kHz, the 6.144 MHz clock
 over 128. Two whole cycles then fill the 256 fitted clocks, so the fit is
-coherent and the run stays near 20 CPU-minutes. The 1 kHz tone of the SNDR
+coherent and the run stays near 9 CPU-minutes. The 1 kHz tone of the SNDR
 row needs 6144 clocks a cycle, which only the model can play: the sndr bench
 simulates the blocks at the corner and sample, derives the model's parameters
-from them and plays four records of 307,200 clocks (20 Hz bins). The model
-agreement at ss_hot is set by the first clock edge after a code step, where
-the model's single pole and delay follow the slower output stage least well.
+from them and plays four records of 307,200 clocks (20 Hz bins). Each TIA's
+closed loop enters the model as two real poles behind one delay, fitted to a
+one-unit step of the transistor circuit at the clock edges. The ramp bench
+prints the agreement at the first edge after each code step and over the last
+four edges of each code beside the locked figure: 0.235 % and 0.012 % at
+ss_hot, 0.062 % and 0.006 % at tt. The worst edge is the first after the step
+to code 15, where the output stage has moved furthest from code 7, at which
+the poles are fitted.
 
 The project's own rows are listed in the following table, from the same run.
 
@@ -93,11 +99,15 @@ The project's own rows are listed in the following table, from the same run.
 | TIA gain margin, codes 0, 7 and 15, both TIAs | >= 10 dB | 13.1 dB | ss_cold |
 | Cascode drain excursion through the switching edges (edges bench) | <= 100 mV | 48.4 mV | ff_cold |
 | Virtual-ground excursion at the four-code steps 5 to 9 and back (step bench) | <= 60 mV | 47.9 mV | ss_hot |
+| Model THD at -3 dBFS, 1 kHz, without noise and mismatch (thd bench) | <= -103 dB | -113.2 dB | ss_hot |
 
-The full-scale step, 0 to 15 and back, is an overload: it takes a virtual
-ground up to 242 mV off its level at ss_hot, and the output is back within
-0.1 % of full scale after 4 to 7 clocks (651 ns at ff_cold to 1139 ns at
-ss_cold). The crossed corners that once missed a row have a configuration of
+The step row also requires each hold's settled output to move by its code
+step within a third of it, so a held clock or a stuck code fails it. The
+full-scale step, 0 to 15 and back, is an overload: it takes a virtual ground
+up to 242 mV off its level at ss_hot, and the output is back within 0.1 % of
+full scale after 4 to 7 clocks (651 ns at ff_cold to 1139 ns at ss_cold).
+The start-up run begins with every node at zero and fails if any of its 26
+saved nodes starts above 10 mV; the largest first sample was 0.20 mV. The crossed corners that once missed a row have a configuration of
 their own, signoff/javel_crossings.toml (slow transistors with low resistors
 at -40 C and 125 C, fast transistors with low resistors at 125 C, all at
 1.62 V), whose figures from the same run are in the following table.
@@ -137,18 +147,28 @@ table, from the extracted layout without mismatch.
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors | 0 | |
 | LVS against the schematic | match | match | |
 | I_P : I_N against 7 : 8 at code 7, array alone | within 1 % | 0.0016 % | ss_hot |
-| Switch gate coupling to iop, ion and dump, spread over the units (`make couplings`) | within 5 % | 1.37 % | |
+| Full scale moved by the drop on the drawn vdda net (array_supply bench) | within 0.1 % | -0.049 % | ff_cold |
+| Worst unit's shift from that drop, against the mean shift | <= 0.05 % | 0.014 % | ff_cold |
+| Switch gate coupling to iop, ion and dump, each switch's spread over the units (`make couplings`) | within 5 % | 2.74 % | |
 | Planted fault: P/N drain strips swapped | caught | caught by LVS | |
+| Planted fault: metal4 vdda straps removed | caught | unit spread 0.19 % to 0.25 % | |
+
+The vdda net's resistance comes from Magic's resistance extraction of a flat
+copy of the array (`make pex`), taken from the foot of each source strip.
+Magic also puts 22.9 Ohm of contact resistance behind each source finger,
+which a replica source drawn by the same generator shares, so it is printed
+beside the rows and not judged (design notes 6.17).
 
 The planted faults of the channel configuration are listed in the following
 table with the figures of the same run.
 
 | Fault | Row aimed at | Figure with the fault | State |
 |---|---|---|---|
-| Static benches without their driver nodesets | noise code check (1 %) | 46.7 % to 53.3 % at tt, ss_cold and ff_cold; 0.0062 % at ss_hot, where the latches fell right | caught |
+| Static benches without their driver nodesets | noise code check (1 %) | 46.7 % to 53.3 % | caught |
 | Make-before-break removed from the drivers | cascode drain excursion (100 mV) | 172 mV to 217 mV | caught |
-| The same, aimed at ISI | isi (0.2 %) | 0.0049 % to 0.0069 % | not caught, listed on signoff/pending (design note 5.3) |
-| TIA output pull-up at half width | SNDR (88 dB) | 78.8 dB to 84.5 dB at ss_hot (THD -79 dB to -85 dB); ss_cold unchanged | caught |
+| The same, aimed at ISI | isi (0.2 %) | 0.0041 % to 0.0066 % | not caught, listed on signoff/pending (design note 5.3) |
+| Source B of every unit gated from flop A's latch | isi (0.2 %) | 49.4 % to 49.7 % | caught |
+| TIA output pull-up at half width | model THD at ss_hot (-103 dB) | -92.7 dB | caught |
 | Pointer wrapping modulo 16 | pointer bench failures (0) | 38,248 failures | caught |
 
 signoff/pending, which CI prints, lists what is not met or not built with its
@@ -168,8 +188,9 @@ libraries of the pointer with the bench modulator and with the ramp source),
 `make model` (the real-number channel model, build/model/javel_model, described
 in Javel channel model),
 `make layout` (the array's Magic layout in build/layout), `make pex` (its
-extracted netlist under schematic device names), `make couplings` (its switch
-gate couplings per unit, each within 5% over the units), `make layout-png` (redraws
+extracted netlist under schematic device names, and the resistance network of
+its vdda net), `make couplings` (each switch gate's couplings, A and B apart,
+each within 5% over the units), `make layout-png` (redraws
 the committed picture doc/javel_array_layout.png), `make corners` and `make mc`
 (every row at the four corners, and the 30-sample mismatch run at ss_hot and
 ss_cold, each recorded in build/runs), `make crossings` (op, refloop, loop
