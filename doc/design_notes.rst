@@ -1636,13 +1636,47 @@ The reference error stayed within 0.024% and every code error under 0.009%.
 8. Run cost
 ===========
 
-The following table gives the time of each bench in the last whole CI run on a
-fresh clone (8 cores, one ngspice thread a run), summed over its corners and
-samples and read from the times of the files in each run folder. The runs
-overlapped, so each is longer than alone. The whole run took 146 CPU-minutes
-(user and system time of .ci/run, 142.8 and 2.8 minutes) and 39 minutes of
-wall time, against 129 CPU-minutes in the run before the changes of 1.3, 2.9,
-3.8 to 3.10 and 5.7 to 5.10.
+The whole CI run of ee3bfb3 on a fresh clone (8 cores, one ngspice thread a
+run) took 24.2 minutes of wall time and 132.4 CPU-minutes (user and system
+time of .ci/run, 131.0 and 1.4 minutes). A clean-clone run of ab38583 had
+taken 84 minutes, 49 of them in the faults, where the model fault reran the
+sndr bench's six runs one after another (10.9). The phases of the run are
+given in the following table, read from the times of the files that each
+phase wrote. The array and crossings configurations run beside the channel's
+from its start, with two cores each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 15
+
+   * - Phase
+     - Start (s)
+     - Length (s)
+   * - Packages, netlists, pointer libraries, model, layout, extraction and
+       vdda network (``make all``)
+     - 0
+     - 35
+   * - Own tests (pytest, 279 tests) and ``make couplings``
+     - 35
+     - 62
+   * - signoff/javel.toml, rows (26 items)
+     - 97
+     - 892
+   * - signoff/javel.toml, six faults
+     - 989
+     - 464
+   * - signoff/javel_array.toml, beside the above (DRC, LVS, extraction,
+       array and array_supply benches, two faults)
+     - 97
+     - 53
+   * - signoff/javel_crossings.toml, beside the above (op, loop and refloop
+       at three crossings)
+     - 97
+     - 222
+
+The following table gives the time of each bench in the same run, summed
+over its corners and samples and read from the times of the files in each
+run folder. The runs overlapped, so each is longer than alone.
 
 .. list-table::
    :header-rows: 1
@@ -1653,80 +1687,85 @@ wall time, against 129 CPU-minutes in the run before the changes of 1.3, 2.9,
      - Minutes
    * - ramp (135 clocks, then the model's block runs and the model)
      - 4
-     - 27.9
+     - 27.6
    * - sndr (block runs and four records of the model, 3 samples)
      - 6
-     - 20.6
+     - 21.0
    * - mismatch (30 samples at ss_hot and ss_cold, and the nominal corners)
      - 64
-     - 14.0
-   * - typ (288 clocks, tt)
-     - 1
-     - 9.6
+     - 16.8
    * - isi (44 clocks, 2 ns and reltol 1e-4)
      - 4
-     - 9.4
+     - 13.4
+   * - typ (288 clocks, tt)
+     - 1
+     - 8.8
    * - step (41 clocks)
      - 4
-     - 4.9
+     - 4.0
    * - loop (codes 0, 7 and 15)
      - 4
-     - 3.8
+     - 3.7
+   * - thd (block runs and one record of the model, ss_hot)
+     - 1
+     - 3.0
    * - startup (first solution, then 250 us from zero)
      - 4
-     - 2.9
+     - 2.6
    * - op (codes 0, 7 and 15, both clock phases)
      - 4
-     - 2.7
+     - 2.4
    * - flow (the pointer through OpenROAD)
      - 1
-     - 2.3
-   * - refloop
+     - 2.0
+   * - noise
      - 4
-     - 1.4
+     - 1.6
    * - edges
      - 4
      - 1.3
-   * - noise
+   * - refloop
      - 4
-     - 1.3
+     - 1.2
    * - logic (Verilator bench and Icarus reset test, with their builds)
      - 1
      - 0.2
-   * - Fault tia_pullup_half (sndr)
-     - 6
-     - 40.0
+   * - Fault source_b_from_flop_a (isi)
+     - 4
+     - 15.3
    * - Fault no_make_before_break_isi (isi)
      - 4
-     - 17.1
+     - 14.2
+   * - Fault tia_pullup_half (thd)
+     - 1
+     - 2.9
    * - Fault noise_without_nodesets (noise)
      - 4
-     - 2.4
+     - 2.6
    * - Fault no_make_before_break (edges)
      - 4
-     - 2.2
+     - 1.7
    * - Fault dwa_modulo_16 (logic)
      - 1
-     - 0.3
+     - 0.2
    * - signoff/javel_crossings.toml (op, loop and refloop at three crossings)
      - 9
-     - 6.1
-   * - signoff/javel_array.toml (DRC, LVS, extraction, array bench, fault)
-     - 3
-     - under 0.5
+     - 7.0
+   * - signoff/javel_array.toml (array and array_supply at three corners)
+     - 6
+     - 0.3
 
-signoff ran the six runs of the sndr fault side by side with the other
-faults, and they took 22 minutes of wall time. Two cores need at least
-73 minutes for the same CPU time, which stays inside CI's 120 minutes. The
-run was not repeated on a 2-core machine. The tighter isi transient (5.7)
-doubled the cost of isi and of its fault, and the crossings configuration
-grew from op at two crossings to op, loop and refloop at three (7.2).
+The two isi faults set the length of the faults phase (428 s and 462 s), each
+running its four corners on the cores that signoff gives it. Each ramp, sndr
+and thd run carries its own block runs, 63 to 71 CPU-seconds for
+model_blocks and 127 to 138 for model_charges in this run (10.10). Two cores
+need at least 66 minutes for the same CPU time, which stays inside CI's
+120 minutes. The run was not repeated on a 2-core machine.
 
-Before that run, the changed benches were timed alone, each by one
+Before that run, the benches changed with it were timed alone, each by one
 ``signoff sim`` at each corner (CPU seconds of the whole command, on a
-machine shared with other runs). They are given in the following table. The
-isi figures at tt and ss_hot are from the same deck run through ngspice
-directly (5.7). One loop run at tt takes 66 to 75 CPU-seconds alone.
+machine shared with other runs). They are given in the following table, with
+the isi bench under the fault source_b_from_flop_a on a patched copy.
 
 .. list-table::
    :header-rows: 1
@@ -1737,30 +1776,30 @@ directly (5.7). One loop run at tt takes 66 to 75 CPU-seconds alone.
      - ss_cold (s)
      - ff_cold (s)
      - Sum (min)
-   * - isi (2 ns, reltol 1e-4; 5.7)
-     - 109
-     - 159
-     - 125
+   * - startup (from zero; 5.11, 5.12)
+     - 46
+     - 39
+     - 40
+     - 35
+     - 2.7
+   * - step (41 clocks; 5.13)
+     - 81
+     - 79
+     - 86
+     - 83
+     - 5.5
+   * - isi under source_b_from_flop_a (5.15)
+     - 150
+     - 132
      - 151
-     - 9.1
-   * - Fault no_make_before_break_isi (isi)
-     - 139
-     - 147
-     - 149
-     - 120
-     - 9.3
-   * - op (codes 0, 7 and 15; 5.8)
-     - 40
-     - 40
-     - 38
-     - 60
-     - 3.0
-   * - step (41 clocks; 5.9)
-     - 82
-     - 49
-     - 51
-     - 49
-     - 3.9
+     - 164
+     - 10.0
+   * - array_supply (signoff/javel_array.toml; 6.16)
+     - 12
+     - 13
+     - n/a
+     - 12
+     - 0.6
 
 9. Pointer logic
 ================
