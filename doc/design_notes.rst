@@ -1665,12 +1665,12 @@ from its start, with two cores each.
    * - signoff/javel.toml, six faults
      - 989
      - 464
-   * - signoff/javel_array.toml, beside the above (DRC, LVS, extraction,
-       array and array_supply benches, two faults)
+   * - signoff/javel_array.toml, beside the above: DRC 13 s, LVS 4 s,
+       extraction 4 s, rows 18 s, two faults 35 s
      - 97
      - 53
-   * - signoff/javel_crossings.toml, beside the above (op, loop and refloop
-       at three crossings)
+   * - signoff/javel_crossings.toml, beside the above: rows (op, loop and
+       refloop at three crossings), no faults
      - 97
      - 222
 
