@@ -769,8 +769,8 @@ nodeset_analog and analog_guess), and the run from zero sets driver_ic to 0,
 which the driver .ic lines of nodeset_static multiply. That alone did not
 start every node at zero, because the analog nodesets and the pointer inputs
 stayed up (5.11, 5.12). With both corrected the bench reads 13.3 us at tt and
-17.1 us at ss_cold (single ``signoff sim`` runs, extracted array), where
-14.0 us and 19.8 us were read from the nodesets.
+17.1 us at ss_cold (single ``signoff sim`` runs, extracted array). Section
+5.12 gives every corner.
 
 5.11 Start-up run began at the analog guesses
 ---------------------------------------------
