@@ -12,7 +12,7 @@ netlist."""
 import argparse
 import sys
 
-from pex_netlist import NetlistError, logical_lines, number
+from pex_netlist import NetlistError, logical_lines, number, read_text
 
 BUSES = ("iop", "ion", "dump")
 COLUMNS = [("d", "iop"), ("d", "ion"), ("p", "iop"), ("n", "ion"), ("p", "ion"), ("n", "iop"),
@@ -117,12 +117,7 @@ def main(argv=None):
     parser.add_argument("--max-spread", type=float, help="fail above this spread, in percent")
     args = parser.parse_args(argv)
     try:
-        try:
-            with open(args.netlist) as handle:
-                text = handle.read()
-        except OSError as error:
-            raise NetlistError(f"{args.netlist}: {error.strerror}") from None
-        tables = switch_table(read_couplings(text), args.units)
+        tables = switch_table(read_couplings(read_text(args.netlist)), args.units)
         spread = spreads(tables)
     except NetlistError as error:
         print(f"gate_coupling: {error}", file=sys.stderr)

@@ -289,6 +289,14 @@ def write(cell, ports, devices, capacitors, dummies, removed, sources):
     return "\n".join(lines) + "\n"
 
 
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise NetlistError(f"{path}: {error.strerror}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell")
@@ -297,13 +305,7 @@ def main(argv=None):
     parser.add_argument("output")
     args = parser.parse_args(argv)
     try:
-        texts = []
-        for path in (args.schematic, args.extracted):
-            try:
-                with open(path) as handle:
-                    texts.append(handle.read())
-            except OSError as error:
-                raise NetlistError(f"{path}: {error.strerror}") from None
+        texts = [read_text(path) for path in (args.schematic, args.extracted)]
         ports, schematic, _ = read_cell(texts[0], args.cell)
         drawn_ports, extracted, capacitors = read_cell(texts[1], args.cell)
         if drawn_ports != ports:

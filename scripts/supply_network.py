@@ -24,7 +24,7 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy  # noqa: E402
 
-from pex_netlist import NetlistError, is_transistor, key, logical_lines, number, read_cell, split_parameters
+from pex_netlist import NetlistError, is_transistor, key, logical_lines, number, read_cell, read_text, split_parameters
 
 PIECE = re.compile(r"^(.*)\.[nt]\d+$")
 
@@ -381,13 +381,7 @@ def main(argv=None):
                         help="current of each device drawing on the net, for the printed drop (A)")
     args = parser.parse_args(argv)
     try:
-        texts = []
-        for path in (args.netlist, args.flat):
-            try:
-                with open(path) as handle:
-                    texts.append(handle.read())
-            except OSError as error:
-                raise NetlistError(f"{path}: {error.strerror}") from None
+        texts = [read_text(path) for path in (args.netlist, args.flat)]
         result = build(args.cell, args.net, texts[0], texts[1], args.flat_cell or f"{args.cell}_flat", args.current)
         lines = report(result)
     except (NetlistError, numpy.linalg.LinAlgError) as error:
