@@ -1762,6 +1762,14 @@ model_blocks and 127 to 138 for model_charges in this run (10.10). Two cores
 need at least 66 minutes for the same CPU time, which stays inside CI's
 120 minutes. The run was not repeated on a 2-core machine.
 
+A second whole CI run on a fresh clone of 50fd1b4, which changed only how
+three scripts open their netlists, gave the same figures in 29.5 minutes of
+wall time and 145.9 CPU-minutes. Its rows took 947 s and its faults 737 s,
+where the two isi faults took 694 s and 733 s against 428 s and 462 s in the
+run above, each running its four corners about one at a time. The faults
+phase therefore varies by some 4.5 minutes between runs, and the whole run
+lies between 24 and 30 minutes on 8 cores.
+
 Before that run, the benches changed with it were timed alone, each by one
 ``signoff sim`` at each corner (CPU seconds of the whole command, on a
 machine shared with other runs). They are given in the following table, with
