@@ -45,8 +45,10 @@ The blocks are listed in the following table.
 Every figure below comes from one whole CI run (`bash .ci/run` on a fresh
 clone, which runs `signoff run` on each configuration in signoff/), on the
 tree of commit ee3bfb3, after which only documents changed. It took 24 minutes on 8 cores and
-132 CPU-minutes, faults included; the design notes give each phase and each
-bench's share. The array is its
+132 CPU-minutes, faults included; a second run of 50fd1b4, whose scripts
+differ only in how they open files, gave the same figures in 29.5 minutes and
+146 CPU-minutes, because its faults ran longer. The design notes give each
+phase and each bench's share. The array is its
 extracted layout (capacitance only, from `make pex`), and the reference,
 drivers and TIAs are schematic netlists with estimated wire loads on the
 routes between blocks. Each figure is the worst over the corners tt (1.8 V,
