@@ -424,6 +424,62 @@ in single runs before 3.10), and the model agreement at ss_hot rose from
 model's single pole and delay follow the transistors least well. Both rows
 hold. The shares of 3.9 and 3.10 in these moves were not separated.
 
+3.11 Input pair flicker noise
+-----------------------------
+
+The input pair, nfet_01v8 at W/L 1000/5, gave 2.20 uVrms of flicker noise at
+the output at tt and 2.45 uVrms at ss_hot (both TIAs, code 7, the
+whole CI run of 50fd1b4), the largest flicker part outside the array. A
+single device at 53 uA with its source held, one .noise at tt, ss 125 C and
+ss -40 C, gave 1.10, 1.21 and 1.04 uVrms of input-referred flicker noise as
+nfet_01v8 and 0.30, 0.33 and 0.28 uVrms as nfet_01v8_lvt of the same size
+(the kit's noia is 9e41 against 2.5e42). The pair moved to nfet_01v8_lvt at
+the same W/L, so its gate capacitance at the virtual ground stays as it was,
+and its VGS falls by about 0.1 V, which the tail gains as headroom.
+
+The following table gives single runs of the noise, loop, op and step benches
+with ``signoff sim`` (extracted array) against the whole CI run of 50fd1b4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - nfet_01v8
+     - nfet_01v8_lvt
+   * - Pair flicker noise at the output, tt / ss_hot (uVrms)
+     - 2.20 / 2.45
+     - 0.60 / 0.64
+   * - Pair noise, flicker and white, tt / ss_hot (uVrms)
+     - 2.60 / 3.14
+     - 1.39 / 1.89
+   * - Dynamic range, tt / ss_hot (dB)
+     - 99.68 / 98.34
+     - 100.57 / 99.26
+   * - TIA phase margin, tt / ss_hot / ss_cold / ff_cold (deg)
+     - 70.1 / 68.9 / 77.5 / 68.7
+     - 70.3 / 68.9 / 77.6 / 68.6
+   * - TIA phase margin, least of the eight crossings (deg)
+     - 59.4 (ss_lowres_hot)
+     - 59.5 (ss_lowres_hot)
+   * - TIA gain margin, least of the corners and crossings (dB)
+     - 13.1 (ss_cold)
+     - 13.2 (ss_cold)
+   * - Least TIA device margin, tt / ss_hot / ss_cold / ff_cold (mV)
+     - 113.0 / 83.6 / 141.3 / 133.7
+     - 114.7 / 85.1 / 143.2 / 135.6
+   * - 4-code step excursion, ss_hot / ff_cold (mV)
+     - 47.9 / 31.6
+     - 45.2 / 32.3
+   * - Full-scale step recovery to 0.1 %, ss_hot / ff_cold (ns)
+     - 977 / 651
+     - 1302 / 651
+
+The crossings' margins moved by 0.1 degree or less (7.3 gives the rest). The
+full-scale step, an overload that no row holds, now takes two clocks more to
+recover at ss_hot. Its excursion (238 mV) drives the pair's whole tail into
+one side, and the lvt pair's lower threshold holds the tail node higher
+while it does so; the cause was not traced further.
+
 4. Switch drivers and pointer
 =============================
 

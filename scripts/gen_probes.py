@@ -77,6 +77,7 @@ def currents():
 
 
 NFET = "msky130_fd_pr__nfet_01v8"
+NFET_LVT = "msky130_fd_pr__nfet_01v8_lvt"
 TIAS = ("xdac.xtiap", "xdac.xtian")
 REFERENCE = "xdac.xref"
 
@@ -84,7 +85,7 @@ REFERENCE = "xdac.xref"
 # are left out, since a diode's VDS is its VGS and always exceeds VDSAT.
 TIA_DEVICES = (
     ("XMT", NFET), ("XMN1", NFET), ("XMN2", NFET), ("XMPN", PFET_LVT),
-    ("XM1", NFET), ("XM2", NFET), ("XMPT1", PFET_LVT), ("XMPT2", PFET_LVT),
+    ("XM1", NFET_LVT), ("XM2", NFET_LVT), ("XMPT1", PFET_LVT), ("XMPT2", PFET_LVT),
     ("XMC1", PFET_LVT), ("XMC2", PFET_LVT), ("XMNC1", NFET), ("XMNC2", NFET),
     ("XMM1", NFET), ("XMM2", NFET), ("XMO", NFET), ("XMPO", PFET_LVT),
 )

@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 400 430 0 0 {name=p42 lab=vssa}
 C {devices/lab_pin.sym} 380 400 0 1 {name=p43 lab=vssa}
 T {15.7k: mirror drains 0.42 V above vssa} 440 440 0 0 0.15 0.15 {}
 T {Folded cascode first stage} -400 740 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M1
 L=5
 W=1000
 nf=1
@@ -200,15 +200,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 770 0 0 {name=p44 lab=f1}
 C {devices/lab_pin.sym} -20 800 0 1 {name=p45 lab=vin}
 C {devices/lab_pin.sym} 20 830 0 0 {name=p46 lab=tail}
 C {devices/lab_pin.sym} 20 800 0 0 {name=p47 lab=vssa}
-T {W/L 1000/5: 5000 um2 for flicker, VGS 0.65 V at ss_cold} 40 840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M2
+T {W/L 1000/5 lvt: 5000 um2 and noia 9e41 for flicker, tail 0.1 V higher} 40 840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=M2
 L=5
 W=1000
 nf=1
@@ -219,7 +219,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 770 0 0 {name=p48 lab=f2}
