@@ -18,10 +18,14 @@ rvref vref_source vref 10k
 vvcm vcm_source 0 dc 1.0 pwl(0 0 10u 1.0)
 rvcm vcm_source vcm 1k
 
+* power-down held low through 500 Ohm
+vpd pd_source 0 0
+rpd pd_source pd 500
+
 * channel
 xdac vdda vssa clk
 + sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+ vref vcm outp outn javel_dac
++ vref vcm outp outn pd javel_dac
 
 * output loads
 rloadp outp vssa 10k

@@ -54,9 +54,9 @@ def deck(code, clock_high, netlist):
     sel = " ".join(f"sel{unit}" for unit in descending)
     gates = " ".join(f"{gate}{unit}" for gate in GATES for unit in descending)
     lines = [f"drivers at code {code}", f".lib {MODELS} tt", f".include {netlist}", ".option num_threads=1",
-             f"vdda vdda 0 {VDD}", "vssa vssa 0 0", f"vclk clk 0 {VDD if clock_high else 0}"]
+             f"vdda vdda 0 {VDD}", "vssa vssa 0 0", f"vclk clk 0 {VDD if clock_high else 0}", "vpd pd 0 0"]
     lines += [f"vsel{unit} sel{unit} 0 {VDD if unit in units else 0}" for unit in range(UNITS)]
-    lines += [f"xdrv vdda vssa clk {sel} {gates} javel_drivers"]
+    lines += [f"xdrv vdda vssa clk {sel} {gates} pd javel_drivers"]
     lines += [f"c{gate}{unit} {gate}{unit} vssa 30f" for gate in GATES for unit in range(UNITS)]
     lines += latch_nodesets(code, "xdrv")
     lines += [".control", "op", "print all", ".endc", ".end"]

@@ -6,10 +6,10 @@
 
 .subckt javel_dac vdda vssa clk
 + sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+ vref vcm outp outn
++ vref vcm outp outn pd
 
 * reference
-xref vdda vssa vref vbp vbcas ibtp ibtn javel_ref
+xref vdda vssa vref vbp vbcas ibtp ibtn pd javel_ref
 
 * drivers
 xdrv vdda vssa clk
@@ -20,7 +20,7 @@ xdrv vdda vssa clk
 + gpb14 gpb13 gpb12 gpb11 gpb10 gpb9 gpb8 gpb7 gpb6 gpb5 gpb4 gpb3 gpb2 gpb1 gpb0
 + gnb14 gnb13 gnb12 gnb11 gnb10 gnb9 gnb8 gnb7 gnb6 gnb5 gnb4 gnb3 gnb2 gnb1 gnb0
 + gdb14 gdb13 gdb12 gdb11 gdb10 gdb9 gdb8 gdb7 gdb6 gdb5 gdb4 gdb3 gdb2 gdb1 gdb0
-+ javel_drivers
++ pd javel_drivers
 
 * array
 xarray vdda vssa vbp vbcas vgp vgn
@@ -33,8 +33,8 @@ xarray vdda vssa vbp vbcas vgp vgn
 + javel_array
 
 * transimpedance amplifiers
-xtiap vdda vssa vgp vcm outp ibtp javel_tia
-xtian vdda vssa vgn vcm outn ibtn javel_tia
+xtiap vdda vssa vgp vcm outp ibtp pd javel_tia
+xtian vdda vssa vgn vcm outn ibtn pd javel_tia
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -49,6 +49,9 @@ cw_vgn vgn vssa 0.1p
 
 * clock tree input
 cw_clk clk vssa 0.2p
+
+* power-down line to the four blocks
+cw_pd pd vssa 50f
 
 * switch gate routes from the drivers, 20 fF each
 cw_gpa14 gpa14 vssa 20f

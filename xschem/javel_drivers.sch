@@ -14,6 +14,7 @@ C {devices/opin.sym} -500 -180 0 0 {name=p563 lab=gda[14:0]}
 C {devices/opin.sym} -500 -160 0 0 {name=p564 lab=gpb[14:0]}
 C {devices/opin.sym} -500 -140 0 0 {name=p565 lab=gnb[14:0]}
 C {devices/opin.sym} -500 -120 0 0 {name=p566 lab=gdb[14:0]}
+C {devices/ipin.sym} -500 -100 0 0 {name=p567 lab=pd}
 T {Clock input} -60 -110 0 0 0.4 0.4 {}
 T {clkb and clk for the NOR gates} -60 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPc1
@@ -32,7 +33,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 30 2 0 {name=l192 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l193 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 20 -30 2 0 {name=l194 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 20 -30 2 0 {name=l194 sig_type=std_logic lab=clkg}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l195 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNc1
 L=0.15
@@ -870,3 +871,38 @@ C {devices/lab_pin.sym} 3200 940 2 0 {name=l553 sig_type=std_logic lab=gda[14]}
 C {devices/lab_pin.sym} 3200 960 2 0 {name=l554 sig_type=std_logic lab=gpb[14]}
 C {devices/lab_pin.sym} 3200 980 2 0 {name=l555 sig_type=std_logic lab=gnb[14]}
 C {devices/lab_pin.sym} 3200 1000 2 0 {name=l556 sig_type=std_logic lab=gdb[14]}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPc1g
+L=0.15
+W=3.36
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l900 lab=clkg}
+C {devices/lab_pin.sym} 780 0 0 1 {name=l901 lab=pd}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l902 lab=vdda}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l903 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNc1g
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l904 lab=vssa}
+C {devices/lab_pin.sym} 980 0 0 1 {name=l905 lab=pd}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l906 lab=clkb}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l907 lab=vssa}
+T {Clock gate: with MPc1 and MNc1 a NOR of clk and pd, so clkt stays high in power-down. The series PMOS, W 3.36 on the vdda side, is twice MPc1, so clkb's rising edge slows little, and MNc1g is minimum width to load clkb least.} 800 -80 0 0 0.25 0.25 {}

@@ -8,9 +8,10 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vssa}
 C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=vref}
 C {devices/opin.sym} -400 -340 0 0 {name=p4 lab=vbp}
-C {devices/opin.sym} -400 -320 0 0 {name=p5 lab=vbcas}
+C {devices/opin.sym} -400 -320 0 0 {name=p5 lab=vbcas_array}
 C {devices/opin.sym} -400 -300 0 0 {name=p6 lab=ibtp}
 C {devices/opin.sym} -400 -280 0 0 {name=p7 lab=ibtn}
+C {devices/ipin.sym} -400 -260 0 0 {name=p8 lab=pd}
 T {Replica and R_ref} 0 -520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -300 0 0 {name=MR0
 L=3.35
@@ -834,10 +835,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 1230 0 0 {name=l196 lab=vbo}
-C {devices/lab_pin.sym} 3280 1200 0 1 {name=l197 lab=vssa}
+C {devices/lab_pin.sym} 3280 1200 0 1 {name=l197 lab=pdi}
 C {devices/lab_pin.sym} 3320 1170 0 0 {name=l198 lab=vdda}
 C {devices/lab_pin.sym} 3320 1200 0 0 {name=l199 lab=vdda}
-T {start-up and OTA bias, always on, so the loop has no zero-current state} 3360 1180 0 0 0.2 0.2 {}
+T {start-up and OTA bias, on whenever pd is low, so the loop has no zero-current state; its gate is the buffered pd} 3360 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 1500 0 0 {name=MO2
 L=8
 W=8.0
@@ -1008,3 +1009,310 @@ C {devices/lab_pin.sym} 7820 1530 0 0 {name=l237 lab=ibtn}
 C {devices/lab_pin.sym} 7780 1500 0 1 {name=l238 lab=vbcas}
 C {devices/lab_pin.sym} 7820 1470 0 0 {name=l239 lab=tn1}
 C {devices/lab_pin.sym} 7820 1500 0 0 {name=l240 lab=vdda}
+T {Power-down} 9000 -520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9000 -300 0 0 {name=MPU
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 9020 -270 0 0 {name=l300 lab=pd}
+C {devices/lab_pin.sym} 8980 -300 0 1 {name=l301 lab=vssa}
+C {devices/lab_pin.sym} 9020 -330 0 0 {name=l302 lab=vdda}
+C {devices/lab_pin.sym} 9020 -300 0 0 {name=l303 lab=vdda}
+T {pd pull-up, W/L 0.42/20: an open pin powers the channel down; it conducts only while pd is driven low, about 0.3 uA from vdda} 9060 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9000 0 0 0 {name=MPDP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 9020 30 0 0 {name=l304 lab=pdb}
+C {devices/lab_pin.sym} 8980 0 0 1 {name=l305 lab=pd}
+C {devices/lab_pin.sym} 9020 -30 0 0 {name=l306 lab=vdda}
+C {devices/lab_pin.sym} 9020 0 0 0 {name=l307 lab=vdda}
+T {pd input inverter, W 0.84/0.42} 9060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9200 0 0 0 {name=MPDN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 9220 30 0 0 {name=l308 lab=vssa}
+C {devices/lab_pin.sym} 9180 0 0 1 {name=l309 lab=pd}
+C {devices/lab_pin.sym} 9220 -30 0 0 {name=l310 lab=pdb}
+C {devices/lab_pin.sym} 9220 0 0 0 {name=l311 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 9000 300 0 0 {name=MPIP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 9020 330 0 0 {name=l312 lab=pdi}
+C {devices/lab_pin.sym} 8980 300 0 1 {name=l313 lab=pdb}
+C {devices/lab_pin.sym} 9020 270 0 0 {name=l314 lab=vdda}
+C {devices/lab_pin.sym} 9020 300 0 0 {name=l315 lab=vdda}
+T {second inverter: the switch gates see vssa and vdda, never the pin's own ground} 9060 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9200 300 0 0 {name=MPIN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 9220 330 0 0 {name=l316 lab=vssa}
+C {devices/lab_pin.sym} 9180 300 0 1 {name=l317 lab=pdb}
+C {devices/lab_pin.sym} 9220 270 0 0 {name=l318 lab=pdi}
+C {devices/lab_pin.sym} 9220 300 0 0 {name=l319 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 9000 600 0 0 {name=MSG
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 9020 630 0 0 {name=l320 lab=vg}
+C {devices/lab_pin.sym} 8980 600 0 1 {name=l321 lab=pdb}
+C {devices/lab_pin.sym} 9020 570 0 0 {name=l322 lab=vdda}
+C {devices/lab_pin.sym} 9020 600 0 0 {name=l323 lab=vdda}
+T {gate line to vdda, W/L 2/0.5: about 10 kOhm into 40 pF of Miller capacitance and the filter; L 0.5 for low leakage in operation} 9060 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9000 900 0 0 {name=MSK
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 9020 930 0 0 {name=l324 lab=vbcas_array}
+C {devices/lab_pin.sym} 8980 900 0 1 {name=l325 lab=run}
+C {devices/lab_pin.sym} 9020 870 0 0 {name=l326 lab=vdda}
+C {devices/lab_pin.sym} 9020 900 0 0 {name=l327 lab=vdda}
+T {array cascode line to vdda, W/L 1/0.5: only cascode gates on it; held on in power-down and through the start of wake-up} 9060 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9000 1200 0 0 {name=MSO
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 9020 1230 0 0 {name=l328 lab=vssa}
+C {devices/lab_pin.sym} 8980 1200 0 1 {name=l329 lab=pdi}
+C {devices/lab_pin.sym} 9020 1170 0 0 {name=l330 lab=vbo}
+C {devices/lab_pin.sym} 9020 1200 0 0 {name=l331 lab=vssa}
+T {OTA bias line to vssa, W/L 0.42/0.5, so the tail and M7 stop at once} 9060 1180 0 0 0.2 0.2 {}
+T {Array cascode hold on wake-up} 10200 -520 0 0 0.4 0.4 {}
+T {The array's cascode line is held at vdda until the TIAs are biased, so that the TIAs wake with no input current and the array current then rises under their feedback. The hold ends when ramp, charged from vbp, crosses the inverter threshold.} 10200 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 10200 -300 0 0 {name=MTR
+L=3.35
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 10220 -270 0 0 {name=l340 lab=ramp}
+C {devices/lab_pin.sym} 10180 -300 0 1 {name=l341 lab=vbp}
+C {devices/lab_pin.sym} 10220 -330 0 0 {name=l342 lab=vdda}
+C {devices/lab_pin.sym} 10220 -300 0 0 {name=l343 lab=vdda}
+T {W/L 1/3.35 hvt on vbp: about 0.55 uA, only once the sources and TIA biases are up} 10260 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 10200 0 0 0 {name=CR model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 10200 -30 0 0 {name=l344 lab=ramp}
+C {devices/lab_pin.sym} 10200 30 0 0 {name=l345 lab=vssa}
+T {about 1.8 pF: ramp crosses mid-rail some 3 us after vbp settles} 10260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10200 300 0 0 {name=MSR
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 10220 330 0 0 {name=l346 lab=vssa}
+C {devices/lab_pin.sym} 10180 300 0 1 {name=l347 lab=pdi}
+C {devices/lab_pin.sym} 10220 270 0 0 {name=l348 lab=ramp}
+C {devices/lab_pin.sym} 10220 300 0 0 {name=l349 lab=vssa}
+T {W/L 0.42/0.5: ramp to vssa in power-down} 10260 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 10200 600 0 0 {name=MRIP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 10220 630 0 0 {name=l350 lab=rampb}
+C {devices/lab_pin.sym} 10180 600 0 1 {name=l351 lab=ramp}
+C {devices/lab_pin.sym} 10220 570 0 0 {name=l352 lab=vdda}
+C {devices/lab_pin.sym} 10220 600 0 0 {name=l353 lab=vdda}
+T {ramp inverters, W 0.84/0.42} 10260 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10400 600 0 0 {name=MRIN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 10420 630 0 0 {name=l354 lab=vssa}
+C {devices/lab_pin.sym} 10380 600 0 1 {name=l355 lab=ramp}
+C {devices/lab_pin.sym} 10420 570 0 0 {name=l356 lab=rampb}
+C {devices/lab_pin.sym} 10420 600 0 0 {name=l357 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 10200 900 0 0 {name=MRJP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 10220 930 0 0 {name=l358 lab=run}
+C {devices/lab_pin.sym} 10180 900 0 1 {name=l359 lab=rampb}
+C {devices/lab_pin.sym} 10220 870 0 0 {name=l360 lab=vdda}
+C {devices/lab_pin.sym} 10220 900 0 0 {name=l361 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 10400 900 0 0 {name=MRJN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 10420 930 0 0 {name=l362 lab=vssa}
+C {devices/lab_pin.sym} 10380 900 0 1 {name=l363 lab=rampb}
+C {devices/lab_pin.sym} 10420 870 0 0 {name=l364 lab=run}
+C {devices/lab_pin.sym} 10420 900 0 0 {name=l365 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 10200 1200 0 0 {name=MTGN
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 10220 1230 0 0 {name=l366 lab=vbcas}
+C {devices/lab_pin.sym} 10180 1200 0 1 {name=l367 lab=run}
+C {devices/lab_pin.sym} 10220 1170 0 0 {name=l368 lab=vbcas_array}
+C {devices/lab_pin.sym} 10220 1200 0 0 {name=l369 lab=vssa}
+T {pass gate to the array's cascode line, W 2/2: no DC current, so no error on vbcas} 10260 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 10400 1200 0 0 {name=MTGP
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 10420 1230 0 0 {name=l370 lab=vbcas_array}
+C {devices/lab_pin.sym} 10380 1200 0 1 {name=l371 lab=rampb}
+C {devices/lab_pin.sym} 10420 1170 0 0 {name=l372 lab=vbcas}
+C {devices/lab_pin.sym} 10420 1200 0 0 {name=l373 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 10200 1500 0 0 {name=MSKI
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 10220 1530 0 0 {name=l374 lab=vbcas}
+C {devices/lab_pin.sym} 10180 1500 0 1 {name=l375 lab=pdb}
+C {devices/lab_pin.sym} 10220 1470 0 0 {name=l376 lab=vdda}
+C {devices/lab_pin.sym} 10220 1500 0 0 {name=l377 lab=vdda}
+T {W/L 1/0.5: the reference's own vbcas to vdda in power-down} 10260 1480 0 0 0.2 0.2 {}

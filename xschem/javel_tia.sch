@@ -13,6 +13,7 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=vin}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=vcm}
 C {devices/opin.sym} -400 -320 0 0 {name=p4 lab=out}
 C {devices/iopin.sym} -400 -300 0 0 {name=p5 lab=ibias}
+C {devices/ipin.sym} -400 -280 0 0 {name=p110 lab=pd}
 T {Bias from ibias} -400 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0
 L=4
@@ -475,3 +476,128 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2200 0 0 {name=CF model=cap_mim_m3_1 W=30 
 C {devices/lab_pin.sym} 400 2170 0 0 {name=p108 lab=vin}
 C {devices/lab_pin.sym} 400 2230 0 0 {name=p109 lab=out}
 T {45.6 pF: Rf Cf = 160 ns, 1 MHz} 440 2240 0 0 0.15 0.15 {}
+T {Power-down} 2000 -60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPDP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=p900 lab=pdb}
+C {devices/lab_pin.sym} 1980 0 0 1 {name=p901 lab=pd}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=p902 lab=vdda}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=p903 lab=vdda}
+T {pd input inverter, W 0.84/0.42} 2060 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MPDN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=p904 lab=vssa}
+C {devices/lab_pin.sym} 2180 0 0 1 {name=p905 lab=pd}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=p906 lab=pdb}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=p907 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MPIP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 230 0 0 {name=p908 lab=pdi}
+C {devices/lab_pin.sym} 1980 200 0 1 {name=p909 lab=pdb}
+C {devices/lab_pin.sym} 2020 170 0 0 {name=p910 lab=vdda}
+C {devices/lab_pin.sym} 2020 200 0 0 {name=p911 lab=vdda}
+T {second inverter: the switch gates see vssa and vdda, never the pin's own ground} 2060 180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MPIN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 230 0 0 {name=p912 lab=vssa}
+C {devices/lab_pin.sym} 2180 200 0 1 {name=p913 lab=pdb}
+C {devices/lab_pin.sym} 2220 170 0 0 {name=p914 lab=pdi}
+C {devices/lab_pin.sym} 2220 200 0 0 {name=p915 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MSB
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=p916 lab=vbp}
+C {devices/lab_pin.sym} 1980 400 0 1 {name=p917 lab=pdb}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=p918 lab=vdda}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=p919 lab=vdda}
+T {W/L 2/0.5: vbp to vdda against about 40 pF of mirror gates, so no PMOS source leaks through the output stage} 2060 380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MSI
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 630 0 0 {name=p920 lab=vssa}
+C {devices/lab_pin.sym} 1980 600 0 1 {name=p921 lab=pdi}
+C {devices/lab_pin.sym} 2020 570 0 0 {name=p922 lab=ibias}
+C {devices/lab_pin.sym} 2020 600 0 0 {name=p923 lab=vssa}
+T {W/L 1/0.5: ibias to vssa, tail and NMOS mirrors off} 2060 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=MSO
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 830 0 0 {name=p924 lab=vssa}
+C {devices/lab_pin.sym} 1980 800 0 1 {name=p925 lab=pdi}
+C {devices/lab_pin.sym} 2020 770 0 0 {name=p926 lab=out}
+C {devices/lab_pin.sym} 2020 800 0 0 {name=p927 lab=vssa}
+T {W/L 0.42/0.5: out to vssa, about 4 kOhm into the 20 pF load; small, so its junction adds nothing to the output} 2060 780 0 0 0.15 0.15 {}
