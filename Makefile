@@ -22,7 +22,7 @@ RUNS      := build/runs
 SAMPLES   := 30
 RUN       ?= build/signoff/javel
 
-.PHONY: all netlist cosim model logic flow layout layout-png pex couplings probes nodesets generated typ corners mc crossings plots test check clean
+.PHONY: all netlist cosim model logic flow layout layout-png pex couplings probes nodesets generated typ corners mc crossings wakeup plots test check clean
 
 all: netlist cosim model layout pex
 
@@ -174,11 +174,24 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
+# Clocked wake-up
+# ------------------------------------------------------------------------------
+# A power-down cycle with the clock running at code 7, once at each corner,
+# outside CI on two cores. The report and table stay in build/wakeup.
+wakeup: SHELL := /bin/bash
+wakeup: all
+	@mkdir -p build/wakeup
+	$(SIGNOFF) run -j 2 --out build/wakeup benches/wakeup/wakeup.toml 2>&1 | tee build/wakeup.log; \
+	status=$${PIPESTATUS[0]}; \
+	echo "== build/wakeup/spec/table.md"; cat build/wakeup/spec/table.md; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
 # Datasheet curves
 # ------------------------------------------------------------------------------
 # Drawn into doc/ from the files that the benches of a signoff run leave in
 # RUN. A curve whose files are missing stops the target; make -k draws the rest.
-plots: doc/noise.png doc/loop.png doc/spectrum.png doc/ramp.png
+plots: doc/noise.png doc/loop.png doc/spectrum.png doc/ramp.png doc/wakeup.png
 
 doc/noise.png: FORCE
 	$(PYTHON) scripts/plots.py noise $(RUN)/spec/noise/tt/noise_density.dat --out $@
@@ -192,6 +205,9 @@ doc/spectrum.png: FORCE
 
 doc/ramp.png: FORCE
 	$(PYTHON) scripts/plots.py ramp $(RUN)/spec/ramp/tt/ramp.dat $(RUN)/spec/ramp/tt/model.dat --out $@
+
+doc/wakeup.png: FORCE
+	$(PYTHON) scripts/plots.py wakeup $(RUN)/spec/powerdown/tt/powerdown.dat --out $@
 
 FORCE:
 

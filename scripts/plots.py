@@ -12,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import EngFormatter, LogLocator, NullFormatter, ScalarFormatter  # noqa: E402
 
 import curves  # noqa: E402
+import powerdown  # noqa: E402
 from wrdata import TableError, read_table  # noqa: E402
 
 SIZE = (8, 5)
@@ -113,6 +114,35 @@ def draw_ramp(args):
     save(figure, args.out)
 
 
+def draw_wakeup(args):
+    time, pd, positive, negative, ratio = read_table(args.record, powerdown.COLUMNS)
+    figures = powerdown.measure(time, pd, positive, negative, ratio)
+    _, exit_time = powerdown.edges(time, pd)
+    keep = (time >= exit_time - 2e-6) & (time <= exit_time + args.span)
+    shown = (time[keep] - exit_time) * 1e6
+
+    figure, (current_axis, output_axis) = plt.subplots(2, 1, figsize=SIZE, sharex=True, layout="constrained")
+    current_axis.plot(shown, 100 * ratio[keep], label=f"I_P + I_N + I_dump, within 1% after "
+                      f"{figures['wakeup_us']:.2f} us")
+    current_axis.axhspan(99, 101, color="green", alpha=0.15)
+    current_axis.set_ylabel("Array current\n(% of healthy)")
+    output_axis.plot(shown, positive[keep], label="outp")
+    output_axis.plot(shown, negative[keep], "--", label="outn")
+    difference_axis = output_axis.twinx()
+    difference_axis.plot(shown, 1000 * (positive - negative)[keep], color="black", linewidth=0.8,
+                         label=f"outp - outn, pop {figures['pop_exit_mv']:.2f} mV")
+    difference_axis.set_ylabel("outp - outn (mV)")
+    output_axis.set_ylabel("Output (V)")
+    output_axis.set_xlabel("Time after pd falls (us)")
+    for axis in (current_axis, output_axis):
+        axis.grid(True, alpha=0.3)
+    current_axis.legend(fontsize="small")
+    lines = output_axis.get_legend_handles_labels()
+    extra = difference_axis.get_legend_handles_labels()
+    output_axis.legend(lines[0] + extra[0], lines[1] + extra[1], fontsize="small", loc="lower right")
+    save(figure, args.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draws the datasheet curves")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -140,6 +170,12 @@ def main(argv=None):
     ramp.add_argument("model", help="model output, 'm code v' at each clock edge")
     ramp.add_argument("--out", default="doc/ramp.png")
     ramp.set_defaults(draw=draw_ramp)
+
+    wakeup = commands.add_parser("wakeup", help="array current and outputs after pd falls")
+    wakeup.add_argument("record", help="powerdown.dat")
+    wakeup.add_argument("--span", type=float, default=20e-6, help="time shown after pd falls, s")
+    wakeup.add_argument("--out", default="doc/wakeup.png")
+    wakeup.set_defaults(draw=draw_wakeup)
 
     args = parser.parse_args(argv)
     try:

@@ -78,14 +78,28 @@ def wakeup(time, ratio, start):
     return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
 
 
-def measure(time, pd, outp, outn, ratio):
+def period_mean(time, value, period):
+    """Mean over the clock period before each point of a uniform grid, so a
+    clocked record is judged without its switching ripple."""
+    step = period / 64
+    grid = np.arange(time[0], time[-1], step)
+    samples = np.interp(grid, time, value)
+    kernel = np.full(64, 1 / 64)
+    averaged = np.convolve(samples, kernel)[:len(grid)]
+    return grid[63:], averaged[63:]
+
+
+def measure(time, pd, outp, outn, ratio, period=None, after=WAKEUP_LIMIT):
     entry, exit_time = edges(time, pd)
     if entry - time[0] < WINDOW:
         raise TableError("the record starts less than a window before the entry")
-    if time[-1] - exit_time < WAKEUP_LIMIT:
+    if time[-1] - exit_time < after:
         raise TableError(f"the record ends {1e6 * (time[-1] - exit_time):.1f} us after the exit, "
-                         f"short of {1e6 * WAKEUP_LIMIT:.0f} us")
+                         f"short of {1e6 * after:.0f} us")
     differential = outp - outn
+    if period:
+        _, differential = period_mean(time, differential, period)
+        time, ratio = period_mean(time, ratio, period)
 
     on_ratio = mean(time, ratio, entry - WINDOW, entry)
     if abs(on_ratio - 1) > TOLERANCE:
@@ -111,9 +125,11 @@ def measure(time, pd, outp, outn, ratio):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Wake-up time and pop of a power-down cycle")
     parser.add_argument("file")
+    parser.add_argument("--period", type=float, help="clock period of a clocked record, s")
+    parser.add_argument("--after", type=float, default=WAKEUP_LIMIT, help="least record after the exit, s")
     args = parser.parse_args(argv)
     try:
-        figures = measure(*read_table(args.file, COLUMNS))
+        figures = measure(*read_table(args.file, COLUMNS), period=args.period, after=args.after)
     except TableError as error:
         print(f"powerdown: {error}", file=sys.stderr)
         return 1

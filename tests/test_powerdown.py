@@ -154,3 +154,34 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time v(pd) v(outp) v(outn)\n" + "\n".join(
         f"{a:.9e} {b:.9e} {c:.9e} {d:.9e}" for a, b, c, d in zip(time, pd, outp, outn)) + "\n")
     assert powerdown.main([str(path)]) == 1
+
+
+PERIOD = 162.760417e-9
+
+
+def clocked(columns, height=0.3):
+    """The same record with a clock-rate ripple of zero mean on the array ratio
+    and on outp."""
+    time, pd, outp, outn, ratio = columns
+    fine = np.arange(0, time[-1], PERIOD / 40)
+    ripple = np.sin(2 * np.pi * fine / PERIOD)
+    ratio = np.interp(fine, time, ratio) + height * ripple
+    outp = np.interp(fine, time, outp) + 0.02 * ripple
+    outn = np.interp(fine, time, outn)
+    return fine, np.interp(fine, time, pd), outp, outn, ratio
+
+
+def test_clocked_record_is_judged_on_period_means():
+    columns = clocked(record(delay=3e-6, tau=2e-6, end=EXIT + 40e-6))
+    figures = powerdown.measure(*columns, period=PERIOD, after=30e-6)
+    # the mean over the period before each point lags by about half a period
+    assert figures["wakeup_us"] == pytest.approx(0.1 + 3 + 2 * math.log(100) + 0.08, abs=0.1)
+    assert figures["level_on_mv"] == pytest.approx(46.7, rel=0.01)
+    assert figures["pop_entry_mv"] < 0.5
+    assert figures["pop_exit_mv"] < 0.5
+
+
+def test_clocked_record_fails_without_period_means():
+    # the raw ripple leaves the ratio outside 1% at the end of the record
+    columns = clocked(record(end=EXIT + 40e-6))
+    assert powerdown.measure(*columns, after=30e-6)["wakeup_us"] == powerdown.NOT_SETTLED

@@ -1153,7 +1153,7 @@ C {devices/lab_pin.sym} 9020 1170 0 0 {name=l330 lab=vbo}
 C {devices/lab_pin.sym} 9020 1200 0 0 {name=l331 lab=vssa}
 T {OTA bias line to vssa, W/L 0.42/0.5, so the tail and M7 stop at once} 9060 1180 0 0 0.2 0.2 {}
 T {Array cascode hold on wake-up} 10200 -520 0 0 0.4 0.4 {}
-T {The array's cascode line is held at vdda until the TIAs are biased, so that the TIAs wake with no input current and the array current then rises under their feedback. The hold ends when ramp, charged from vbp, crosses the inverter threshold.} 10200 -480 0 0 0.2 0.2 {}
+T {The array's cascode line is held at vdda until the TIAs are biased, so that they wake with no input current. The hold ends when ramp, charged from vbp, crosses the inverter threshold, and the line then follows rampb down at about 0.4 V/us: a fast release kicked vbp through the gate-drain capacitance of the sources, which sat in triode with their drains at vdda, and the array current overshot by half.} 10200 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 10200 -300 0 0 {name=MTR
 L=3.35
 W=1
@@ -1175,7 +1175,7 @@ T {W/L 1/3.35 hvt on vbp: about 0.55 uA, only once the sources and TIA biases ar
 C {sky130_fd_pr/cap_mim_m3_1.sym} 10200 0 0 0 {name=CR model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 10200 -30 0 0 {name=l344 lab=ramp}
 C {devices/lab_pin.sym} 10200 30 0 0 {name=l345 lab=vssa}
-T {about 1.8 pF: ramp crosses mid-rail some 3 us after vbp settles} 10260 -20 0 0 0.2 0.2 {}
+T {about 1.9 pF: ramp crosses mid-rail some 3 us after vbp settles} 10260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 10200 300 0 0 {name=MSR
 L=0.5
 W=0.42
@@ -1207,7 +1207,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 10220 630 0 0 {name=l350 lab=rampb}
+C {devices/lab_pin.sym} 10220 630 0 0 {name=l350 lab=hold}
 C {devices/lab_pin.sym} 10180 600 0 1 {name=l351 lab=ramp}
 C {devices/lab_pin.sym} 10220 570 0 0 {name=l352 lab=vdda}
 C {devices/lab_pin.sym} 10220 600 0 0 {name=l353 lab=vdda}
@@ -1227,7 +1227,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 10420 630 0 0 {name=l354 lab=vssa}
 C {devices/lab_pin.sym} 10380 600 0 1 {name=l355 lab=ramp}
-C {devices/lab_pin.sym} 10420 570 0 0 {name=l356 lab=rampb}
+C {devices/lab_pin.sym} 10420 570 0 0 {name=l356 lab=hold}
 C {devices/lab_pin.sym} 10420 600 0 0 {name=l357 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 10200 900 0 0 {name=MRJP
 L=0.15
@@ -1243,7 +1243,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 10220 930 0 0 {name=l358 lab=run}
-C {devices/lab_pin.sym} 10180 900 0 1 {name=l359 lab=rampb}
+C {devices/lab_pin.sym} 10180 900 0 1 {name=l359 lab=hold}
 C {devices/lab_pin.sym} 10220 870 0 0 {name=l360 lab=vdda}
 C {devices/lab_pin.sym} 10220 900 0 0 {name=l361 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 10400 900 0 0 {name=MRJN
@@ -1260,11 +1260,47 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 10420 930 0 0 {name=l362 lab=vssa}
-C {devices/lab_pin.sym} 10380 900 0 1 {name=l363 lab=rampb}
+C {devices/lab_pin.sym} 10380 900 0 1 {name=l363 lab=hold}
 C {devices/lab_pin.sym} 10420 870 0 0 {name=l364 lab=run}
 C {devices/lab_pin.sym} 10420 900 0 0 {name=l365 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 10200 1200 0 0 {name=MTGN
+C {sky130_fd_pr/pfet_01v8.sym} 10200 1200 0 0 {name=MBP
 L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 10220 1230 0 0 {name=l366 lab=rampb}
+C {devices/lab_pin.sym} 10180 1200 0 1 {name=l367 lab=run}
+C {devices/lab_pin.sym} 10220 1170 0 0 {name=l368 lab=vdda}
+C {devices/lab_pin.sym} 10220 1200 0 0 {name=l369 lab=vdda}
+T {rampb to vdda while held, W 0.84/0.15} 10260 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10200 1500 0 0 {name=MBN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 10220 1530 0 0 {name=l370 lab=sb}
+C {devices/lab_pin.sym} 10180 1500 0 1 {name=l371 lab=run}
+C {devices/lab_pin.sym} 10220 1470 0 0 {name=l372 lab=rampb}
+C {devices/lab_pin.sym} 10220 1500 0 0 {name=l373 lab=vssa}
+T {rampb released into the sink below} 10260 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10200 1800 0 0 {name=MBS
+L=8
 W=2
 nf=1
 mult=1
@@ -1276,13 +1312,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 10220 1230 0 0 {name=l366 lab=vbcas}
-C {devices/lab_pin.sym} 10180 1200 0 1 {name=l367 lab=run}
-C {devices/lab_pin.sym} 10220 1170 0 0 {name=l368 lab=vbcas_array}
-C {devices/lab_pin.sym} 10220 1200 0 0 {name=l369 lab=vssa}
-T {pass gate to the array's cascode line, W 2/2: no DC current, so no error on vbcas} 10260 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 10400 1200 0 0 {name=MTGP
-L=0.15
+C {devices/lab_pin.sym} 10220 1830 0 0 {name=l374 lab=vssa}
+C {devices/lab_pin.sym} 10180 1800 0 1 {name=l375 lab=vbk}
+C {devices/lab_pin.sym} 10220 1770 0 0 {name=l376 lab=sb}
+C {devices/lab_pin.sym} 10220 1800 0 0 {name=l377 lab=vssa}
+T {W/L 2/8 on vbk, one bias diode unit: 0.67 uA} 10260 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 10200 2100 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 10200 2070 0 0 {name=l378 lab=rampb}
+C {devices/lab_pin.sym} 10200 2130 0 0 {name=l379 lab=vssa}
+T {about 1.9 pF: rampb falls at about 0.35 V/us} 10260 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 10200 2400 0 0 {name=MTGP
+L=0.35
 W=2
 nf=1
 mult=1
@@ -1292,13 +1332,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 10420 1230 0 0 {name=l370 lab=vbcas_array}
-C {devices/lab_pin.sym} 10380 1200 0 1 {name=l371 lab=rampb}
-C {devices/lab_pin.sym} 10420 1170 0 0 {name=l372 lab=vbcas}
-C {devices/lab_pin.sym} 10420 1200 0 0 {name=l373 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 10200 1500 0 0 {name=MSKI
+C {devices/lab_pin.sym} 10220 2430 0 0 {name=l380 lab=vbcas_array}
+C {devices/lab_pin.sym} 10180 2400 0 1 {name=l381 lab=rampb}
+C {devices/lab_pin.sym} 10220 2370 0 0 {name=l382 lab=vbcas}
+C {devices/lab_pin.sym} 10220 2400 0 0 {name=l383 lab=vbcas_array}
+T {pass device to the array's cascode line, lvt W/L 2/0.35 (the kit's shortest lvt) with its body on the array side, so it stays on with vbcas near 0.8 V; no DC current, so no error on vbcas} 10260 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 10200 2700 0 0 {name=MSKI
 L=0.5
 W=1
 nf=1
@@ -1311,8 +1352,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 10220 1530 0 0 {name=l374 lab=vbcas}
-C {devices/lab_pin.sym} 10180 1500 0 1 {name=l375 lab=pdb}
-C {devices/lab_pin.sym} 10220 1470 0 0 {name=l376 lab=vdda}
-C {devices/lab_pin.sym} 10220 1500 0 0 {name=l377 lab=vdda}
-T {W/L 1/0.5: the reference's own vbcas to vdda in power-down} 10260 1480 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 10220 2730 0 0 {name=l384 lab=vbcas}
+C {devices/lab_pin.sym} 10180 2700 0 1 {name=l385 lab=pdb}
+C {devices/lab_pin.sym} 10220 2670 0 0 {name=l386 lab=vdda}
+C {devices/lab_pin.sym} 10220 2700 0 0 {name=l387 lab=vdda}
+T {W/L 1/0.5: the reference's own vbcas to vdda in power-down} 10260 2680 0 0 0.2 0.2 {}
