@@ -601,3 +601,21 @@ C {devices/lab_pin.sym} 1980 800 0 1 {name=p925 lab=pdi}
 C {devices/lab_pin.sym} 2020 770 0 0 {name=p926 lab=out}
 C {devices/lab_pin.sym} 2020 800 0 0 {name=p927 lab=vssa}
 T {W/L 0.42/0.5: out to vssa, about 4 kOhm into the 20 pF load; small, so its junction adds nothing to the output} 2060 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=MSC
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1030 0 0 {name=p928 lab=vssa}
+C {devices/lab_pin.sym} 1980 1000 0 1 {name=p929 lab=pdi}
+C {devices/lab_pin.sym} 2020 970 0 0 {name=p930 lab=o1}
+C {devices/lab_pin.sym} 2020 1000 0 0 {name=p931 lab=vssa}
+T {W/L 0.42/0.5: o1 to vssa, so both TIAs wake from the same state; left floating, o1 sat 50 mV apart in the two TIAs and their outputs parted by up to 34 mV on the way up} 2060 980 0 0 0.15 0.15 {}
