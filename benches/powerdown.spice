@@ -63,6 +63,10 @@ let array_healthy_ua = 1e6 * array_healthy
 echo array_healthy_ua = $&array_healthy_ua
 echo op_array_error_pct = $&op_error
 
+* the pull-up's cost in operation, sunk by the pd driver
+let pd_pull = 1e6 * abs(i(vpd))
+echo pd_pull_ua = $&pd_pull
+
 * ------------------------------------------------------------------------------
 * Entry at 2 us, exit at 32 us, 210 us after the exit
 * ------------------------------------------------------------------------------
