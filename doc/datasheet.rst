@@ -104,6 +104,11 @@ The channel has the ports in the following table.
      - Output
      - 0.30 to 1.00 V
      - Differential output, 0.7 V peak at full scale, common mode 0.65 V
+   * - pd
+     - Input
+     - vdig
+     - Power-down, high for power-down. An internal pull-up holds an open pin
+       high, so the channel powers down (section 5)
 
 3. Operating conditions
 =======================
@@ -489,7 +494,112 @@ them yet.
      - 0.022
      - 0.004
 
-5. Typical performance curves
+5. Power-down
+=============
+
+While pd is high the channel draws leakage only. The reference's OTA bias is
+off, its gate line and vbp are pulled to vdda, so every array source, the
+replica and the TIA bias mirrors are off, and both vbcas lines are pulled to
+vdda. Every TIA bias is off, and outp and outn are pulled to vssa through
+small switches. The drivers' internal clock is held high, so the flops keep
+their last code. The first inverter of the
+clock input became a NOR of clk and pd, which adds 24 ps to the clock's
+falling edge and 1 ps to its rising edge at tt (javel_drivers alone, 30 fF on
+each gate line).
+
+When pd falls, the reference and the TIA biases come up while the array's
+cascode line stays at vdda, so the TIAs close their loops with no input
+current and both outputs settle at vcm. The cascode line is then released
+along a ramp of about 0.35 V/us, which begins when a capacitor charged from
+vbp crosses an inverter's threshold, so the array current rises under the
+TIAs' feedback. The outputs therefore move from vssa to vcm together and then
+part to their code levels, without stepping outside that range.
+
+The pin has a weak pull-up to vdda (pfet_01v8, W/L 0.42/20), so a pd left
+open powers the channel down, which is the state that a user expects from a
+channel that nothing has enabled yet. The pull-up conducts only while pd is
+driven low, in operation, where its 0.3 uA to 1.0 uA is sunk by the pd driver
+and is negligible against the channel's 1.77 mA. A pull-down would have
+conducted in power-down instead, from the driver that holds pd high, against
+the 1 uA budget of that mode.
+
+The power-down figures are given in the following table, from one
+``signoff sim`` of the powerdown bench at each corner on the tree of commit
+ffbfb1d (reference, drivers and TIAs as schematics, array extracted). The bench holds the clock high with the latches at code 7,
+as the static benches do, starts from the operating point, raises pd at 2 us
+and lowers it at 32 us. The supply current is that of vdda and the pd driver
+together, from an operating point with pd held high, and the open-pin current
+that of vdda with pd left open. The wake-up time runs from pd's fall until
+I_P + I_N + I_dump stays within 1% of 30 / 7 x vref / R_ref, with R_ref and
+the replica count read in the same run. A pop is the differential output's
+excursion outside the band between its settled levels before and after the
+edge of pd (code 7 settles at +46.6 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Supply current, pd high (uA)
+     - <= 1 at tt
+     - 0.027
+     - 0.536
+     - 0.001
+     - 0.006
+   * - Supply current, pd open (uA)
+     - <= 1 at tt
+     - 0.024
+     - 0.536
+     - 0.001
+     - 0.006
+   * - pd with the pin open (V)
+     -
+     - 1.80
+     - 1.62
+     - 1.62
+     - 1.98
+   * - Pull-up current sunk by the pd driver in operation (uA)
+     -
+     - 0.54
+     - 0.30
+     - 0.31
+     - 0.96
+   * - Wake-up to within 1% of the array current (us)
+     - <= 200
+     - 6.39
+     - 8.72
+     - 10.20
+     - 4.55
+   * - Pop on entry (mV)
+     - <= 10
+     - 0.0007
+     - 0.0004
+     - 0.0004
+     - 0.0006
+   * - Pop on exit (mV)
+     - <= 10
+     - 0.57
+     - 0.34
+     - 0.32
+     - 0.39
+
+The wake-up at tt is shown below, drawn by scripts/plots.py from the same
+run (``make doc/wakeup.png RUN=FOLDER``, part of ``make plots``).
+
+.. figure:: wakeup.png
+   :width: 80%
+
+   Array current and outputs after pd falls, powerdown bench at tt, clock
+   held at code 7 (reference, drivers and TIAs as schematics, array
+   extracted). The outputs first settle at vcm with the array's cascode line
+   held, then part to code 7's levels as the array current rises.
+
+6. Typical performance curves
 =============================
 
 The curves below are drawn by scripts/plots.py (``make plots RUN=FOLDER``,
@@ -528,7 +638,7 @@ the CI run of section 4 wrote.
    edge, and their difference. The largest differences fall on the first
    edge after each code step.
 
-6. Layout
+7. Layout
 =========
 
 The current array (javel_array) is drawn by one Magic Tcl script from the
@@ -577,7 +687,7 @@ extraction, from the foot of each source strip) and without it.
 The floorplan, the common-centroid order of the sources and the matching of
 the buses are described in *Javel array layout*, sections 1 to 3.
 
-7. Not yet met
+8. Not yet met
 ==============
 
 Every binding row of the specification is met, and so is the dynamic range's

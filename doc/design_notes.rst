@@ -984,6 +984,67 @@ still lands inside its frame. The run completes at every corner, so the
 catch is a figure and not a crash. The fault adds four isi runs, about
 10 CPU-minutes, to the faults phase.
 
+5.16 Outputs parted at wake-up by the P and N currents
+-------------------------------------------------------
+
+In the first cut of power-down, the gate line, vbp and vbcas were all
+released when pd fell, so the array current and the TIA biases came up
+together from vbp. While a TIA's bias is low its class-A pull-up cannot carry
+the 10 kOhm load, and its output sits at its current times the load instead
+of at its closed-loop level. Code 7 puts 93 uA into P and 107 uA into N, and
+the difference drove outp - outn to -40.6 mV before the loops closed and then
+to +58 mV (pop_exit 42.8 mV at tt, one ``signoff sim`` of the powerdown
+bench). The state belongs to the low-bias range itself, so no slower release
+of the bias removes it.
+
+The array's cascode line is now held at vdda past the exit, while the
+reference's own vbcas and the TIA bias mirrors come up. The TIAs wake with no
+input current, both outputs go to vcm, and the array current then rises under
+their feedback. javel_ref's vbcas pin became the net vbcas_array for this,
+joined to the reference's vbcas by a pass device. The hold ends when ramp, a
+1.9 pF capacitor charged from vbp by a 1/24 copy of a source, crosses an
+inverter's threshold, so it waits for the bias at every corner. pop_exit fell
+to 8.35 mV at tt.
+
+5.17 Array current overshoot on the release of the cascode line
+----------------------------------------------------------------
+
+Released at once through a transmission gate, the array current overshot by
+31% at tt and 48% at ff_cold, and pop_exit read 12.4 mV at ff_cold. While the
+line is held, the sources sit in triode with their drains at vdda, so half of
+their gate capacitance faces the drain. When the cascodes opened, the drains
+fell by about 0.5 V and pulled vbp down by 40 mV. The line now follows rampb,
+which one bias-diode unit (0.67 uA from vbk) discharges into 1.9 pF, through
+an lvt pass device whose body sits on the array side. It comes down at about
+0.35 V/us and the overshoot is gone. pop_exit then read 3.35 mV at tt and
+7.96 mV at ff_cold.
+
+5.18 TIA wake-up from a floating o1
+-----------------------------------
+
+The rest of the pop at ff_cold came while the TIAs woke, when the outputs
+parted by up to 34 mV on their way from 0 V to 1.25 V. The output stage's
+gate o1 floated in power-down and settled at 50 mV in one TIA and 101 mV in
+the other, so one output stage began further on. o1 is now pulled to vssa in
+power-down (MSC, W/L 0.42/0.5), both TIAs start from the same state, and the
+outputs stayed within 0.8 mV of each other through the wake-up at ff_cold
+(one run of a copy of the powerdown bench with the TIA nodes saved).
+
+5.19 lvt pass device at the minimum length
+------------------------------------------
+
+The first pass device for the cascode line was a pfet_01v8_lvt of
+L = 0.15 um, for which the kit has no model bin, and every run stopped on the
+missing model. It is drawn at 0.35 um, the length of the array's lvt
+switches.
+
+5.20 Small pop figures taken for a missing unit prefix
+------------------------------------------------------
+
+signoff read pop_entry_mv = 0.217 against the 10 mV row as a figure without
+its unit's prefix and left the row unmeasured at ff_cold. The powerdown bench
+lists its pop and current figures in as_printed.
+
 6. Array layout
 ===============
 

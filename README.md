@@ -32,7 +32,7 @@ The blocks are listed in the following table.
 
 | Block | Source | Contents |
 |---|---|---|
-| javel_ref | xschem/javel_ref.sch | Two-stage Miller OTA (3.6 uA tail), replica of 7 source-sized pfet_01v8_hvt with lvt cascodes into R_ref = 3 x 3.5 kOhm, vbcas replica, always-on OTA bias, RC filter (875 Ohm, 20 pF), TIA bias outputs |
+| javel_ref | xschem/javel_ref.sch | Two-stage Miller OTA (3.6 uA tail), replica of 7 source-sized pfet_01v8_hvt with lvt cascodes into R_ref = 3 x 3.5 kOhm, vbcas replica, OTA bias on while pd is low, RC filter (875 Ohm, 20 pF), TIA bias outputs, power-down switches and the array's cascode hold on wake-up |
 | javel_array | xschem/javel_array.sch, layout/javel_array.tcl | 30 pfet_01v8_hvt sources W/L 24/3.35 and lvt cascodes 24/0.5, each in two fingers, 90 lvt switches 4/0.35, R_dump 4.94 kOhm with 5 pF; drawn in common centroid, vdda on metal4 straps over every source column (see Javel array layout) |
 | javel_drivers | xschem/javel_drivers.sch | Per unit a falling-edge and a rising-edge flop and NAND gating; a cross-coupled NOR overlap generator for make-before-break |
 | javel_tia | xschem/javel_tia.sch | NMOS-input folded cascode (1000/5 input devices), class-A output, Miller compensation (50.9 pF), Rf = 3.5 kOhm, Cf = 45.6 pF; used twice |
@@ -102,6 +102,11 @@ The project's own rows are listed in the following table, from the same run.
 | Cascode drain excursion through the switching edges (edges bench) | <= 100 mV | 48.4 mV | ff_cold |
 | Virtual-ground excursion at the four-code steps 5 to 9 and back (step bench) | <= 60 mV | 47.9 mV | ss_hot |
 | Model THD at -3 dBFS, 1 kHz, without noise and mismatch (thd bench) | <= -103 dB | -113.2 dB | ss_hot |
+
+The power-down rows (supply current with pd high and with pd open, wake-up,
+and the pop on entry and on exit, all from the powerdown bench) came after
+that run. The datasheet, section 5, gives their figures from single runs at
+each corner.
 
 The step row also requires each hold's settled output to move by its code
 step within a third of it, so a held clock or a stuck code fails it. The
@@ -197,6 +202,8 @@ the committed picture doc/javel_array_layout.png), `make corners` and `make mc`
 (every row at the four corners, and the 30-sample mismatch run at ss_hot and
 ss_cold, each recorded in build/runs), `make crossings` (op, refloop, loop
 and startup once at the eight crossed corners of the ranges, outside CI),
+`make wakeup` (a power-down cycle with the clock running at code 7, once at
+each corner, outside CI, recorded in the design notes),
 `make test` (own tests only),
 `make logic` and `make flow` (the pointer's bench and reset test, and its
 OpenROAD flow, into build/logic and build/flow), `make plots RUN=FOLDER`
