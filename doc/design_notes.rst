@@ -1870,6 +1870,32 @@ the isi bench under the fault source_b_from_flop_a on a patched copy.
      - 12
      - 0.6
 
+The powerdown bench came after that run. Its CPU seconds from one
+``signoff sim`` at each corner (the whole command, schematic reference,
+drivers and TIAs with the extracted array) are given in the following table.
+The bench solves two operating points in power-down, the first solution of
+the static benches, one healthy operating point and a transient of 242 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ss_cold (s)
+     - ff_cold (s)
+     - Sum (min)
+   * - powerdown (5.21)
+     - 90
+     - 95
+     - 75
+     - 98
+     - 6.0
+
+Added to the 145.9 CPU-minutes of the second whole run, it leaves the run
+near 152 CPU-minutes, inside the 170 of the aim. The clocked wake-up
+(``make wakeup``, 5.22) runs outside CI.
+
 9. Pointer logic
 ================
 
