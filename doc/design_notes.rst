@@ -1045,6 +1045,126 @@ signoff read pop_entry_mv = 0.217 against the 10 mV row as a figure without
 its unit's prefix and left the row unmeasured at ff_cold. The powerdown bench
 lists its pop and current figures in as_printed.
 
+5.21 Power-down rows and the rows already met
+----------------------------------------------
+
+The powerdown bench holds the clock high with the latches at code 7, as the
+static benches do, and starts its transient without uic from the healthy
+operating point, so no nodeset stands in for a start. It reads the
+supply current from an operating point with pd held high (vdda and the pd
+driver) and with pd left open (vdda), then raises pd at 2 us, lowers it at
+32 us and runs 210 us past the exit. scripts/powerdown.py takes the wake-up
+time and both pops from the record. It fails a record whose array current
+before the entry is not within 1% of 30 / replicas x vref / R_ref, or not
+below 1% of it at the end of power-down, so a circuit that never powers down
+cannot pass the pop rows by standing still. The figures of the final circuit
+at each corner are in the datasheet, section 5, from one ``signoff sim`` at
+each corner on the tree of ffbfb1d. The largest were 0.536 uA in power-down
+(ss_hot, leakage at 125 C), 10.2 us of wake-up (ss_cold) and a pop of
+0.57 mV on exit (tt).
+
+With clk high the clock gate passes the same level in both modes, so the
+bench does not move the drivers. The gate is a NOR of clk and pd in place of
+the first clock inverter (MPc1 and MNc1, with MPc1g, W 3.36, in series on the
+vdda side and MNc1g, W 0.42, across the output). It adds 24 ps to clkb's
+rising edge (clk falling) and 1 ps to its falling edge at tt: 96.1 ps and
+67.7 ps before, 119.9 ps and 68.8 ps after, from a transient of
+javel_drivers alone with 30 fF on each gate line, clk through 50 Ohm with
+200 ps edges (one ngspice run each of the netlists before and after).
+
+The rows already met were run at tt on the final circuit and on the tree of
+dfc2cd0, each by one ``signoff sim`` (extracted array). The following table
+gives both, and the startup bench at every corner, whose run from zero now
+waits for the cascode hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - op: I(R_ref) x R_ref / vref - 1, tt (%)
+     - -0.0092121
+     - -0.0092121
+   * - op: least stack margin, tt (mV)
+     - 85.467
+     - 85.467
+   * - op: code error, tt (%)
+     - 0.00309
+     - 0.00309
+   * - noise: dynamic range, tt (dB)
+     - 99.684
+     - 99.684
+   * - noise: reference part, tt (uVrms)
+     - 0.65023
+     - 0.65026
+   * - isi, tt (%)
+     - 0.0094716
+     - 0.0091939
+   * - startup, tt (us)
+     - 13.34
+     - 15.06
+   * - startup, ss_hot (us)
+     - 17.46
+     - 18.69
+   * - startup, ss_cold (us)
+     - 17.13
+     - 20.29
+   * - startup, ff_cold (us)
+     - 10.87
+     - 12.83
+
+The isi figure moved by 0.0003% of unit charge, 1/700 of its row. The clock
+gate and the cascode line's pass device both changed since; no run split the
+move between them. The startup figures before are those of 5.12, and the
+largest first sample after was 0.20 mV (ff_cold).
+
+5.22 Clocked wake-up
+--------------------
+
+``make wakeup`` runs one power-down cycle with the clock running at each
+corner (benches/wakeup_clocked.spice through benches/wakeup/wakeup.toml, two
+at a time, outside CI). The pointer outputs hold code 7 through 500 Ohm, pd
+rises at 2 us and falls at 12 us, and the record ends 30 us after the exit,
+about 250 clocks. The array current and the differential output are averaged
+over the clock period before each point, so the switching ripple of every
+edge does not count as a pop, and the wake-up is read against the row only
+within those 30 us.
+
+The first run failed every row at every corner. scripts/powerdown.py asked
+for 30 us of record after the exit, and pd's falling edge crosses mid-rail
+100 ps after 12 us, so every record fell short by 0.1 ns and the script
+refused it. The configuration now asks for 29 us. The figures in the
+following table were read by the same script with that setting from the
+records of that run, each corner's run taking 423 s to 438 s on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up (us)
+     - Pop on entry (mV)
+     - Pop on exit (mV)
+   * - tt
+     - 6.27
+     - 0.0001
+     - 0.90
+   * - ss_hot
+     - 8.30
+     - 0.0009
+     - 0.84
+   * - ss_cold
+     - 9.62
+     - 0.00004
+     - 1.42
+   * - ff_cold
+     - 4.51
+     - 0.0003
+     - 0.83
+
+The clocked wake-up agrees with the held one of the powerdown bench within
+0.6 us, and its exit pops, as period means, stay under 1.5 mV.
+
 6. Array layout
 ===============
 

@@ -353,19 +353,19 @@ the five faults shown and their cover.
        46.7 mV of differential output.
      - Medium
      - The pop is the excursion outside the band between the settled levels
-       before and after. Power-down is not built yet.
-     - The pop bench of power-down
-     - No
+       before and after (scripts/powerdown.py).
+     - powerdown at every corner: ``pop_entry`` and ``pop_exit`` (10 mV)
+     - Yes
    * - B4
      - The RC filter from the gate line to vbp is no noise lever (a pole in
        the band needs about 40 MOhm with 55 uVrms of its own), and a wake-up
        row judged on the replica passes while vbp is still 87% short.
      - Low
      - The filter's resistor may only shrink; wake-up is judged on the array
-       current. Neither the full-signal reference noise work nor power-down
-       is built yet.
-     - noise at code 15 split by device; the wake-up bench of power-down
-     - No
+       current. The full-signal reference noise work is not built yet.
+     - noise at code 15 split by device; powerdown at every corner:
+       ``wakeup`` (200 us) on I_P + I_N + I_dump
+     - Partly
    * - B5
      - A clocked wake-up at every corner is ten times the ramp's transistor
        clocks, on a CI that already passes its aim.
@@ -373,8 +373,9 @@ the five faults shown and their cover.
      - Wake-up and pop run in CI with the clock held and the latches set;
        clocked runs are make targets. Each bench's CPU time is in the design
        notes, and the whole run is held to 170 CPU-minutes.
-     - The CPU time of the whole CI run (design notes, run cost); the
-       power-down benches are not built yet
+     - The CPU time of the whole CI run (design notes, run cost), with the
+       powerdown bench's own line; ``make wakeup`` for the clocked cycle.
+       No whole run has yet included the powerdown bench
      - Partly
 
 6. Findings on the hvt array and its repairs
