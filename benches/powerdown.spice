@@ -47,13 +47,7 @@ alterparam pd_exit = 32u
 reset
 op
 
-* R_ref and the replica count from the run
-* The count is the replica's current over that of its first device, so the
-* healthy array current follows the number of replica devices.
-let i_ref = abs(@r.xdac.xref.xrr1.rbody[i])
-let r_ref = v(xdac.xref.vtop) / i_ref
-let replicas = floor(i_ref / abs(@m.xdac.xref.xmr0.msky130_fd_pr__pfet_01v8_hvt[id]) + 0.5)
-let array_healthy = 30 / replicas * v(vref) / r_ref
+.include inc/array_healthy.spice
 .include inc/array_outputs.spice
 let op_error = 100 * (i_array / array_healthy - 1)
 set array_healthy = "$&array_healthy"

@@ -32,12 +32,9 @@ rsel14 sel_low  sel14 500
 .control
 .include inc/held_clock_guess.spice
 
-* healthy array current from the replica, as in powerdown.spice
+* healthy array current from the replica
 op
-let i_ref = abs(@r.xdac.xref.xrr1.rbody[i])
-let r_ref = v(xdac.xref.vtop) / i_ref
-let replicas = floor(i_ref / abs(@m.xdac.xref.xmr0.msky130_fd_pr__pfet_01v8_hvt[id]) + 0.5)
-let array_healthy = 30 / replicas * v(vref) / r_ref
+.include inc/array_healthy.spice
 set array_healthy = "$&array_healthy"
 let array_healthy_ua = 1e6 * array_healthy
 echo array_healthy_ua = $&array_healthy_ua

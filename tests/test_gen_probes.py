@@ -110,3 +110,14 @@ def test_devices_in_triode_by_design_left_out():
     assert "xdac.xref.xmo1" not in paths
     assert "xdac.xtiap.xmnc2" in paths and "xdac.xtian.xmnc2" in paths
     assert "xdac.xref.xmtpc1" in paths
+
+
+def test_array_outputs_sum_every_switch_once():
+    # I_P + I_N + I_dump: the P, N and dump switch of both sources of each unit
+    lines = gen_probes.outputs()
+    summed = [re.search(r"@m\.xdac\.xarray\.(\w+)\.", line)[1] for line in lines if "i_array + abs(" in line]
+    expected = {f"xxs{switch}{source}{unit}" for switch in "pnd" for source in "ab" for unit in range(15)}
+    assert len(summed) == 90
+    assert set(summed) == expected
+    saved = set(re.findall(r"@m\.xdac\.xarray\.(\w+)\.", " ".join(gen_probes.output_saves())))
+    assert saved == expected

@@ -1,0 +1,11 @@
+* ------------------------------------------------------------------------------
+* array_healthy.spice   Healthy I_P + I_N + I_dump from the replica
+* ------------------------------------------------------------------------------
+* Needs an operating point. R_ref and the replica count come from the run:
+* the count is the current in R_ref over that of the first replica device,
+* so the healthy value follows the number of replica devices.
+
+let i_ref = abs(@r.xdac.xref.xrr1.rbody[i])
+let r_ref = v(xdac.xref.vtop) / i_ref
+let replicas = floor(i_ref / abs(@m.xdac.xref.xmr0.msky130_fd_pr__pfet_01v8_hvt[id]) + 0.5)
+let array_healthy = 30 / replicas * v(vref) / r_ref
