@@ -23,7 +23,7 @@ Javel power-down: supply current, wake-up and pop
 alterparam pd_held = 1
 reset
 op
-let idd_pd = 1e6 * (abs(i(vdda)) + abs(i(vpd)))
+.include inc/powerdown_current.spice
 echo idd_pd_ua = $&idd_pd
 print v(xdac.vbp) v(xdac.vbcas) v(xdac.xref.vg) v(xdac.xref.vbo) v(outp) v(outn)
 
