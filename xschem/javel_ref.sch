@@ -1027,7 +1027,7 @@ C {devices/lab_pin.sym} 9020 -270 0 0 {name=l300 lab=pd}
 C {devices/lab_pin.sym} 8980 -300 0 1 {name=l301 lab=vssa}
 C {devices/lab_pin.sym} 9020 -330 0 0 {name=l302 lab=vdda}
 C {devices/lab_pin.sym} 9020 -300 0 0 {name=l303 lab=vdda}
-T {pd pull-up, W/L 0.42/20: an open pin powers the channel down; it conducts only while pd is driven low, about 0.3 uA from vdda} 9060 -320 0 0 0.2 0.2 {}
+T {pd pull-up, W/L 0.42/20: an open pin powers the channel down; it conducts only while pd is driven low, 0.3 to 1.0 uA from vdda} 9060 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 9000 0 0 0 {name=MPDP
 L=0.15
 W=0.84
@@ -1115,7 +1115,7 @@ C {devices/lab_pin.sym} 9020 630 0 0 {name=l320 lab=vg}
 C {devices/lab_pin.sym} 8980 600 0 1 {name=l321 lab=pdb}
 C {devices/lab_pin.sym} 9020 570 0 0 {name=l322 lab=vdda}
 C {devices/lab_pin.sym} 9020 600 0 0 {name=l323 lab=vdda}
-T {gate line to vdda, W/L 2/0.5: about 10 kOhm into 40 pF of Miller capacitance and the filter; L 0.5 for low leakage in operation} 9060 580 0 0 0.2 0.2 {}
+T {gate line to vdda, W/L 2/0.5: against the 40 pF of Miller capacitance and the filter; L 0.5 for low leakage in operation} 9060 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 9000 900 0 0 {name=MSK
 L=0.5
 W=1
@@ -1171,11 +1171,11 @@ C {devices/lab_pin.sym} 10220 -270 0 0 {name=l340 lab=ramp}
 C {devices/lab_pin.sym} 10180 -300 0 1 {name=l341 lab=vbp}
 C {devices/lab_pin.sym} 10220 -330 0 0 {name=l342 lab=vdda}
 C {devices/lab_pin.sym} 10220 -300 0 0 {name=l343 lab=vdda}
-T {W/L 1/3.35 hvt on vbp: about 0.55 uA, only once the sources and TIA biases are up} 10260 -320 0 0 0.2 0.2 {}
+T {W/L 1/3.35 hvt on vbp: 1/24 of a source, so ramp charges only once the sources and TIA biases are up} 10260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 10200 0 0 0 {name=CR model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 10200 -30 0 0 {name=l344 lab=ramp}
 C {devices/lab_pin.sym} 10200 30 0 0 {name=l345 lab=vssa}
-T {about 1.9 pF: ramp crosses mid-rail some 3 us after vbp settles} 10260 -20 0 0 0.2 0.2 {}
+T {30 x 30 um, about 1.9 pF: with MTR it sets the delay from vbp to the release} 10260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 10200 300 0 0 {name=MSR
 L=0.5
 W=0.42
@@ -1320,7 +1320,7 @@ T {W/L 2/8 on vbk, one bias diode unit: 0.67 uA} 10260 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 10200 2100 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 10200 2070 0 0 {name=l378 lab=rampb}
 C {devices/lab_pin.sym} 10200 2130 0 0 {name=l379 lab=vssa}
-T {about 1.9 pF: rampb falls at about 0.35 V/us} 10260 2080 0 0 0.2 0.2 {}
+T {30 x 30 um, about 1.9 pF: rampb falls at about 0.35 V/us (0.67 uA into 1.9 pF)} 10260 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 10200 2400 0 0 {name=MTGP
 L=0.35
 W=2
