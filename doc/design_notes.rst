@@ -1134,9 +1134,11 @@ within those 30 us.
 The first run failed every row at every corner. scripts/powerdown.py asked
 for 30 us of record after the exit, and pd's falling edge crosses mid-rail
 100 ps after 12 us, so every record fell short by 0.1 ns and the script
-refused it. The configuration now asks for 29 us. The figures in the
-following table were read by the same script with that setting from the
-records of that run, each corner's run taking 423 s to 438 s on one thread.
+refused it. The configuration now asks for 29 us, and a second ``make
+wakeup`` ended in SIGNOFF PASS with the figures of the following table, the
+same as the script read from the first run's records. Each corner took 385 s
+to 406 s on one thread, and the whole target 13.3 minutes of wall time and
+26.5 CPU-minutes with its build.
 
 .. list-table::
    :header-rows: 1
