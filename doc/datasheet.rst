@@ -502,10 +502,9 @@ off, its gate line and vbp are pulled to vdda, so every array source, the
 replica and the TIA bias mirrors are off, and both vbcas lines are pulled to
 vdda. Every TIA bias is off, and outp and outn are pulled to vssa through
 small switches. The drivers' internal clock is held high, so the flops keep
-their last code. The first inverter of the
-clock input became a NOR of clk and pd, which adds 24 ps to the clock's
-falling edge and 1 ps to its rising edge at tt (javel_drivers alone, 30 fF on
-each gate line).
+their last code. The first inverter of the clock input became a NOR of clk
+and pd, which adds 24 ps to the clock's falling edge and 1 ps to its rising
+edge at tt (javel_drivers alone, 30 fF on each gate line).
 
 When pd falls, the reference and the TIA biases come up while the array's
 cascode line stays at vdda, so the TIAs close their loops with no input
@@ -525,9 +524,10 @@ the 1 uA budget of that mode.
 
 The power-down figures are given in the following table, from one
 ``signoff sim`` of the powerdown bench at each corner on the tree of commit
-ffbfb1d (reference, drivers and TIAs as schematics, array extracted). The bench holds the clock high with the latches at code 7,
-as the static benches do, starts from the operating point, raises pd at 2 us
-and lowers it at 32 us. The supply current is that of vdda and the pd driver
+ffbfb1d (reference, drivers and TIAs as schematics, array extracted). The
+bench holds the clock high with the latches at code 7, as the static benches
+do, starts from the operating point, raises pd at 2 us and lowers it at
+32 us. The supply current is that of vdda and the pd driver
 together, from an operating point with pd held high, and the open-pin current
 that of vdda with pd left open. The wake-up time runs from pd's fall until
 I_P + I_N + I_dump stays within 1% of 30 / 7 x vref / R_ref, with R_ref and
@@ -587,6 +587,11 @@ edge of pd (code 7 settles at +46.6 mV).
      - 0.34
      - 0.32
      - 0.39
+
+The same cycle with the clock running (``make wakeup``, outside CI, pd high
+from 2 us to 12 us) woke in 4.5 us (ff_cold) to 9.6 us (ss_cold), and its
+pops, as means over each clock period, stayed under 1.5 mV at every corner
+(*Javel design notes*, section 5.22).
 
 The wake-up at tt is shown below, drawn by scripts/plots.py from the same
 run (``make doc/wakeup.png RUN=FOLDER``, part of ``make plots``).

@@ -1010,10 +1010,10 @@ to 8.35 mV at tt.
 ----------------------------------------------------------------
 
 Released at once through a transmission gate, the array current overshot by
-31% at tt and 48% at ff_cold, and pop_exit read 12.4 mV at ff_cold. While the
+30% at tt and 48% at ff_cold, and pop_exit read 12.4 mV at ff_cold. While the
 line is held, the sources sit in triode with their drains at vdda, so half of
 their gate capacitance faces the drain. When the cascodes opened, the drains
-fell by about 0.5 V and pulled vbp down by 40 mV. The line now follows rampb,
+fell from vdda to their working level and pulled vbp down by 42 mV at tt. The line now follows rampb,
 which one bias-diode unit (0.67 uA from vbk) discharges into 1.9 pF, through
 an lvt pass device whose body sits on the array side. It comes down at about
 0.35 V/us and the overshoot is gone. pop_exit then read 3.35 mV at tt and
