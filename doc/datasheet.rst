@@ -593,8 +593,9 @@ from 2 us to 12 us) woke in 4.5 us (ff_cold) to 9.6 us (ss_cold), and its
 pops, as means over each clock period, stayed under 1.5 mV at every corner
 (*Javel design notes*, section 5.22).
 
-The wake-up at tt is shown below, drawn by scripts/plots.py from the same
-run (``make doc/wakeup.png RUN=FOLDER``, part of ``make plots``).
+The wake-up at tt is shown below, drawn by scripts/plots.py from the
+powerdown run at tt of the table (``make doc/wakeup.png RUN=FOLDER``, part
+of ``make plots``).
 
 .. figure:: wakeup.png
    :width: 80%
