@@ -1068,14 +1068,19 @@ bench does not move the drivers. The gate is a NOR of clk and pd in place of
 the first clock inverter (MPc1 and MNc1, with MPc1g, W 3.36, in series on the
 vdda side and MNc1g, W 0.42, across the output). It adds 24 ps to clkb's
 rising edge (clk falling) and 1 ps to its falling edge at tt: 96.1 ps and
-67.7 ps before, 119.9 ps and 68.8 ps after, from a transient of
-javel_drivers alone with 30 fF on each gate line, clk through 50 Ohm with
-200 ps edges (one ngspice run each of the netlists before and after).
+67.7 ps before, 119.9 ps and 68.8 ps after. At slow, 1.62 V, 125 C it adds
+29 ps and 2 ps (105.4 ps to 134.8 ps, 92.4 ps to 94.6 ps). The delays come
+from a transient of javel_drivers alone with 30 fF on each gate line and clk
+through 50 Ohm with 200 ps edges, one ngspice run of each netlist at each
+condition.
 
 The rows already met were run at tt on the final circuit and on the tree of
 dfc2cd0, each by one ``signoff sim`` (extracted array). The following table
 gives both, and the startup bench at every corner, whose run from zero now
-waits for the cascode hold.
+waits for the cascode hold. The op bench of the crossed corners
+(benches/crossings/crossings.toml) was run once on the final circuit and met
+every row at all eight crossings, with a least stack margin of 58.6 mV
+(ss_lowres_hot) and a code error of at most 0.0082%.
 
 .. list-table::
    :header-rows: 1
@@ -1101,6 +1106,15 @@ waits for the cascode hold.
    * - isi, tt (%)
      - 0.0094716
      - 0.0091939
+   * - refloop: phase margin, tt (deg)
+     - 72.924
+     - 72.977
+   * - loop: TIA phase margin, tt (deg)
+     - 70.078
+     - 70.078
+   * - loop: TIA gain margin, tt (dB)
+     - 15.740
+     - 15.741
    * - startup, tt (us)
      - 13.34
      - 15.06
