@@ -504,7 +504,8 @@ vdda. Every TIA bias is off, and outp and outn are pulled to vssa through
 small switches. The drivers' internal clock is held high, so the flops keep
 their last code. The first inverter of the clock input became a NOR of clk
 and pd, which adds 24 ps to the clock's falling edge and 1 ps to its rising
-edge at tt (javel_drivers alone, 30 fF on each gate line).
+edge at tt, and 19 ps to 29 ps and 2 ps to 4 ps at the fast and slow corners
+(javel_drivers alone, 30 fF on each gate line).
 
 When pd falls, the reference and the TIA biases come up while the array's
 cascode line stays at vdda, so the TIAs close their loops with no input

@@ -1069,7 +1069,9 @@ the first clock inverter (MPc1 and MNc1, with MPc1g, W 3.36, in series on the
 vdda side and MNc1g, W 0.42, across the output). It adds 24 ps to clkb's
 rising edge (clk falling) and 1 ps to its falling edge at tt: 96.1 ps and
 67.7 ps before, 119.9 ps and 68.8 ps after. At slow, 1.62 V, 125 C it adds
-29 ps and 2 ps (105.4 ps to 134.8 ps, 92.4 ps to 94.6 ps). The delays come
+29 ps and 2 ps (105.4 ps to 134.8 ps, 92.4 ps to 94.6 ps), and at fast,
+1.98 V, -40 C 19 ps and 4 ps (86.5 ps to 105.9 ps, 45.8 ps to 50.3 ps). The
+delays come
 from a transient of javel_drivers alone with 30 fF on each gate line and clk
 through 50 Ohm with 200 ps edges, one ngspice run of each netlist at each
 condition.
