@@ -1050,10 +1050,10 @@ lists its pop and current figures in as_printed.
 
 The powerdown bench holds the clock high with the latches at code 7, as the
 static benches do, and starts its transient without uic from the healthy
-operating point, so no nodeset stands in for a start. It reads the
-supply current from an operating point with pd held high (vdda and the pd
-driver) and with pd left open (vdda), then raises pd at 2 us, lowers it at
-32 us and runs 210 us past the exit. scripts/powerdown.py takes the wake-up
+operating point, so no nodeset stands in for a start. It reads the supply
+current from an operating point with pd held high (vdda and the pd driver)
+and with pd left open (vdda), then raises pd at 2 us, lowers it at 32 us and
+runs 210 us past the exit. scripts/powerdown.py takes the wake-up
 time and both pops from the record. It fails a record whose array current
 before the entry is not within 1% of 30 / replicas x vref / R_ref, or not
 below 1% of it at the end of power-down, so a circuit that never powers down
@@ -1071,10 +1071,9 @@ rising edge (clk falling) and 1 ps to its falling edge at tt: 96.1 ps and
 67.7 ps before, 119.9 ps and 68.8 ps after. At slow, 1.62 V, 125 C it adds
 29 ps and 2 ps (105.4 ps to 134.8 ps, 92.4 ps to 94.6 ps), and at fast,
 1.98 V, -40 C 19 ps and 4 ps (86.5 ps to 105.9 ps, 45.8 ps to 50.3 ps). The
-delays come
-from a transient of javel_drivers alone with 30 fF on each gate line and clk
-through 50 Ohm with 200 ps edges, one ngspice run of each netlist at each
-condition.
+delays come from a transient of javel_drivers alone with 30 fF on each gate
+line and clk through 50 Ohm with 200 ps edges, one ngspice run of each
+netlist at each condition.
 
 The rows already met were run at tt on the final circuit and on the tree of
 dfc2cd0, each by one ``signoff sim`` (extracted array). The following table
