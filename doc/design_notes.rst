@@ -1040,6 +1040,204 @@ still lands inside its frame. The run completes at every corner, so the
 catch is a figure and not a crash. The fault adds four isi runs, about
 10 CPU-minutes, to the faults phase.
 
+5.16 Outputs parted at wake-up by the P and N currents
+-------------------------------------------------------
+
+In the first cut of power-down, the gate line, vbp and vbcas were all
+released when pd fell, so the array current and the TIA biases came up
+together from vbp. While a TIA's bias is low its class-A pull-up cannot carry
+the 10 kOhm load, and its output sits at its current times the load instead
+of at its closed-loop level. Code 7 puts 93 uA into P and 107 uA into N, and
+the difference drove outp - outn to -40.6 mV before the loops closed and then
+to +58 mV (pop_exit 42.8 mV at tt, one ``signoff sim`` of the powerdown
+bench). The state belongs to the low-bias range itself, so no slower release
+of the bias removes it.
+
+The array's cascode line is now held at vdda past the exit, while the
+reference's own vbcas and the TIA bias mirrors come up. The TIAs wake with no
+input current, both outputs go to vcm, and the array current then rises under
+their feedback. javel_ref's vbcas pin became the net vbcas_array for this,
+joined to the reference's vbcas by a pass device. The hold ends when ramp, a
+1.9 pF capacitor charged from vbp by a 1/24 copy of a source, crosses an
+inverter's threshold, so it waits for the bias at every corner. pop_exit fell
+to 8.35 mV at tt.
+
+5.17 Array current overshoot on the release of the cascode line
+----------------------------------------------------------------
+
+Released at once through a transmission gate, the array current overshot by
+30% at tt and 48% at ff_cold, and pop_exit read 12.4 mV at ff_cold. While the
+line is held, the sources sit in triode with their drains at vdda, so half of
+their gate capacitance faces the drain. When the cascodes opened, the drains
+fell from vdda to their working level and pulled vbp down by 42 mV at tt. The line now follows rampb,
+which one bias-diode unit (0.67 uA from vbk) discharges into 1.9 pF, through
+an lvt pass device whose body sits on the array side. It comes down at about
+0.35 V/us and the overshoot is gone. pop_exit then read 3.35 mV at tt and
+7.96 mV at ff_cold.
+
+5.18 TIA wake-up from a floating o1
+-----------------------------------
+
+The rest of the pop at ff_cold came while the TIAs woke, when the outputs
+parted by up to 34 mV on their way from 0 V to 1.25 V. The output stage's
+gate o1 floated in power-down and settled at 50 mV in one TIA and 101 mV in
+the other, so one output stage began further on. o1 is now pulled to vssa in
+power-down (MSC, W/L 0.42/0.5), both TIAs start from the same state, and the
+outputs stayed within 0.8 mV of each other through the wake-up at ff_cold
+(one run of a copy of the powerdown bench with the TIA nodes saved).
+
+5.19 lvt pass device at the minimum length
+------------------------------------------
+
+The first pass device for the cascode line was a pfet_01v8_lvt of
+L = 0.15 um, for which the kit has no model bin, and every run stopped on the
+missing model. It is drawn at 0.35 um, the length of the array's lvt
+switches.
+
+5.20 Small pop figures taken for a missing unit prefix
+------------------------------------------------------
+
+signoff read pop_entry_mv = 0.217 against the 10 mV row as a figure without
+its unit's prefix and left the row unmeasured at ff_cold. The powerdown bench
+lists its pop and current figures in as_printed.
+
+5.21 Power-down rows and the rows already met
+----------------------------------------------
+
+The powerdown bench holds the clock high with the latches at code 7, as the
+static benches do, and starts its transient without uic from the healthy
+operating point, so no nodeset stands in for a start. It reads the supply
+current from an operating point with pd held high (vdda and the pd driver)
+and with pd left open (vdda), then raises pd at 2 us, lowers it at 32 us and
+runs 210 us past the exit. scripts/powerdown.py takes the wake-up
+time and both pops from the record. It fails a record whose array current
+before the entry is not within 1% of 30 / replicas x vref / R_ref, or not
+below 1% of it at the end of power-down, so a circuit that never powers down
+cannot pass the pop rows by standing still. The figures of the final circuit
+at each corner are in the datasheet, section 5, from one ``signoff sim`` at
+each corner on the tree of ffbfb1d. The largest were 0.536 uA in power-down
+(ss_hot, leakage at 125 C), 10.2 us of wake-up (ss_cold) and a pop of
+0.57 mV on exit (tt).
+
+With clk high the clock gate passes the same level in both modes, so the
+bench does not move the drivers. The gate is a NOR of clk and pd in place of
+the first clock inverter (MPc1 and MNc1, with MPc1g, W 3.36, in series on the
+vdda side and MNc1g, W 0.42, across the output). It adds 24 ps to clkb's
+rising edge (clk falling) and 1 ps to its falling edge at tt: 96.1 ps and
+67.7 ps before, 119.9 ps and 68.8 ps after. At slow, 1.62 V, 125 C it adds
+29 ps and 2 ps (105.4 ps to 134.8 ps, 92.4 ps to 94.6 ps), and at fast,
+1.98 V, -40 C 19 ps and 4 ps (86.5 ps to 105.9 ps, 45.8 ps to 50.3 ps). The
+delays come from a transient of javel_drivers alone with 30 fF on each gate
+line and clk through 50 Ohm with 200 ps edges, one ngspice run of each
+netlist at each condition.
+
+The rows already met were run at tt on the final circuit and on the tree of
+dfc2cd0, each by one ``signoff sim`` (extracted array). The following table
+gives both, and the startup bench at every corner, whose run from zero now
+waits for the cascode hold. The op bench of the crossed corners
+(benches/crossings/crossings.toml) was run once on the final circuit and met
+every row at all eight crossings, with a least stack margin of 58.6 mV
+(ss_lowres_hot) and a code error of at most 0.0082%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - op: I(R_ref) x R_ref / vref - 1, tt (%)
+     - -0.0092121
+     - -0.0092121
+   * - op: least stack margin, tt (mV)
+     - 85.467
+     - 85.467
+   * - op: code error, tt (%)
+     - 0.00309
+     - 0.00309
+   * - noise: dynamic range, tt (dB)
+     - 99.684
+     - 99.684
+   * - noise: reference part, tt (uVrms)
+     - 0.65023
+     - 0.65026
+   * - isi, tt (%)
+     - 0.0094716
+     - 0.0091939
+   * - refloop: phase margin, tt (deg)
+     - 72.924
+     - 72.977
+   * - loop: TIA phase margin, tt (deg)
+     - 70.078
+     - 70.078
+   * - loop: TIA gain margin, tt (dB)
+     - 15.740
+     - 15.741
+   * - startup, tt (us)
+     - 13.34
+     - 15.06
+   * - startup, ss_hot (us)
+     - 17.46
+     - 18.69
+   * - startup, ss_cold (us)
+     - 17.13
+     - 20.29
+   * - startup, ff_cold (us)
+     - 10.87
+     - 12.83
+
+The isi figure moved by 0.0003% of unit charge, 1/700 of its row. The clock
+gate and the cascode line's pass device both changed since; no run split the
+move between them. The startup figures before are those of 5.12, and the
+largest first sample after was 0.20 mV (ff_cold).
+
+5.22 Clocked wake-up
+--------------------
+
+``make wakeup`` runs one power-down cycle with the clock running at each
+corner (benches/wakeup_clocked.spice through benches/wakeup/wakeup.toml, two
+at a time, outside CI). The pointer outputs hold code 7 through 500 Ohm, pd
+rises at 2 us and falls at 12 us, and the record ends 30 us after the exit,
+about 250 clocks. The array current and the differential output are averaged
+over the clock period before each point, so the switching ripple of every
+edge does not count as a pop, and the wake-up is read against the row only
+within those 30 us.
+
+The first run failed every row at every corner. scripts/powerdown.py asked
+for 30 us of record after the exit, and pd's falling edge crosses mid-rail
+100 ps after 12 us, so every record fell short by 0.1 ns and the script
+refused it. The configuration now asks for 29 us, and a second ``make
+wakeup`` ended in SIGNOFF PASS with the figures of the following table, the
+same as the script read from the first run's records. Each corner took 385 s
+to 406 s on one thread, and the whole target 13.3 minutes of wall time and
+26.5 CPU-minutes with its build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up (us)
+     - Pop on entry (mV)
+     - Pop on exit (mV)
+   * - tt
+     - 6.27
+     - 0.0001
+     - 0.90
+   * - ss_hot
+     - 8.30
+     - 0.0009
+     - 0.84
+   * - ss_cold
+     - 9.62
+     - 0.00004
+     - 1.42
+   * - ff_cold
+     - 4.51
+     - 0.0003
+     - 0.83
+
+The clocked wake-up agrees with the held one of the powerdown bench within
+0.6 us, and its exit pops, as period means, stay under 1.5 mV.
+
 6. Array layout
 ===============
 
@@ -1864,6 +2062,32 @@ the isi bench under the fault source_b_from_flop_a on a patched copy.
      - n/a
      - 12
      - 0.6
+
+The powerdown bench came after that run. Its CPU seconds from one
+``signoff sim`` at each corner (the whole command, schematic reference,
+drivers and TIAs with the extracted array) are given in the following table.
+The bench solves two operating points in power-down, the first solution of
+the static benches, one healthy operating point and a transient of 242 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - ss_hot (s)
+     - ss_cold (s)
+     - ff_cold (s)
+     - Sum (min)
+   * - powerdown (5.21)
+     - 90
+     - 95
+     - 75
+     - 98
+     - 6.0
+
+Added to the 145.9 CPU-minutes of the second whole run, it leaves the run
+near 152 CPU-minutes, inside the 170 of the aim. The clocked wake-up
+(``make wakeup``, 5.22) runs outside CI.
 
 9. Pointer logic
 ================
