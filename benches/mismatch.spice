@@ -22,7 +22,7 @@ echo code_error_pct = $&code_error
 
 let unit = 1e6 * (abs(@m.xdac.xarray.xxmsa8.msky130_fd_pr__pfet_01v8_hvt[id]) + abs(@m.xdac.xarray.xxmsb8.msky130_fd_pr__pfet_01v8_hvt[id]))
 echo unit_ua = $&unit
-* reference current, the sum of the seven replica sources
+* reference current, the sum of the 14 replica sources
 let reference = 0
 let reference = reference + 1e6 * abs(@m.xdac.xref.xmr0.msky130_fd_pr__pfet_01v8_hvt[id])
 let reference = reference + 1e6 * abs(@m.xdac.xref.xmr1.msky130_fd_pr__pfet_01v8_hvt[id])
@@ -31,6 +31,13 @@ let reference = reference + 1e6 * abs(@m.xdac.xref.xmr3.msky130_fd_pr__pfet_01v8
 let reference = reference + 1e6 * abs(@m.xdac.xref.xmr4.msky130_fd_pr__pfet_01v8_hvt[id])
 let reference = reference + 1e6 * abs(@m.xdac.xref.xmr5.msky130_fd_pr__pfet_01v8_hvt[id])
 let reference = reference + 1e6 * abs(@m.xdac.xref.xmr6.msky130_fd_pr__pfet_01v8_hvt[id])
+let reference = reference + 1e6 * abs(@m.xdac.xref.xmr7.msky130_fd_pr__pfet_01v8_hvt[id])
+let reference = reference + 1e6 * abs(@m.xdac.xref.xmr8.msky130_fd_pr__pfet_01v8_hvt[id])
+let reference = reference + 1e6 * abs(@m.xdac.xref.xmr9.msky130_fd_pr__pfet_01v8_hvt[id])
+let reference = reference + 1e6 * abs(@m.xdac.xref.xmr10.msky130_fd_pr__pfet_01v8_hvt[id])
+let reference = reference + 1e6 * abs(@m.xdac.xref.xmr11.msky130_fd_pr__pfet_01v8_hvt[id])
+let reference = reference + 1e6 * abs(@m.xdac.xref.xmr12.msky130_fd_pr__pfet_01v8_hvt[id])
+let reference = reference + 1e6 * abs(@m.xdac.xref.xmr13.msky130_fd_pr__pfet_01v8_hvt[id])
 echo i_ref_ua = $&reference
 .endc
 .end

@@ -4,7 +4,7 @@ Javel start-up from all nodes at zero
 * ------------------------------------------------------------------------------
 * Final values are the healthy ones at the corner, never the end of the same
 * transient: I(R_ref) is judged as v(vtop) / vref, and the array's 30 source
-* currents against 30 x vref / R_ref / 7 with R_ref taken from the healthy
+* currents against 30 x vref / R_ref / 14 with R_ref taken from the healthy
 * operating point. The clock is held low so a 250 us run stays short; the
 * sources' total does not depend on which switch each one steers through.
 
@@ -81,7 +81,7 @@ op
 let code = 7
 .include inc/array_currents.spice
 let op_ratio = v(xdac.xref.vtop) / v(vref)
-let array_final = i_src * 7 / 30 / op_ratio
+let array_final = i_src * 14 / 30 / op_ratio
 set array_final = "$&array_final"
 set op_ratio = "$&op_ratio"
 echo op_ratio = $&op_ratio
@@ -114,7 +114,7 @@ end
 * reference and array errors, worst of the two
 .include inc/array_sources.spice
 let ref_error = abs(v(xdac.xref.vtop) / 0.98 - 1)
-let array_error = abs(i_src * 7 / 30 / $array_final - 1)
+let array_error = abs(i_src * 14 / 30 / $array_final - 1)
 let worst = (ref_error + array_error + abs(ref_error - array_error)) / 2
 
 * last sample outside 1%

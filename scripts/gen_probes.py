@@ -77,8 +77,10 @@ def currents():
 
 
 NFET = "msky130_fd_pr__nfet_01v8"
+NFET_LVT = "msky130_fd_pr__nfet_01v8_lvt"
 TIAS = ("xdac.xtiap", "xdac.xtian")
 REFERENCE = "xdac.xref"
+REPLICA = 14
 
 # Devices of each TIA that must be saturated. The diodes MB0, MP0, MPB and MNB
 # are left out, since a diode's VDS is its VGS and always exceeds VDSAT.
@@ -96,11 +98,11 @@ TIA_DEVICES = (
 # long device with its gate at vssa that works at the edge of triode or inside
 # it (VDSAT near 1.1 V) and sets the OTA bias as a resistor would.
 REFERENCE_DEVICES = (
-    tuple((f"XMR{index}", PFET) for index in range(7))
-    + tuple((f"XMRC{index}", PFET_LVT) for index in range(7))
+    tuple((f"XMR{index}", PFET) for index in range(REPLICA))
+    + tuple((f"XMRC{index}", PFET_LVT) for index in range(REPLICA))
     + (("XMB1", PFET),)
     + tuple((f"XMKS{index}", NFET) for index in range(9))
-    + (("XM1", NFET), ("XM2", NFET), ("XM4", PFET_LVT), ("XM5", NFET), ("XM6", PFET_LVT),
+    + (("XM1", NFET_LVT), ("XM2", NFET_LVT), ("XM4", PFET_LVT), ("XM5", NFET), ("XM6", PFET_LVT),
        ("XM7", NFET))
     + tuple((f"XMT{side}{index}", PFET) for side in "PN" for index in range(2))
     + tuple((f"XMT{side}C{index}", PFET_LVT) for side in "PN" for index in range(2))

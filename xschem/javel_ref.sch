@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l1 lab=rs0}
 C {devices/lab_pin.sym} -20 -300 0 1 {name=l2 lab=vg}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l3 lab=vdda}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdda}
-T {hvt W/L 24/3.35 in two fingers, drawn as the array source: 7 own instances for 0.23% sigma} 60 -320 0 0 0.2 0.2 {}
+T {hvt W/L 24/3.35 in two fingers, drawn as the array source: 14 own instances, so their flicker noise is 1/14 of I_ref in power} 60 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -300 0 0 {name=MR1
 L=3.35
 W=24
@@ -261,7 +261,7 @@ mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l57 lab=vtop}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l58 lab=rr1}
 C {devices/lab_pin.sym} -20 300 0 1 {name=l59 lab=vssa}
-T {R_ref: 3 units of 3.5 kOhm, 4 um wide for 0.1% sigma} 60 280 0 0 0.2 0.2 {}
+T {R_ref: two strings of 3 units of 3.5 kOhm, 5.25 kOhm for the 14 sources, 4 um wide for 0.1% sigma} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RR2
 W=4
 L=41.84
@@ -288,9 +288,9 @@ C {devices/isource.sym} 1100 600 0 0 {name=Iloop value="dc 0 ac 0"}
 C {devices/lab_pin.sym} 1100 570 0 0 {name=l68 lab=vssa}
 C {devices/lab_pin.sym} 1100 630 0 0 {name=l69 lab=vfb}
 T {OTA} 2200 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 300 0 0 {name=M1
 L=16.0
-W=16.0
+W=64
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -299,16 +299,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 270 0 0 {name=l70 lab=o1a}
 C {devices/lab_pin.sym} 2180 300 0 1 {name=l71 lab=vref}
 C {devices/lab_pin.sym} 2220 330 0 0 {name=l72 lab=tail}
 C {devices/lab_pin.sym} 2220 300 0 0 {name=l73 lab=vssa}
-T {W/L 16/16: 256 um2 in weak inversion, OTA offset sigma 0.64 mV} 2260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 300 0 0 {name=M2
+T {lvt W/L 64/16: 1024 um2 in weak inversion, flicker noise 9e41 against 2.5e42 for nfet_01v8} 2260 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 300 0 0 {name=M2
 L=16.0
-W=16.0
+W=64
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -317,7 +317,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 270 0 0 {name=l74 lab=o1}
 C {devices/lab_pin.sym} 3280 300 0 1 {name=l75 lab=vfb}
@@ -325,7 +325,7 @@ C {devices/lab_pin.sym} 3320 330 0 0 {name=l76 lab=tail}
 C {devices/lab_pin.sym} 3320 300 0 0 {name=l77 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=M3
 L=20.0
-W=6.0
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -340,10 +340,10 @@ C {devices/lab_pin.sym} 2220 30 0 0 {name=l78 lab=o1a}
 C {devices/lab_pin.sym} 2180 0 0 1 {name=l79 lab=o1a}
 C {devices/lab_pin.sym} 2220 -30 0 0 {name=l80 lab=vdda}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l81 lab=vdda}
-T {W/L 6/20 lvt: low gm against the pair, and o1 stays above the tail at ss_cold} 2260 -20 0 0 0.2 0.2 {}
+T {W/L 12/20 lvt: low gm against the pair, at the density of M6, and o1 stays above the tail at ss_cold} 2260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 0 0 0 {name=M4
 L=20.0
-W=6.0
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -360,7 +360,7 @@ C {devices/lab_pin.sym} 3320 -30 0 0 {name=l84 lab=vdda}
 C {devices/lab_pin.sym} 3320 0 0 0 {name=l85 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=M5
 L=8
-W=8.8
+W=17.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -375,10 +375,10 @@ C {devices/lab_pin.sym} 2220 570 0 0 {name=l86 lab=tail}
 C {devices/lab_pin.sym} 2180 600 0 1 {name=l87 lab=vbo}
 C {devices/lab_pin.sym} 2220 630 0 0 {name=l88 lab=vssa}
 C {devices/lab_pin.sym} 2220 600 0 0 {name=l89 lab=vssa}
-T {tail about 3.6 uA: the pair's thermal noise multiplies the full-scale output; crossover 1.3 MHz at tt} 2260 580 0 0 0.2 0.2 {}
+T {tail about 8.7 uA at tt: the pair's thermal noise multiplies the full-scale output} 2260 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 0 0 0 {name=M6
 L=2.0
-W=13.2
+W=19.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -393,10 +393,10 @@ C {devices/lab_pin.sym} 4420 30 0 0 {name=l90 lab=vg}
 C {devices/lab_pin.sym} 4380 0 0 1 {name=l91 lab=o1}
 C {devices/lab_pin.sym} 4420 -30 0 0 {name=l92 lab=vdda}
 C {devices/lab_pin.sym} 4420 0 0 0 {name=l93 lab=vdda}
-T {W/L 13.2/2 lvt: the load current density, so no systematic offset; its gm sets the second pole, which sees vbp through RF} 4460 -20 0 0 0.2 0.2 {}
+T {W/L 19.8/2 lvt: the load current density, so no systematic offset; its gm sets the second pole, which sees vbp through RF} 4460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 600 0 0 {name=M7
 L=8.0
-W=96.0
+W=144
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -411,21 +411,21 @@ C {devices/lab_pin.sym} 4420 570 0 0 {name=l94 lab=vg}
 C {devices/lab_pin.sym} 4380 600 0 1 {name=l95 lab=vbo}
 C {devices/lab_pin.sym} 4420 630 0 0 {name=l96 lab=vssa}
 C {devices/lab_pin.sym} 4420 600 0 0 {name=l97 lab=vssa}
-T {sink 12x the bias diode: at 3x the loop kept 43 deg at ss, low R, 125 C and M4 fell into triode at fs, 125 C} 4460 580 0 0 0.2 0.2 {}
+T {sink 9x the bias diode, 1.5x the current of 96/8: 1/gm6 must stay under RZ at ss, low R, 125 C} 4460 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5500 0 0 0 {name=RZ
 W=1
-L=75.0
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 5500 -30 0 0 {name=l98 lab=o1}
 C {devices/lab_pin.sym} 5500 30 0 0 {name=l99 lab=cz}
 C {devices/lab_pin.sym} 5480 0 0 1 {name=l100 lab=vssa}
-T {about 24 kOhm: left-half-plane zero near the second pole} 5560 -20 0 0 0.2 0.2 {}
+T {about 6.4 kOhm: sets the loop's high-frequency plateau with the larger pair gm; below 1/gm6 the zero crosses to the right half plane at 125 C} 5560 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5500 300 0 0 {name=CC1 model=cap_mim_m3_1 W=100.0 L=100.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5500 270 0 0 {name=l101 lab=cz}
 C {devices/lab_pin.sym} 5500 330 0 0 {name=l102 lab=vg}
-T {Miller capacitor, 2 x 20 pF on stacked MIM layers} 5560 280 0 0 0.2 0.2 {}
+T {Miller capacitor, 8 x 20 pF on stacked MIM layers} 5560 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 5500 600 0 0 {name=CC2 model=cap_mim_m3_2 W=100.0 L=100.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5500 570 0 0 {name=l103 lab=cz}
 C {devices/lab_pin.sym} 5500 630 0 0 {name=l104 lab=vg}
@@ -822,7 +822,7 @@ C {devices/lab_pin.sym} 1920 2100 0 0 {name=l195 lab=vssa}
 T {OTA bias} 3300 1080 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 1200 0 0 {name=MO1
 L=20.0
-W=1.5
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -840,7 +840,7 @@ C {devices/lab_pin.sym} 3320 1200 0 0 {name=l199 lab=vdda}
 T {start-up and OTA bias, always on, so the loop has no zero-current state} 3360 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 1500 0 0 {name=MO2
 L=8
-W=8.0
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -855,7 +855,7 @@ C {devices/lab_pin.sym} 3320 1470 0 0 {name=l200 lab=vbo}
 C {devices/lab_pin.sym} 3280 1500 0 1 {name=l201 lab=vbo}
 C {devices/lab_pin.sym} 3320 1530 0 0 {name=l202 lab=vssa}
 C {devices/lab_pin.sym} 3320 1500 0 0 {name=l203 lab=vssa}
-T {OTA bias diode, W 8 to keep M7 current noise low} 3360 1480 0 0 0.2 0.2 {}
+T {OTA bias diode, W 16 with MO1 at twice its width, so M7 mirrors it 9 times and its noise less} 3360 1480 0 0 0.2 0.2 {}
 T {Filter and bias outputs} 5500 1080 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 5500 1200 0 0 {name=RF
 W=4
@@ -1008,3 +1008,286 @@ C {devices/lab_pin.sym} 7820 1530 0 0 {name=l237 lab=ibtn}
 C {devices/lab_pin.sym} 7780 1500 0 1 {name=l238 lab=vbcas}
 C {devices/lab_pin.sym} 7820 1470 0 0 {name=l239 lab=tn1}
 C {devices/lab_pin.sym} 7820 1500 0 0 {name=l240 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -300 0 0 {name=MR7
+L=3.35
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 -270 0 0 {name=l301 lab=rs7}
+C {devices/lab_pin.sym} 680 -300 0 1 {name=l302 lab=vg}
+C {devices/lab_pin.sym} 720 -330 0 0 {name=l303 lab=vdda}
+C {devices/lab_pin.sym} 720 -300 0 0 {name=l304 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -300 0 0 {name=MR8
+L=3.35
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 -270 0 0 {name=l305 lab=rs8}
+C {devices/lab_pin.sym} 780 -300 0 1 {name=l306 lab=vg}
+C {devices/lab_pin.sym} 820 -330 0 0 {name=l307 lab=vdda}
+C {devices/lab_pin.sym} 820 -300 0 0 {name=l308 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -300 0 0 {name=MR9
+L=3.35
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 -270 0 0 {name=l309 lab=rs9}
+C {devices/lab_pin.sym} 880 -300 0 1 {name=l310 lab=vg}
+C {devices/lab_pin.sym} 920 -330 0 0 {name=l311 lab=vdda}
+C {devices/lab_pin.sym} 920 -300 0 0 {name=l312 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -300 0 0 {name=MR10
+L=3.35
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -270 0 0 {name=l313 lab=rs10}
+C {devices/lab_pin.sym} 980 -300 0 1 {name=l314 lab=vg}
+C {devices/lab_pin.sym} 1020 -330 0 0 {name=l315 lab=vdda}
+C {devices/lab_pin.sym} 1020 -300 0 0 {name=l316 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -300 0 0 {name=MR11
+L=3.35
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -270 0 0 {name=l317 lab=rs11}
+C {devices/lab_pin.sym} 1080 -300 0 1 {name=l318 lab=vg}
+C {devices/lab_pin.sym} 1120 -330 0 0 {name=l319 lab=vdda}
+C {devices/lab_pin.sym} 1120 -300 0 0 {name=l320 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -300 0 0 {name=MR12
+L=3.35
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=l321 lab=rs12}
+C {devices/lab_pin.sym} 1180 -300 0 1 {name=l322 lab=vg}
+C {devices/lab_pin.sym} 1220 -330 0 0 {name=l323 lab=vdda}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=l324 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -300 0 0 {name=MR13
+L=3.35
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -270 0 0 {name=l325 lab=rs13}
+C {devices/lab_pin.sym} 1280 -300 0 1 {name=l326 lab=vg}
+C {devices/lab_pin.sym} 1320 -330 0 0 {name=l327 lab=vdda}
+C {devices/lab_pin.sym} 1320 -300 0 0 {name=l328 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MRC7
+L=0.5
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l329 lab=vtop}
+C {devices/lab_pin.sym} 680 0 0 1 {name=l330 lab=vbcas}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l331 lab=rs7}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l332 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MRC8
+L=0.5
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l333 lab=vtop}
+C {devices/lab_pin.sym} 780 0 0 1 {name=l334 lab=vbcas}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l335 lab=rs8}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l336 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MRC9
+L=0.5
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l337 lab=vtop}
+C {devices/lab_pin.sym} 880 0 0 1 {name=l338 lab=vbcas}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l339 lab=rs9}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l340 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MRC10
+L=0.5
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l341 lab=vtop}
+C {devices/lab_pin.sym} 980 0 0 1 {name=l342 lab=vbcas}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l343 lab=rs10}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l344 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=MRC11
+L=0.5
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 30 0 0 {name=l345 lab=vtop}
+C {devices/lab_pin.sym} 1080 0 0 1 {name=l346 lab=vbcas}
+C {devices/lab_pin.sym} 1120 -30 0 0 {name=l347 lab=rs11}
+C {devices/lab_pin.sym} 1120 0 0 0 {name=l348 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MRC12
+L=0.5
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l349 lab=vtop}
+C {devices/lab_pin.sym} 1180 0 0 1 {name=l350 lab=vbcas}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l351 lab=rs12}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l352 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MRC13
+L=0.5
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1320 30 0 0 {name=l353 lab=vtop}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=l354 lab=vbcas}
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l355 lab=rs13}
+C {devices/lab_pin.sym} 1320 0 0 0 {name=l356 lab=vdda}
+C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=RR4
+W=4
+L=41.84
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 270 0 0 {name=l357 lab=vtop}
+C {devices/lab_pin.sym} 300 330 0 0 {name=l358 lab=rr3}
+C {devices/lab_pin.sym} 280 300 0 1 {name=l359 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 300 600 0 0 {name=RR5
+W=4
+L=41.84
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 570 0 0 {name=l360 lab=rr3}
+C {devices/lab_pin.sym} 300 630 0 0 {name=l361 lab=rr4}
+C {devices/lab_pin.sym} 280 600 0 1 {name=l362 lab=vssa}
+C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=RR6
+W=4
+L=41.84
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 870 0 0 {name=l363 lab=rr4}
+C {devices/lab_pin.sym} 300 930 0 0 {name=l364 lab=vssa}
+C {devices/lab_pin.sym} 280 900 0 1 {name=l365 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8800 300 0 0 {name=CC3 model=cap_mim_m3_1 W=100.0 L=100.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 8800 270 0 0 {name=l366 lab=cz}
+C {devices/lab_pin.sym} 8800 330 0 0 {name=l367 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 8800 600 0 0 {name=CC4 model=cap_mim_m3_2 W=100.0 L=100.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 8800 570 0 0 {name=l368 lab=cz}
+C {devices/lab_pin.sym} 8800 630 0 0 {name=l369 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8800 900 0 0 {name=CC5 model=cap_mim_m3_1 W=100.0 L=100.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 8800 870 0 0 {name=l370 lab=cz}
+C {devices/lab_pin.sym} 8800 930 0 0 {name=l371 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 8800 1200 0 0 {name=CC6 model=cap_mim_m3_2 W=100.0 L=100.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 8800 1170 0 0 {name=l372 lab=cz}
+C {devices/lab_pin.sym} 8800 1230 0 0 {name=l373 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8800 1500 0 0 {name=CC7 model=cap_mim_m3_1 W=100.0 L=100.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 8800 1470 0 0 {name=l374 lab=cz}
+C {devices/lab_pin.sym} 8800 1530 0 0 {name=l375 lab=vg}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 8800 1800 0 0 {name=CC8 model=cap_mim_m3_2 W=100.0 L=100.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 8800 1770 0 0 {name=l376 lab=cz}
+C {devices/lab_pin.sym} 8800 1830 0 0 {name=l377 lab=vg}
