@@ -53,8 +53,9 @@ The blocks are listed in the following table.
      - 30 pfet_01v8_hvt sources (W/L 24/3.35) with lvt cascodes and 90 lvt
        switches, R_dump of 4.94 kOhm with 5 pF, drawn in common centroid
    * - javel_ref
-     - Two-stage Miller OTA forcing vref across R_ref = 3 x 3.5 kOhm through a
-       replica of 7 sources, vbcas replica, TIA bias outputs
+     - Two-stage Miller OTA forcing vref across R_ref = 5.25 kOhm (two strings
+       of 3 x 3.5 kOhm) through a replica of 14 sources, vbcas replica, TIA
+       bias outputs
    * - javel_tia
      - NMOS-input folded cascode with class-A output stage, Rf = 3.5 kOhm,
        Cf = 45.6 pF, used twice

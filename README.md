@@ -32,7 +32,7 @@ The blocks are listed in the following table.
 
 | Block | Source | Contents |
 |---|---|---|
-| javel_ref | xschem/javel_ref.sch | Two-stage Miller OTA (3.6 uA tail), replica of 7 source-sized pfet_01v8_hvt with lvt cascodes into R_ref = 3 x 3.5 kOhm, vbcas replica, always-on OTA bias, RC filter (875 Ohm, 20 pF), TIA bias outputs |
+| javel_ref | xschem/javel_ref.sch | Two-stage Miller OTA (nfet_01v8_lvt pair, 8.7 uA tail at tt, 160 pF Miller capacitor), replica of 14 source-sized pfet_01v8_hvt with lvt cascodes into R_ref = two strings of 3 x 3.5 kOhm, vbcas replica, always-on OTA bias, RC filter (875 Ohm, 20 pF), TIA bias outputs |
 | javel_array | xschem/javel_array.sch, layout/javel_array.tcl | 30 pfet_01v8_hvt sources W/L 24/3.35 and lvt cascodes 24/0.5, each in two fingers, 90 lvt switches 4/0.35, R_dump 4.94 kOhm with 5 pF; drawn in common centroid, vdda on metal4 straps over every source column (see Javel array layout) |
 | javel_drivers | xschem/javel_drivers.sch | Per unit a falling-edge and a rising-edge flop and NAND gating; a cross-coupled NOR overlap generator for make-before-break |
 | javel_tia | xschem/javel_tia.sch | NMOS-input folded cascode (1000/5 input devices), class-A output, Miller compensation (50.9 pF), Rf = 3.5 kOhm, Cf = 45.6 pF; used twice |
