@@ -181,6 +181,318 @@ following table gives single runs (extracted array) before and after.
      - -34.0 (M4, ff_hot_lowres)
      - 59.5 (tail M5, ff_cold)
 
+2.10 Reference noise at code 15 split by device
+-----------------------------------------------
+
+The noise bench now also solves code 15 from its own analog guess and runs a
+second .noise, whose listing noise_split.py splits. The reference's share is
+printed as reference_code15_uv and by device group, and the own row
+reference_code15 holds it to 5 uVrms at ss_hot. The groups are the OTA pair
+(M1, M2), its loads (M3, M4), the rest of the OTA (M5 to M7, MO1, MO2, RZ),
+the replica sources and cascodes, R_ref, the filter resistor RF, the vbcas
+chain and the TIA bias mirrors.
+
+The following table gives the split before any change, in uVrms at the
+output, from single ``signoff sim signoff/javel.toml noise`` runs of the new
+bench on the circuit of commit 9899188 (schematic reference, extracted
+array), with noise_split.py and the groups of signoff/javel.toml applied to
+their listings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_hot
+   * - OTA pair (nfet_01v8 16/16)
+     - 6.92
+     - 9.11
+   * - Replica sources (7)
+     - 5.58
+     - 6.06
+   * - Filter resistor RF
+     - 2.98
+     - 3.48
+   * - OTA other (M5 to M7, bias, RZ)
+     - 1.31
+     - 2.92
+   * - OTA loads
+     - 1.87
+     - 2.85
+   * - R_ref
+     - 1.33
+     - 1.68
+   * - vbcas chain
+     - 0.33
+     - 0.52
+   * - Replica cascodes
+     - 0.23
+     - 0.29
+   * - TIA bias mirrors
+     - 0.006
+     - 0.011
+   * - Reference at code 15
+     - 9.75
+     - 12.32
+
+The OTA pair leads, and its thermal part is larger than its flicker part
+(5.36 against 3.57 uVrms from each device at ss_hot). The replica's 7 sources
+are second, mostly flicker noise.
+
+The first run with the code 15 analysis aborted with "Noise input source
+vvref has no AC value": the reset before the code 15 guess drops the alter of
+vvref's AC magnitude. The bench sets it again after the reset.
+
+The noise bench took 23.7 CPU seconds at tt before and 37.8 s after
+(``signoff sim`` of the whole command), and 37.1 s at ss_hot, 34.4 s at
+ss_cold and 41.1 s at ff_cold with the final reference.
+
+2.11 Reference sized from the split
+-----------------------------------
+
+The changes below were sized from copies of the noise and refloop decks in
+which only the reference netlist was edited, run at ss_hot for noise and at
+ff_cold and ss_lowres_hot for the loop, the two ends of the loop's gain. The
+figures of the final circuit come from ``signoff sim`` of the committed tree.
+
+- The replica has 14 source-sized instances, MR0 to MR13, each with its own
+  cascode, and R_ref is two strings of three 3.5 kOhm units in parallel
+  (5.25 kOhm), so full scale stays 30/14 x vref / R_ref. The replica's
+  noise relative to I_ref falls as one over the square root of the count.
+- The OTA pair is nfet_01v8_lvt at W/L 64/16 (1024 um2 against 256 um2), and
+  the tail carries twice the current (M5 17.6/8, 8.7 uA at tt). The loads
+  double in width to keep M6's current density.
+- The loop's gain above the RZ zero rises with the pair's gm, so RZ falls
+  from about 24 to 6.4 kOhm (L 20 um) and the Miller capacitor rises from 2
+  to 8 MIM layers of 20 pF (160 pF). RZ must stay above 1/gm6 at 125 C with
+  low resistors (2.13), so the second stage runs at 1.5 times its current
+  (M7 144/8, M6 19.8/2).
+- MO1 and MO2 are twice as wide, so M7 mirrors the bias diode 9 times
+  instead of 12 (2.14).
+
+RF keeps its 875 Ohm. At a quarter of that it gave 1.99 uVrms at ss_hot, but
+in a deck copy with RZ at 2.6 kOhm the reference margin at ff_cold fell from
+63.7 to 58.5 degrees, and the final circuit has less margin to give.
+
+The following table gives the split after the change, from single ``signoff
+sim signoff/javel.toml noise`` runs of commit 79f1b0f, in uVrms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_hot
+   * - OTA pair (nfet_01v8_lvt 64/16)
+     - 2.92
+     - 4.35
+   * - Replica sources (14)
+     - 3.95
+     - 4.29
+   * - Filter resistor RF
+     - 2.98
+     - 3.48
+   * - OTA other (M5 to M7, bias, RZ)
+     - 1.54
+     - 3.45
+   * - OTA loads
+     - 1.09
+     - 1.67
+   * - R_ref
+     - 0.94
+     - 1.19
+   * - vbcas chain
+     - 0.35
+     - 0.60
+   * - Replica cascodes
+     - 0.16
+     - 0.20
+   * - TIA bias mirrors
+     - 0.006
+     - 0.011
+   * - Reference at code 15
+     - 6.13
+     - 8.12
+
+The reference gives 8.12 uVrms at ss_hot, 6.26 at ss_cold and 5.14 at
+ff_cold, so the 5 uVrms row is missed at ss_hot and stands in
+signoff/pending. The replica alone leaves 4.29 uVrms at 14 sources, and 5
+uVrms would leave 2.6 uVrms for every other group together, less than RF
+gives alone (3.48 uVrms) and less than half of the OTA's groups (5.8 uVrms).
+Each step of pair current so far cost phase margin at ff_cold that RZ and
+the Miller capacitor could not win back without losing it at ss_lowres_hot
+(2.13), and 21 replica sources would spend 187 uA on the replica alone. Dynamic range at code 7 reads 99.73 dB at
+tt, 98.39 dB at ss_hot, 99.99 dB at ss_cold and 100.65 dB at ff_cold.
+
+The typ bench reads 1.898 mA at tt (``signoff sim signoff/javel.toml typ``,
+commit 79f1b0f), against 1.77 mA in the CI run of ee3bfb3, 128 uA more, and
+its tone error 0.161%. Operating points of the channel at code 7 with
+the clock high (deck copies at tt) put the static supply current at 1.738 mA
+before and 1.864 mA after. The following table gives where the 126 uA go.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Before (uA)
+     - After (uA)
+   * - Replica (I_ref)
+     - 93.3
+     - 186.7
+   * - Second stage M7
+     - 47.8
+     - 72.0
+   * - OTA tail M5
+     - 4.3
+     - 8.7
+   * - OTA bias MO1, MO2
+     - 4.0
+     - 8.0
+
+Unit matching over 30 mismatch samples (``signoff sim signoff/javel.toml
+mismatch --samples 30``, commit 79f1b0f) reads 0.41% at ss_hot and 0.51% at
+ss_cold, against 0.37% and 0.46% in the CI run of ee3bfb3. The reference
+current's own spread fell from 0.10% to 0.064% of I_ref at both corners.
+The new devices are expanded before the array, which probably shifts the
+draw that each array source takes; this was not checked. With 30 samples
+the estimate's own sigma is about 13%.
+
+2.12 Phase margin with 14 replica sources
+-----------------------------------------
+
+With the replica doubled and the OTA unchanged, the reference loop read 10.3
+degrees at ff_cold (crossing at 5.2 MHz with -169.7 degrees), where it read
+65.4 degrees. The gate line carries twice the replica's gate capacitance and
+the loop's gain above the RZ zero, set by the pair's gm and RZ, put the
+crossing near the second pole. RZ at half its length with 80 pF gave 82.0
+degrees at 2.08 MHz. The larger pair then needed RZ and the capacitor of 2.11.
+
+2.13 Right-half-plane zero at 125 C with low resistors
+------------------------------------------------------
+
+A candidate with the pair at four times its tail, M7 at twice its width and
+RZ at 2.6 kOhm read 60.6 degrees at ff_cold but 16.9 degrees at
+ss_lowres_hot, where the phase fell from -108 to -181 degrees between 100 kHz
+and 560 kHz. gm6 is lowest at 125 C with slow devices, and with RZ under
+1/gm6 the zero moves to the right half plane; a longer RZ restored the margin
+there. RZ is now 6.4 kOhm with M7 at 1.5 times. The deck
+copies with that second stage read, for RZ of L 15, 18, 20 and 25 um, 67.7,
+61.1, 57.4 and 49.8 degrees at ff_cold and 47.4, 58.9, 66.0 and 81.3 degrees
+at ss_lowres_hot. RZ of L 20 um was taken. The following table gives the
+committed circuit (79f1b0f) at the four corners and the eight crossings,
+from single ``signoff sim`` runs of the refloop, op and startup benches with
+signoff/javel.toml and benches/crossings/crossings.toml. Every row holds.
+The least reference margin is 57.4 degrees at ff_cold, where it read
+65.4 degrees before, and 66.6 degrees at ss_lowres_hot (78.3 before, 7.3).
+Start-up from zero takes up to 22.7 us (ss_hot), against 17.4 us before,
+and every first sample was under 0.2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference PM (deg)
+     - Stack margin (mV)
+     - OTA from rail (mV)
+     - Reference error (%)
+     - Start-up (us)
+   * - tt
+     - 77.7
+     - 85.5
+     - 469.2
+     - -0.016
+     - 16.0
+   * - ss_hot
+     - 91.2
+     - 72.6
+     - 405.4
+     - -0.023
+     - 22.7
+   * - ss_cold
+     - 75.0
+     - 74.0
+     - 204.9
+     - -0.012
+     - 22.6
+   * - ff_cold
+     - 57.5
+     - 101.9
+     - 576.6
+     - -0.011
+     - 12.1
+   * - ss_lowres_cold
+     - 77.0
+     - 62.8
+     - 171.7
+     - -0.013
+     - 20.1
+   * - ss_lowres_hot
+     - 66.6
+     - 58.6
+     - 362.6
+     - -0.023
+     - 20.5
+   * - ff_hot_highres
+     - 89.6
+     - 74.3
+     - 450.9
+     - -0.033
+     - 20.5
+   * - ff_hot_lowres
+     - 75.3
+     - 63.8
+     - 408.8
+     - -0.033
+     - 18.1
+   * - sf_cold
+     - 80.5
+     - 67.4
+     - 177.1
+     - -0.027
+     - 22.6
+   * - sf_hot
+     - 78.5
+     - 66.1
+     - 373.4
+     - -0.031
+     - 21.9
+   * - fs_cold
+     - 66.6
+     - 84.8
+     - 254.6
+     - -0.016
+     - 17.2
+   * - fs_hot
+     - 87.1
+     - 73.8
+     - 452.6
+     - -0.033
+     - 19.2
+
+The pair at four times its tail (7.15 uVrms at ss_hot in the deck copies)
+needed M7 at twice its width for about the same margins (57.0 and 60.4
+degrees), 159 uA more supply current
+at tt in all, above the 0.15 mA that the noise work may spend.
+
+2.14 Bias diode noise through the second stage
+----------------------------------------------
+
+With 160 pF of Miller capacitance the OTA's first stage has less gain in band,
+so noise current injected at the gate line is suppressed less. With M7 at 1.5
+times its width and the old bias, mirroring the bias diode MO2 18 times, the
+OTA's other devices gave 4.75 uVrms at ss_hot in the deck copies, most of it
+from MO2, against 2.92 uVrms before. MO1 and MO2 are now twice as wide, so M7
+mirrors MO2 9 times at the same current. The group reads 3.45 uVrms at
+ss_hot, of which MO2 gives 3.12 uVrms, and stays the fourth.
+
+2.15 Margin probes on the old pair model
+----------------------------------------
+
+The op bench failed at every corner with "no such device or model name
+m.xdac.xref.xm1.msky130_fd_pr__nfet_01v8", because scripts/gen_probes.py
+named the reference pair by its old model. The pair is probed as
+nfet_01v8_lvt and the replica list holds 14 sources.
+
 3. Transimpedance amplifier
 ===========================
 
