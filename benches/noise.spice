@@ -48,6 +48,7 @@ let code = 15
 .include inc/array_currents.spice
 let code_error = (code_error + $code7_error + abs(code_error - $code7_error)) / 2
 echo code_error_pct = $&code_error
+* The reset dropped the AC magnitude set above, and .noise aborts without it.
 alter @vvref[acmag]=1
 noise v(outp, outn) vvref dec 20 20 20k 1
 print all > noise_parts_code15.txt
