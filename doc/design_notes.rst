@@ -322,7 +322,10 @@ gives alone (3.48 uVrms) and less than half of the OTA's groups (5.8 uVrms).
 Each step of pair current so far cost phase margin at ff_cold that RZ and
 the Miller capacitor could not win back without losing it at ss_lowres_hot
 (2.13), and 21 replica sources would spend 187 uA on the replica alone. Dynamic range at code 7 reads 99.73 dB at
-tt, 98.39 dB at ss_hot, 99.99 dB at ss_cold and 100.65 dB at ff_cold.
+tt, 98.39 dB at ss_hot, 99.99 dB at ss_cold and 100.65 dB at ff_cold. The
+model's SNDR at ss_hot reads 93.52 dB and 93.72 dB over two mismatch samples
+(``signoff sim signoff/javel.toml sndr --corner ss_hot --samples 2``, commit
+79f1b0f), against 92.11 dB and 92.31 dB before (10.10).
 
 The typ bench reads 1.898 mA at tt (``signoff sim signoff/javel.toml typ``,
 commit 79f1b0f), against 1.77 mA in the CI run of ee3bfb3, 128 uA more, and
