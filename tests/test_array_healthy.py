@@ -10,11 +10,12 @@ import pytest
 FRAGMENT = pathlib.Path(__file__).resolve().parent.parent / "benches" / "inc" / "array_healthy.spice"
 
 # A reference with the channel's instance names: replica devices xmr0 and up
-# feed R_ref (xrr1, its body resistor rbody) at vtop.
+# feed R_ref at vtop, two strings of twice its value topped by xrr1 and xrr4
+# (body resistor rbody).
 DECK = """healthy array current
 .model pch pmos level=1 vto=-0.5 kp=50u
 .subckt res r0 r1
-rbody r0 r1 {resistance}
+rbody r0 r1 {{2 * {resistance}}}
 .ends
 .subckt dev d g s
 msky130_fd_pr__pfet_01v8_hvt d g s s pch w=2u l=1u
@@ -23,6 +24,7 @@ msky130_fd_pr__pfet_01v8_hvt d g s s pch w=2u l=1u
 vgate g 0 1.2
 {replicas}
 xrr1 vtop 0 res
+xrr4 vtop 0 res
 .ends
 .subckt dac vdd
 xref vdd ref
