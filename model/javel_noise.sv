@@ -23,14 +23,17 @@ module javel_noise #(
 );
 
   localparam int          SOURCES = POLES + 1;
+  localparam int          STREAMS = (SOURCES + 1) / 2;
   localparam logic [63:0] GAMMA   = 64'h9e37_79b9_7f4a_7c15;
   localparam real         PI      = 3.14159265358979323846;
 
   // ------------------------------------------------------------------------------
   // Generators
   // ------------------------------------------------------------------------------
-  // Each source steps its own splitmix64 state. The starting states are
-  // scrambled from the seed and the source index, so the streams lie far apart.
+  // Each stream steps its own splitmix64 state and gives two sources their
+  // samples, the cosine and sine of one Box-Muller draw. The starting states
+  // are scrambled from the seed and the stream index, so the streams lie far
+  // apart.
 
   function automatic logic [63:0] scramble(input logic [63:0] value);
     logic [63:0] z;
@@ -48,6 +51,16 @@ module javel_noise #(
     radius_uniform = (real'(bits[63:32]) + 1.0) / 4294967296.0;
     angle_uniform  = real'(bits[31:0]) / 4294967296.0;
     return $sqrt(-2.0 * $ln(radius_uniform)) * $cos(2.0 * PI * angle_uniform);
+  endfunction
+
+  function automatic void gaussian_pair(input logic [63:0] state, output real first, output real second);
+    logic [63:0] bits;
+    real         radius, angle;
+    bits   = scramble(state);
+    radius = $sqrt(-2.0 * $ln((real'(bits[63:32]) + 1.0) / 4294967296.0));
+    angle  = 2.0 * PI * real'(bits[31:0]) / 4294967296.0;
+    first  = radius * $cos(angle);
+    second = radius * $sin(angle);
   endfunction
 
   function automatic logic [63:0] start_state(input logic [63:0] seed_value, input int source);
@@ -78,7 +91,7 @@ module javel_noise #(
   // spread, so the noise has its full density from the first clock and no
   // pole needs time to fill. While the noise is disabled or silent the bank
   // holds and the streams step on, so a silent source changes no other.
-  logic [63:0] state    [SOURCES];
+  logic [63:0] state    [STREAMS];
   real         bank     [POLES];
   real         feedback [POLES];
   real         gain     [POLES];
@@ -87,8 +100,8 @@ module javel_noise #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int source = 0; source < SOURCES; source++)
-        state[source] <= start_state(seed, source);
+      for (int stream = 0; stream < STREAMS; stream++)
+        state[stream] <= start_state(seed, stream);
       for (int pole = 0; pole < POLES; pole++) begin
         feedback[pole] <= pole_feedback(pole);
         gain[pole]     <= pole_gain(pole);
@@ -99,12 +112,16 @@ module javel_noise #(
       active    <= white > 0.0 || flicker > 0.0;
       sample    <= 0.0;
     end else begin
-      for (int source = 0; source < SOURCES; source++)
-        state[source] <= state[source] + GAMMA;
+      for (int stream = 0; stream < STREAMS; stream++)
+        state[stream] <= state[stream] + GAMMA;
       if (enable && active) begin
-        automatic real total = white_rms * gaussian(state[POLES]);
+        automatic real total;
+        automatic real normal [2 * STREAMS];
+        for (int stream = 0; stream < STREAMS; stream++)
+          gaussian_pair(state[stream], normal[2 * stream], normal[2 * stream + 1]);
+        total = white_rms * normal[POLES];
         for (int pole = 0; pole < POLES; pole++) begin
-          automatic real next = feedback[pole] * bank[pole] + gain[pole] * gaussian(state[pole]);
+          automatic real next = feedback[pole] * bank[pole] + gain[pole] * normal[pole];
           bank[pole] <= next;
           total      += next;
         end
