@@ -15,6 +15,7 @@ module javel_model #(
   input  logic [3:0]  code,
   input  logic        noise_enable,
   input  logic [63:0] seed,
+  input  logic        held,                         // static bench's selection
 
   // timing
   input  real         period,                       // s
@@ -39,6 +40,10 @@ module javel_model #(
   input  real         noise_flicker,                // V^2
   input  real         ref_white,                    // 1/Hz
   input  real         ref_flicker,
+  input  real         source_white_a   [UNITS],     // A^2/Hz
+  input  real         source_flicker_a [UNITS],     // A^2
+  input  real         source_white_b   [UNITS],     // A^2/Hz
+  input  real         source_flicker_b [UNITS],     // A^2
 
   output real         differential                  // V
 );
@@ -60,8 +65,15 @@ module javel_model #(
   logic [14:0] pipeline [LATENCY_MAX];
   logic [14:0] played;         // units on P in the period that ends at the next edge
   logic [14:0] played_last;    // the same one period earlier
+  logic [14:0] on_p;           // units on P as the array plays them
+  logic [14:0] on_p_last;
 
-  assign played = (latency_clocks == 0) ? sel : pipeline[latency_clocks - 1];
+  // Held, the array keeps the static benches' code 7 (units 0 to 6 on P).
+  localparam logic [14:0] HELD_SELECTION = 15'h007f;
+
+  assign played    = (latency_clocks == 0) ? sel : pipeline[latency_clocks - 1];
+  assign on_p      = held ? HELD_SELECTION : played;
+  assign on_p_last = held ? HELD_SELECTION : played_last;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -105,26 +117,83 @@ module javel_model #(
   );
 
   // ------------------------------------------------------------------------------
+  // Source noise
+  // ------------------------------------------------------------------------------
+  // Each source is active for half of every period, A while the clock is high
+  // and B while it is low, and the period's sample is its mean current over
+  // the whole period. Flicker current hardly moves within a period, so that
+  // mean is half of it and its power takes a quarter. White current averaged
+  // over T / 2 and divided by T has variance S / 4T, half of the S / 2T of a
+  // source on for the whole period, so its density takes a half. Held, every
+  // A source is on for the whole period and every B source is off.
+  localparam real HALF_WHITE   = 0.5;
+  localparam real HALF_FLICKER = 0.25;
+
+  real weight_white_a, weight_flicker_a, weight_white_b, weight_flicker_b;
+  real source_noise_a [UNITS];    // A, mean over the period
+  real source_noise_b [UNITS];
+
+  assign weight_white_a   = held ? 1.0 : HALF_WHITE;
+  assign weight_flicker_a = held ? 1.0 : HALF_FLICKER;
+  assign weight_white_b   = held ? 0.0 : HALF_WHITE;
+  assign weight_flicker_b = held ? 0.0 : HALF_FLICKER;
+
+  function automatic logic [63:0] source_seed(input int source);
+    return seed ^ (64'(source + 1) * 64'hd6e8_feb8_6659_fd93);
+  endfunction
+
+  for (genvar unit = 0; unit < UNITS; unit++) begin : sources
+    javel_noise source_a (
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .enable  (noise_enable),
+      .seed    (source_seed(unit)),
+      .period  (period),
+      .white   (weight_white_a * source_white_a[unit]),
+      .flicker (weight_flicker_a * source_flicker_a[unit]),
+      .sample  (source_noise_a[unit])
+    );
+
+    javel_noise source_b (
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .enable  (noise_enable),
+      .seed    (source_seed(UNITS + unit)),
+      .period  (period),
+      .white   (weight_white_b * source_white_b[unit]),
+      .flicker (weight_flicker_b * source_flicker_b[unit]),
+      .sample  (source_noise_b[unit])
+    );
+  end
+
+  // ------------------------------------------------------------------------------
   // Array currents
   // ------------------------------------------------------------------------------
   // Mean currents over the period: I_k (1 + r) into P with (1 + isi_p_k) when
-  // the unit was on P before, into N with (1 + isi_n_k) when it was on N.
+  // the unit was on P before, into N with (1 + isi_n_k) when it was on N. The
+  // noise of both sources of a unit goes where the unit's data sends it.
   real current_p, current_n;
+  real noise_p, noise_n;
   real settled_n;    // every unit on N for ever, as in reset
 
   always_comb begin
     current_p = 0.0;
     current_n = 0.0;
+    noise_p   = 0.0;
+    noise_n   = 0.0;
     settled_n = 0.0;
     for (int unit = 0; unit < UNITS; unit++) begin
-      if (played[unit])
-        current_p += unit_current[unit] * (1.0 + (played_last[unit] ? isi_p[unit] : 0.0));
-      else
-        current_n += unit_current[unit] * (1.0 + (played_last[unit] ? 0.0 : isi_n[unit]));
+      if (on_p[unit]) begin
+        current_p += unit_current[unit] * (1.0 + (on_p_last[unit] ? isi_p[unit] : 0.0));
+        noise_p   += source_noise_a[unit] + source_noise_b[unit];
+      end else begin
+        current_n += unit_current[unit] * (1.0 + (on_p_last[unit] ? 0.0 : isi_n[unit]));
+        noise_n   += source_noise_a[unit] + source_noise_b[unit];
+      end
       settled_n += unit_current[unit] * (1.0 + isi_n[unit]);
     end
-    current_p *= 1.0 + reference;
-    current_n *= 1.0 + reference;
+    current_p = current_p * (1.0 + reference) + noise_p;
+    current_n = current_n * (1.0 + reference) + noise_n;
   end
 
   // ------------------------------------------------------------------------------

@@ -17,6 +17,7 @@ module javel_model_tb;
   int          edges;
   longint      seed_value;
   logic        tone_mode;
+  logic        held_mode;
   logic        noise_enable;
   logic [63:0] seed;
 
@@ -31,6 +32,10 @@ module javel_model_tb;
   real tia_p        [ORDER + 1];
   real tia_n        [ORDER + 1];
   real noise_white, noise_flicker, ref_white, ref_flicker;
+  real source_white_a   [UNITS];
+  real source_flicker_a [UNITS];
+  real source_white_b   [UNITS];
+  real source_flicker_b [UNITS];
 
   real values [string];
   bit  taken  [string];
@@ -67,6 +72,7 @@ module javel_model_tb;
     .code           (code),
     .noise_enable   (noise_enable),
     .seed           (seed),
+    .held           (held_mode),
     .period         (period),
     .latency_clocks (latency_clocks),
     .delay          (delay),
@@ -83,6 +89,10 @@ module javel_model_tb;
     .noise_flicker  (noise_flicker),
     .ref_white      (ref_white),
     .ref_flicker    (ref_flicker),
+    .source_white_a   (source_white_a),
+    .source_flicker_a (source_flicker_a),
+    .source_white_b   (source_white_b),
+    .source_flicker_b (source_flicker_b),
     .differential   (differential)
   );
 
@@ -194,6 +204,10 @@ module javel_model_tb;
       unit_current[unit] = take($sformatf("unit_current_a_%0d", unit));
       isi_p[unit]        = take($sformatf("unit_isi_p_%0d", unit));
       isi_n[unit]        = take($sformatf("unit_isi_n_%0d", unit));
+      source_white_a[unit]   = take($sformatf("source_white_a_%0d", unit));
+      source_flicker_a[unit] = take($sformatf("source_flicker_a_%0d", unit));
+      source_white_b[unit]   = take($sformatf("source_white_b_%0d", unit));
+      source_flicker_b[unit] = take($sformatf("source_flicker_b_%0d", unit));
     end
     for (int power = 0; power <= ORDER; power++) begin
       tia_p[power] = take($sformatf("tia_p_c%0d", power));
@@ -220,6 +234,10 @@ module javel_model_tb;
         $fatal(1, "javel_model: unit %0d needs a positive current and ISI above -1", unit);
     if (noise_white < 0.0 || noise_flicker < 0.0 || ref_white < 0.0 || ref_flicker < 0.0)
       $fatal(1, "javel_model: noise densities must not be negative");
+    for (int unit = 0; unit < UNITS; unit++)
+      if (source_white_a[unit] < 0.0 || source_flicker_a[unit] < 0.0
+          || source_white_b[unit] < 0.0 || source_flicker_b[unit] < 0.0)
+        $fatal(1, "javel_model: unit %0d has a negative source noise density", unit);
   endtask
 
   // ------------------------------------------------------------------------------
@@ -228,8 +246,8 @@ module javel_model_tb;
   initial begin
     int file;
 
-    if (!$value$plusargs("mode=%s", mode) || !(mode == "ramp" || mode == "tone"))
-      $fatal(1, "javel_model: give +mode=ramp or +mode=tone");
+    if (!$value$plusargs("mode=%s", mode) || !(mode == "ramp" || mode == "tone" || mode == "held"))
+      $fatal(1, "javel_model: give +mode=ramp, +mode=tone or +mode=held");
     if (!$value$plusargs("params=%s", parameter_path))
       $fatal(1, "javel_model: give +params=FILE");
     if (!$value$plusargs("out=%s", output_path))
@@ -237,10 +255,11 @@ module javel_model_tb;
     if (!$value$plusargs("edges=%d", edges) || edges <= 0)
       $fatal(1, "javel_model: give +edges=N with N above 0");
     tone_mode    = (mode == "tone");
-    noise_enable = tone_mode && !$test$plusargs("noiseless");
+    held_mode    = (mode == "held");
+    noise_enable = (tone_mode || held_mode) && !$test$plusargs("noiseless");
     seed_value   = 0;
-    if (tone_mode && !$value$plusargs("seed=%d", seed_value))
-      $fatal(1, "javel_model: tone mode needs +seed=N");
+    if ((tone_mode || held_mode) && !$value$plusargs("seed=%d", seed_value))
+      $fatal(1, "javel_model: tone and held modes need +seed=N");
     seed = 64'(seed_value);
 
     read_parameters(parameter_path);

@@ -9,12 +9,14 @@ import subprocess
 import numpy as np
 import pytest
 
+import inband_noise
 import sndr
 from model_output import read_output
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "javel_model"
 NOMINAL = pathlib.Path(__file__).resolve().parent / "cases" / "model" / "params_nominal.txt"
+HELD = pathlib.Path(__file__).resolve().parent / "cases" / "model" / "params_held.txt"
 
 UNITS = 15
 FULL_SCALE_CURRENT = 200e-6
@@ -36,9 +38,9 @@ def binary():
     return BINARY
 
 
-def nominal():
+def nominal(path=NOMINAL):
     values = {}
-    for line in NOMINAL.read_text().splitlines():
+    for line in path.read_text().splitlines():
         name, value = line.split()
         values[name] = float(value)
     return values
@@ -297,6 +299,57 @@ def test_reference_noise_scales_with_the_output(binary, tmp_path, quiet_tone):
 
 
 # ------------------------------------------------------------------------------
+# Source noise
+# ------------------------------------------------------------------------------
+TIA_GAIN = 0.7 / FULL_SCALE_CURRENT     # V/A of the nominal TIAs
+HELD_RECORDS = 4
+
+
+def inband(volts, records=1):
+    signal = volts[SETTLE:SETTLE + records * SAMPLES].reshape(records, SAMPLES)
+    return inband_noise.inband_power(signal, RATE, 20.0, 20e3)
+
+
+def test_held_sources_give_the_static_noise(binary, tmp_path):
+    # Held, every A source is on all period, units 0 to 6 on P and 7 to 14 on
+    # N, and the B sources are off, so the in-band power is the A densities
+    # through the TIA gain. Half of it is flicker on units 2 (P) and 11 (N).
+    values = nominal(HELD)
+    white = sum(values[f"source_white_a_{unit}"] for unit in range(UNITS))
+    flicker = sum(values[f"source_flicker_a_{unit}"] for unit in range(UNITS))
+    expected = TIA_GAIN ** 2 * (white * BAND_HZ + flicker * math.log(1000))
+    _, codes, volts = run(binary, tmp_path, "held", SETTLE + HELD_RECORDS * SAMPLES, values, seed=3)
+    measured = inband(volts, HELD_RECORDS)
+    assert 10 * math.log10(measured / expected) == pytest.approx(0.0, abs=0.4)
+
+
+def test_held_b_sources_are_silent(binary, tmp_path):
+    values = nominal(HELD)
+    for unit in range(UNITS):
+        values[f"source_white_a_{unit}"] = values[f"source_flicker_a_{unit}"] = 0.0
+    _, _, quiet = run(binary, tmp_path, "held", 4000, nominal(), seed=3, name="quiet")
+    _, _, volts = run(binary, tmp_path, "held", 4000, values, seed=3)
+    assert np.array_equal(volts, quiet)
+
+    # the output holds code 7, one unit more on N than on P
+    assert volts[-1] == pytest.approx(0.7 * values["unit_current_a_0"] / FULL_SCALE_CURRENT, abs=1e-9)
+
+
+def test_white_source_noise_takes_half_a_period(binary, tmp_path, quiet_tone):
+    # Each source plays for half of every period, so its white density
+    # reaches the output at half weight, whatever the data's sign.
+    values = nominal()
+    for unit in range(UNITS):
+        values[f"source_white_a_{unit}"] = 2e-23
+        values[f"source_white_b_{unit}"] = 6e-23
+    expected = TIA_GAIN ** 2 * UNITS * (2e-23 + 6e-23) / 2 * BAND_HZ
+    quantization = noise_power(quiet_tone[2])
+    runs = run_many(binary, tmp_path, values, range(1, 3))
+    measured = np.mean([noise_power(volts) for _, _, volts in runs]) - quantization
+    assert 10 * math.log10(measured / expected) == pytest.approx(0.0, abs=0.3)
+
+
+# ------------------------------------------------------------------------------
 # Parameter file and arguments
 # ------------------------------------------------------------------------------
 def broken(values, case):
@@ -347,6 +400,7 @@ def test_repeated_parameter_stops_the_run(binary, tmp_path):
     ["+mode=ramp", "+edges=20"],
     ["+mode=sweep", "+params={params}", "+edges=20"],
     ["+mode=tone", "+params={params}", "+edges=20"],
+    ["+mode=held", "+params={params}", "+edges=20"],
     ["+mode=ramp", "+params={params}", "+edges=0"],
     ["+mode=ramp", "+params={missing}", "+edges=20"],
 ])
