@@ -43,6 +43,11 @@ TONE_RECORDS = 4
 # the tone in their bins at ss_hot, so one record reads them.
 THD_RECORDS = 1
 
+# The held run keeps the static benches' selection. Its in-band power is read
+# over eight records, which still scatters by about 0.2 dB (one sigma) from
+# seed to seed, mostly from the flicker noise below 160 Hz.
+HELD_RECORDS = 8
+
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.I)
@@ -131,26 +136,32 @@ def need(figures, *names):
 def parameters(folder, header, netlist):
     """Block runs at the corner and sample, and the parameter file from them."""
     blocks = simulate("model_blocks", folder, header, netlist)
-    array_p, array_n, code15 = need(blocks, "array_p_a", "array_n_a", "output_code15_v")
-    code_error = max(need(blocks, "code_error_pct", "code_error_code15_pct"))
+    array_p, array_n, array_p_low, array_n_low, code15 = need(
+        blocks, "array_p_a", "array_n_a", "array_p_b", "array_n_b", "output_code15_v")
+    code_error = max(need(blocks, "code_error_pct", "code_error_low_pct", "code_error_code15_pct"))
     simulate("model_charges", folder, header, netlist)
-    fits = script(folder, ["model_params.py", "--blocks", ".", "--charges", "charges.dat",
+    fits = script(folder, ["model_params.py", "--blocks", ".", "--charges", "charges_sequence.dat",
+                           "--swapped", "charges_swapped.dat",
                            "--array-p", repr(array_p), "--array-n", repr(array_n),
+                           "--array-p-low", repr(array_p_low), "--array-n-low", repr(array_n_low),
                            "--code15-output", repr(code15), "--period", repr(PERIOD),
                            "--first", repr(CHARGES_FIRST), "--out", "params.txt"])
     fits["blocks_code_error_pct"] = code_error
     return fits
 
 
-def run_model(folder, mode, edges, seed, noise=True):
+def run_model(folder, mode, edges, seed, noise=True, name="model"):
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is missing; run make model")
     arguments = [str(MODEL), "+params=params.txt", f"+mode={mode}", f"+edges={edges}",
-                 f"+seed={seed}", "+out=model.dat"] + ([] if noise else ["+noiseless"])
-    with open(folder / "model.log", "w") as log:
+                 f"+seed={seed}", f"+out={name}.dat"] + ([] if noise else ["+noiseless"])
+    before = cpu_seconds()
+    with open(folder / f"{name}.log", "w") as log:
         status = subprocess.run(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    with open(folder / "cpu.txt", "a") as record:
+        record.write(f"{name} {cpu_seconds() - before:.1f}\n")
     if status:
-        raise BenchError(f"the model stopped with exit {status}; see model.log")
+        raise BenchError(f"the model stopped with exit {status}; see {name}.log")
 
 
 def sndr(folder, header, netlist, seed):
@@ -184,7 +195,14 @@ def ramp(folder, header, netlist, seed):
                                    "--first-edge-time", repr(RAMP_EDGE_ZERO),
                                    "--from-edge", str(RAMP_FIRST_EDGE), "--to-edge", str(last),
                                    "--hold", str(RAMP_HOLD)]))
-    need(figures, "span_error_pct", "agree_pct", "agree_first_pct", "agree_settled_pct")
+
+    # held selection against the static .noise of the same block run
+    run_model(folder, "held", TONE_SETTLE + HELD_RECORDS * TONE_SAMPLES, seed, name="held")
+    figures.update(script(folder, ["inband_noise.py", "held.dat", "--settle", str(TONE_SETTLE),
+                                   "--samples", str(TONE_SAMPLES), "--records", str(HELD_RECORDS),
+                                   "--static-uv", repr(need(figures, "noise_code7_uv")[0])]))
+    need(figures, "span_error_pct", "agree_pct", "agree_first_pct", "agree_settled_pct",
+         "noise_held_uv", "noise_held_error_db")
     return figures
 
 

@@ -18,6 +18,10 @@ BAND = (20.0, 20e3)
 TIA_ORDER = 5
 
 REFERENCE = "xdac.xref."
+ARRAY = "xdac.xarray."
+
+# units 0 to static_code - 1 steer into P at the static code 7
+STATIC_ON_P = range(0, 7)
 
 # model_blocks.spice steps each input by one unit at 100 ns. The output
 # before the step and the final one are means over STEP_BASE, and the last
@@ -38,9 +42,11 @@ def inverted(pattern):
     return pattern.translate(str.maketrans("01", "10"))
 
 
-# Units 0 to 6 play the complement of the isi sequence, so their P path sees
-# the N patterns of the sequence, inverted, and their N path the P patterns.
+# In the first charge run units 0 to 6 play the complement of the isi
+# sequence, and in the swapped run units 7 to 14 do. The complement's P path
+# sees the N patterns of the sequence, inverted, and its N path the P patterns.
 COMPLEMENT_UNITS = range(0, 7)
+SWAPPED_COMPLEMENT_UNITS = range(7, 15)
 COMPLEMENT_FRAMES = {other_path(name): (offset, inverted(pattern))
                      for name, (offset, pattern) in isi_charge.FRAMES.items()}
 COMPLEMENT_PERIODS = {other_path(name): period for name, period in isi_charge.PERIODS.items()}
@@ -140,11 +146,10 @@ def step_poles(residuals, edges, period):
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
-def read_noise(path):
-    """White and flicker output power over the band, V^2, for the whole channel
-    and for the reference alone, from ngspice's 'print all' of the integrated plot."""
-    power = {"white": 0.0, "flicker": 0.0, "reference_white": 0.0, "reference_flicker": 0.0}
-    total = None
+def device_noise(path):
+    """Each device's white and flicker output power over the band, V^2, and the
+    total, from ngspice's 'print all' of the integrated plot."""
+    devices, total = {}, None
     try:
         for name, value in noise_split.vectors(path):
             if name == "onoise_total":
@@ -154,17 +159,56 @@ def read_noise(path):
             if not part:
                 continue
             kind = "flicker" if part[2] == "1overf" else "white"
-            power[kind] += value ** 2
-            if part[1].startswith(REFERENCE):
-                power["reference_" + kind] += value ** 2
+            devices.setdefault(part[1], {"white": 0.0, "flicker": 0.0})[kind] += value ** 2
     except noise_split.NoiseError as error:
         raise TableError(str(error)) from None
-    if total is None or power["white"] == 0:
+    if total is None or not any(parts["white"] for parts in devices.values()):
         raise TableError(f"{path}: no onoise_total or no device parts")
-    summed = math.sqrt(power["white"] + power["flicker"])
+    summed = math.sqrt(sum(parts["white"] + parts["flicker"] for parts in devices.values()))
     if abs(summed / total - 1) > 0.01:
         raise TableError(f"{path}: the parts add to {summed:.4g} V, the total is {total:.4g} V")
+    return devices, total
+
+
+def read_noise(path):
+    """White and flicker output power over the band, V^2, for the whole channel
+    and for the reference alone."""
+    devices, _ = device_noise(path)
+    power = {"white": 0.0, "flicker": 0.0, "reference_white": 0.0, "reference_flicker": 0.0}
+    for device, parts in devices.items():
+        for kind in ("white", "flicker"):
+            power[kind] += parts[kind]
+            if device.startswith(REFERENCE):
+                power["reference_" + kind] += parts[kind]
     return power
+
+
+def source_devices(unit, source):
+    """The source, its cascode and the switch that conducts at static code 7,
+    and the other steering switch."""
+    path, other = ("p", "n") if unit in STATIC_ON_P else ("n", "p")
+    stack = [f"{ARRAY}xxms{source}{unit}", f"{ARRAY}xxmc{source}{unit}", f"{ARRAY}xxs{path}{source}{unit}"]
+    return stack, f"{ARRAY}xxs{other}{source}{unit}"
+
+
+def source_noise(devices, unit, source):
+    """White and flicker output power of one source's stack, V^2. The switch
+    that should conduct must carry more noise than the one on the other path,
+    or the drivers are not in the code 7 state."""
+    stack, idle = source_devices(unit, source)
+    missing = [name for name in stack + [idle] if name not in devices]
+    if missing:
+        raise TableError(f"no noise parts of {' '.join(missing)}")
+    if sum(devices[idle].values()) >= sum(devices[stack[2]].values()):
+        raise TableError(f"{idle} carries more noise than {stack[2]}; the drivers are not at code 7")
+    return (sum(devices[name]["white"] for name in stack),
+            sum(devices[name]["flicker"] for name in stack))
+
+
+def small_signal_gain(coefficients, current):
+    """Output volts per ampere of a TIA polynomial at an input current."""
+    slope = np.polynomial.polynomial.polyder(np.asarray(coefficients, dtype=float))
+    return abs(float(np.polynomial.polynomial.polyval(current / FULL_SCALE_A, slope))) / FULL_SCALE_A
 
 
 def densities(white_power, flicker_power):
@@ -189,9 +233,9 @@ def centroid_delay(time, current, edge, period):
     return moment / weight - (edge + period / 2)
 
 
-def unit_parameters(time, currents, unit, first, period):
+def unit_parameters(time, currents, unit, first, period, complement_units=COMPLEMENT_UNITS):
     """Current, signed ISI on P and N (fractions) and delay of one unit."""
-    if unit in COMPLEMENT_UNITS:
+    if unit in complement_units:
         frames, periods = COMPLEMENT_FRAMES, COMPLEMENT_PERIODS
     else:
         frames, periods = isi_charge.FRAMES, isi_charge.PERIODS
@@ -213,25 +257,40 @@ def unit_parameters(time, currents, unit, first, period):
     }
 
 
-def read_charges(path, first, period):
+def read_charges(path, first, period, complement_units=COMPLEMENT_UNITS):
     names = ["time"] + [f"i_{path}{unit}" for unit in range(UNITS) for path in ("pa", "pb", "na", "nb")]
     columns = dict(zip(names, read_table(path, names)))
     units = []
     for unit in range(UNITS):
         currents = {f"i_{path}": columns[f"i_{path}{unit}"] for path in ("pa", "pb", "na", "nb")}
-        units.append(unit_parameters(columns["time"], currents, unit, first, period))
+        units.append(unit_parameters(columns["time"], currents, unit, first, period, complement_units))
     return units
+
+
+def isi_worst(units):
+    return max(max(abs(unit["isi_p"]), abs(unit["isi_n"])) for unit in units)
+
+
+def averaged_units(sequence_path, swapped_path, first, period):
+    """Each unit's parameters as the mean of the run with units 7 to 14 on the
+    sequence and the run with units 0 to 6 on it, and the worst ISI of each."""
+    runs = [read_charges(sequence_path, first, period, COMPLEMENT_UNITS),
+            read_charges(swapped_path, first, period, SWAPPED_COMPLEMENT_UNITS)]
+    units = [{name: (one[name] + other[name]) / 2 for name in one} for one, other in zip(*runs)]
+    return units, [isi_worst(run) for run in runs]
 
 
 # ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
-def parameters(blocks, charges, array_p, array_n, code15_output, period, first, latency):
-    """Every model parameter, and figures that show the quality of each fit."""
+def parameters(blocks, charges, swapped, currents, code15_output, period, first, latency):
+    """Every model parameter, and figures that show the quality of each fit.
+    currents holds the array current into P and N at code 7 with the clock
+    high (p_high, n_high) and low (p_low, n_low)."""
     values = {"period_s": period, "latency_clocks": latency}
     figures = {}
 
-    units = read_charges(charges, first, period)
+    units, run_worst = averaged_units(charges, swapped, first, period)
     switch_delay = float(np.mean([unit["delay"] for unit in units]))
     for unit, found in enumerate(units):
         values[f"unit_current_a_{unit}"] = found["current"]
@@ -239,7 +298,9 @@ def parameters(blocks, charges, array_p, array_n, code15_output, period, first, 
         values[f"unit_isi_n_{unit}"] = found["isi_n"]
     mean = np.mean([unit["current"] for unit in units])
     figures["unit_spread_pct"] = 100 * float(np.std([unit["current"] for unit in units]) / mean)
-    figures["unit_isi_worst_pct"] = 100 * max(max(abs(unit["isi_p"]), abs(unit["isi_n"])) for unit in units)
+    figures["unit_isi_worst_pct"] = 100 * isi_worst(units)
+    figures["unit_isi_worst_sequence_pct"] = 100 * run_worst[0]
+    figures["unit_isi_worst_swapped_pct"] = 100 * run_worst[1]
 
     # The step of the current arrives one switch delay after the edge, so the
     # step response is read that much before each edge.
@@ -248,9 +309,12 @@ def parameters(blocks, charges, array_p, array_n, code15_output, period, first, 
     residuals = [step_residual(step["time"], step[side], STEP_TIME, STEP_TIME + edges - switch_delay)
                  for side in "pn"]
     poles, delay, misses = step_poles(residuals, edges, period)
-    for side, array_current, (tau, tau2), miss in zip("pn", (array_p, array_n), poles, misses):
+    transfers = {}
+    for side, (tau, tau2), miss in zip("pn", poles, misses):
         test_current, output = read_table(f"{blocks}/tia_{side}.dat", ["i-sweep", f"v(out{side})"])
-        coefficients, residual = tia_polynomial(test_current, output, array_current, array_p + array_n)
+        coefficients, residual = tia_polynomial(test_current, output, currents[f"{side}_high"],
+                                                currents["p_high"] + currents["n_high"])
+        transfers[side] = coefficients
         for index, coefficient in enumerate(coefficients):
             values[f"tia_{side}_c{index}"] = float(coefficient)
         figures[f"tia_{side}_fit_uv"] = 1e6 * residual
@@ -266,30 +330,67 @@ def parameters(blocks, charges, array_p, array_n, code15_output, period, first, 
     figures["switch_delay_ns"] = 1e9 * switch_delay
     figures["delay_ns"] = 1e9 * delay
 
+    values.update(noise_parameters(blocks, currents, transfers, code15_output, figures))
+    return values, figures
+
+
+def noise_parameters(blocks, currents, transfers, code15_output, figures):
+    """Densities of the output noise generator, of the reference and of every
+    source. A sources come from code 7 with the clock high and B sources from
+    code 7 with the clock low. Each source's output power becomes a current
+    through the small-signal gain of the TIA that it fed, at that TIA's input
+    current in the same run."""
+    values = {}
     middle = read_noise(f"{blocks}/noise_code7.txt")
+    high, high_total = device_noise(f"{blocks}/noise_code7.txt")
+    low, _ = device_noise(f"{blocks}/noise_code7_low.txt")
     full = read_noise(f"{blocks}/noise_code15.txt")
     if not abs(code15_output) > 0.1:
         raise TableError(f"the code 15 output is {code15_output} V")
-    # The reference's share at mid-scale is left out of the output noise,
-    # because the model multiplies the array current by it.
-    white, flicker = densities(middle["white"] - middle["reference_white"],
-                               middle["flicker"] - middle["reference_flicker"])
+
+    sources = {"a": {"white": 0.0, "flicker": 0.0}, "b": {"white": 0.0, "flicker": 0.0}}
+    for source, devices, phase in (("a", high, "high"), ("b", low, "low")):
+        for unit in range(UNITS):
+            side = "p" if unit in STATIC_ON_P else "n"
+            gain = small_signal_gain(transfers[side], currents[f"{side}_{phase}"])
+            white_power, flicker_power = source_noise(devices, unit, source)
+            white, flicker = densities(white_power, flicker_power)
+            values[f"source_white_{source}_{unit}"] = white / gain ** 2
+            values[f"source_flicker_{source}_{unit}"] = flicker / gain ** 2
+            sources[source]["white"] += white_power
+            sources[source]["flicker"] += flicker_power
+
+    # The output generator keeps every other device. The reference's share at
+    # mid-scale is left out too, because the model multiplies the array
+    # current by it.
+    rest = {kind: middle[kind] - middle["reference_" + kind] - sources["a"][kind] for kind in ("white", "flicker")}
+    if min(rest.values()) < -1e-9 * high_total ** 2:
+        raise TableError("the A sources carry more noise than the channel less the reference")
+    white, flicker = densities(max(rest["white"], 0.0), max(rest["flicker"], 0.0))
     values["noise_white_v2_per_hz"] = white
     values["noise_flicker_v2"] = flicker
     reference_white, reference_flicker = densities(full["reference_white"], full["reference_flicker"])
     values["ref_white_per_hz"] = reference_white / code15_output ** 2
     values["ref_flicker"] = reference_flicker / code15_output ** 2
-    figures["noise_code7_uv"] = 1e6 * math.sqrt(middle["white"] + middle["flicker"])
+
+    figures["noise_code7_uv"] = 1e6 * high_total
+    figures["noise_sources_a_uv"] = 1e6 * math.sqrt(sources["a"]["white"] + sources["a"]["flicker"])
+    figures["noise_sources_b_uv"] = 1e6 * math.sqrt(sources["b"]["white"] + sources["b"]["flicker"])
+    figures["noise_rest_uv"] = 1e6 * math.sqrt(max(rest["white"], 0.0) + max(rest["flicker"], 0.0))
+    figures["reference_code7_uv"] = 1e6 * math.sqrt(middle["reference_white"] + middle["reference_flicker"])
     figures["reference_code15_uv"] = 1e6 * math.sqrt(full["reference_white"] + full["reference_flicker"])
-    return values, figures
+    return values
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--blocks", required=True, help="folder of the model_blocks run")
-    parser.add_argument("--charges", required=True, help="charges.dat of the model_charges run")
-    parser.add_argument("--array-p", type=float, required=True, help="P array current at code 7, A")
-    parser.add_argument("--array-n", type=float, required=True, help="N array current at code 7, A")
+    parser.add_argument("--charges", required=True, help="model_charges record with units 7 to 14 on the sequence")
+    parser.add_argument("--swapped", required=True, help="model_charges record with units 0 to 6 on the sequence")
+    parser.add_argument("--array-p", type=float, required=True, help="P array current at code 7, clock high, A")
+    parser.add_argument("--array-n", type=float, required=True, help="N array current at code 7, clock high, A")
+    parser.add_argument("--array-p-low", type=float, required=True, help="P array current at code 7, clock low, A")
+    parser.add_argument("--array-n-low", type=float, required=True, help="N array current at code 7, clock low, A")
     parser.add_argument("--code15-output", type=float, required=True, help="outp - outn at code 15, V")
     parser.add_argument("--period", type=float, required=True, help="clock period, s")
     parser.add_argument("--first", type=float, required=True, help="rising edge of array period 0 of the charges run, s")
@@ -297,7 +398,9 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="parameter file to write")
     args = parser.parse_args(argv)
     try:
-        values, figures = parameters(args.blocks, args.charges, args.array_p, args.array_n,
+        currents = {"p_high": args.array_p, "n_high": args.array_n,
+                    "p_low": args.array_p_low, "n_low": args.array_n_low}
+        values, figures = parameters(args.blocks, args.charges, args.swapped, currents,
                                      args.code15_output, args.period, args.first, args.latency)
     except TableError as error:
         print(f"model_params: {error}", file=sys.stderr)

@@ -241,3 +241,128 @@ def test_unit_record_too_short():
     with pytest.raises(TableError, match="cover"):
         model_params.unit_parameters(time[keep], {name: trace[keep] for name, trace in traces.items()},
                                      10, FIRST, PERIOD)
+
+
+@pytest.mark.parametrize("unit, sequence", [(3, isi_charge.SEQUENCE), (10, COMPLEMENT)])
+def test_swapped_run_reads_each_group_by_its_own_data(unit, sequence):
+    time, traces = currents(tail=0.001, sequence=sequence)
+    found = model_params.unit_parameters(time, traces, unit, FIRST, PERIOD, model_params.SWAPPED_COMPLEMENT_UNITS)
+    assert found["isi_p"] == pytest.approx(0.001, abs=2e-5)
+    assert found["isi_n"] == pytest.approx(0.001, abs=2e-5)
+
+
+def test_runs_are_averaged_unit_by_unit(monkeypatch):
+    # Unequal figures in the two runs, in both orders over the units, so the
+    # mean of each is unlike either run and the worst of each run is its own.
+    def fake(path, first, period, complement_units):
+        groups = {"sequence.dat": model_params.COMPLEMENT_UNITS, "swapped.dat": model_params.SWAPPED_COMPLEMENT_UNITS}
+        assert complement_units == groups[path]
+        sign = 1 if path == "sequence.dat" else -1
+        return [{"current": 13e-6 + sign * 1e-9 * unit, "isi_p": sign * 1e-4 * (unit in complement_units),
+                 "isi_n": 3e-5 * sign, "delay": 1e-9 + sign * 2e-10} for unit in range(model_params.UNITS)]
+
+    monkeypatch.setattr(model_params, "read_charges", fake)
+    units, worst = model_params.averaged_units("sequence.dat", "swapped.dat", FIRST, PERIOD)
+    assert [unit["current"] for unit in units] == pytest.approx([13e-6] * 15, abs=1e-15)
+    assert [unit["isi_p"] for unit in units] == pytest.approx([0.5e-4] * 7 + [-0.5e-4] * 8, abs=1e-15)
+    assert [unit["isi_n"] for unit in units] == pytest.approx([0.0] * 15, abs=1e-15)
+    assert [unit["delay"] for unit in units] == pytest.approx([1e-9] * 15, abs=1e-18)
+    assert worst == pytest.approx([1e-4, 1e-4])
+
+
+# ------------------------------------------------------------------------------
+# Source noise
+# ------------------------------------------------------------------------------
+def test_small_signal_gain_of_the_polynomial():
+    # slope -0.7 + 0.2 x at x = 0.5 is -0.6 V per 200 uA
+    assert model_params.small_signal_gain([1.0, -0.7, 0.1], 100e-6) == pytest.approx(3000.0, rel=1e-12)
+    assert model_params.small_signal_gain([1.0, 0.7, -0.1], 100e-6) == pytest.approx(3000.0, rel=1e-12)
+    assert model_params.small_signal_gain([1.0, -0.7, 0.1], 0.0) == pytest.approx(3500.0, rel=1e-12)
+
+
+def stack(unit, source, path, white, flicker):
+    devices = {f"xdac.xarray.xxms{source}{unit}": {"white": white, "flicker": flicker},
+               f"xdac.xarray.xxmc{source}{unit}": {"white": white / 4, "flicker": flicker / 8},
+               f"xdac.xarray.xxs{path}{source}{unit}": {"white": white / 16, "flicker": 0.0}}
+    other = "n" if path == "p" else "p"
+    devices[f"xdac.xarray.xxs{other}{source}{unit}"] = {"white": 1e-9 * white, "flicker": 0.0}
+    devices[f"xdac.xarray.xxsd{source}{unit}"] = {"white": 7.0, "flicker": 7.0}
+    return devices
+
+
+@pytest.mark.parametrize("unit, path", [(3, "p"), (9, "n")])
+def test_source_noise_sums_its_stack(unit, path):
+    devices = stack(unit, "b", path, 16e-12, 8e-12)
+    white, flicker = model_params.source_noise(devices, unit, "b")
+    assert white == pytest.approx((16 + 4 + 1) * 1e-12)
+    assert flicker == pytest.approx((8 + 1) * 1e-12)
+
+
+def test_source_noise_needs_the_code_7_switch():
+    # unit 3 steers into P at code 7; a stack on N means the drivers are wrong
+    with pytest.raises(TableError, match="code 7"):
+        model_params.source_noise(stack(3, "a", "n", 16e-12, 8e-12), 3, "a")
+    devices = stack(3, "a", "p", 16e-12, 8e-12)
+    del devices["xdac.xarray.xxmca3"]
+    with pytest.raises(TableError, match="xxmca3"):
+        model_params.source_noise(devices, 3, "a")
+
+
+def write_noise(path, parts):
+    """An ngspice 'print all' of the integrated plot from {device: (white, flicker)} in V^2."""
+    lines = [f"onoise_total = {math.sqrt(sum(w + f for w, f in parts.values())):.12e}", "inoise_total = 1.0e-04"]
+    for device, (white, flicker) in parts.items():
+        name = f"onoise_total.m.{device}.msky130_fd_pr__pfet_01v8_hvt"
+        lines += [f"{name} = {math.sqrt(white + flicker):.12e}", f"{name}.id = {math.sqrt(white):.12e}",
+                  f"{name}.1overf = {math.sqrt(flicker):.12e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def channel_noise(source, phase_scale):
+    parts = {"xdac.xtiap.xm1": (3e-12, 5e-12), "xdac.xref.xmr0": (1e-12, 2e-12)}
+    for unit in range(15):
+        path = "p" if unit < 7 else "n"
+        for name, part in stack(unit, source, path, 1e-13 * (unit + 1), 2e-13).items():
+            white, flicker = part["white"], part["flicker"]
+            if "xxsd" in name:
+                white = flicker = 1e-20
+            parts[name] = (phase_scale * white, phase_scale * flicker)
+    return parts
+
+
+def test_noise_parameters_split_sources_from_the_rest(tmp_path):
+    high = channel_noise("a", 1.0)
+    low = channel_noise("b", 2.0)
+    write_noise(tmp_path / "noise_code7.txt", high)
+    write_noise(tmp_path / "noise_code7_low.txt", low)
+    write_noise(tmp_path / "noise_code15.txt", {"xdac.xref.xmr0": (4e-12, 9e-12), "xdac.xtiap.xm1": (3e-12, 5e-12)})
+    transfers = {"p": [1.0, -0.7], "n": [1.0, -0.35]}          # 3500 V/A and 1750 V/A
+    currents = {"p_high": 93e-6, "n_high": 107e-6, "p_low": 94e-6, "n_low": 106e-6}
+    figures = {}
+    values = model_params.noise_parameters(str(tmp_path), currents, transfers, -0.7, figures)
+
+    band, decades = 20e3 - 20, math.log(1000)
+    stack_white = (1 + 1 / 4 + 1 / 16) * 1e-13
+    stack_flicker = (1 + 1 / 8) * 2e-13
+    assert values["source_white_a_3"] == pytest.approx(4 * stack_white / band / 3500 ** 2, rel=1e-9)
+    assert values["source_white_a_12"] == pytest.approx(13 * stack_white / band / 1750 ** 2, rel=1e-9)
+    assert values["source_flicker_b_12"] == pytest.approx(2 * stack_flicker / decades / 1750 ** 2, rel=1e-9)
+    assert values["source_white_b_0"] == pytest.approx(2 * stack_white / band / 3500 ** 2, rel=1e-9)
+
+    # the rest keeps the TIA, the idle switches and the dump switches, not the reference
+    sources_white = sum((unit + 1) * stack_white for unit in range(15))
+    rest_white = sum(white for white, _ in high.values()) - 1e-12 - sources_white
+    assert values["noise_white_v2_per_hz"] == pytest.approx(rest_white / band, rel=1e-9)
+    assert 3e-12 < rest_white < 3.1e-12
+    assert values["ref_flicker"] == pytest.approx(9e-12 / decades / 0.49, rel=1e-9)
+    assert figures["noise_sources_b_uv"] == pytest.approx(
+        1e6 * math.sqrt(2 * (sources_white + 15 * stack_flicker)), rel=1e-6)
+
+
+def test_noise_parameters_need_the_clock_low_run(tmp_path):
+    write_noise(tmp_path / "noise_code7.txt", channel_noise("a", 1.0))
+    write_noise(tmp_path / "noise_code15.txt", {"xdac.xref.xmr0": (4e-12, 9e-12)})
+    with pytest.raises(TableError):
+        model_params.noise_parameters(str(tmp_path), {"p_high": 93e-6, "n_high": 107e-6, "p_low": 94e-6,
+                                                      "n_low": 106e-6},
+                                      {"p": [1.0, -0.7], "n": [1.0, -0.7]}, -0.7, {})
