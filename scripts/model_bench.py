@@ -140,8 +140,7 @@ def parameters(folder, header, netlist):
         blocks, "array_p_a", "array_n_a", "array_p_b", "array_n_b", "output_code15_v")
     code_error = max(need(blocks, "code_error_pct", "code_error_low_pct", "code_error_code15_pct"))
     simulate("model_charges", folder, header, netlist)
-    fits = script(folder, ["model_params.py", "--blocks", ".", "--charges", "charges_sequence.dat",
-                           "--swapped", "charges_swapped.dat",
+    fits = script(folder, ["model_params.py", "--blocks", ".", "--charges", "charges.dat",
                            "--array-p", repr(array_p), "--array-n", repr(array_n),
                            "--array-p-low", repr(array_p_low), "--array-n-low", repr(array_n_low),
                            "--code15-output", repr(code15), "--period", repr(PERIOD),

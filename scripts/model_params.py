@@ -42,11 +42,13 @@ def inverted(pattern):
     return pattern.translate(str.maketrans("01", "10"))
 
 
-# In the first charge run units 0 to 6 play the complement of the isi
-# sequence, and in the swapped run units 7 to 14 do. The complement's P path
-# sees the N patterns of the sequence, inverted, and its N path the P patterns.
+# In the first run of the charge record units 0 to 6 play the complement of
+# the isi sequence, and in the swapped run, SWAPPED_RUN periods later, units
+# 7 to 14 do. The complement's P path sees the N patterns of the sequence,
+# inverted, and its N path the P patterns.
 COMPLEMENT_UNITS = range(0, 7)
 SWAPPED_COMPLEMENT_UNITS = range(7, 15)
+SWAPPED_RUN = 40
 COMPLEMENT_FRAMES = {other_path(name): (offset, inverted(pattern))
                      for name, (offset, pattern) in isi_charge.FRAMES.items()}
 COMPLEMENT_PERIODS = {other_path(name): period for name, period in isi_charge.PERIODS.items()}
@@ -257,9 +259,14 @@ def unit_parameters(time, currents, unit, first, period, complement_units=COMPLE
     }
 
 
-def read_charges(path, first, period, complement_units=COMPLEMENT_UNITS):
+def read_charges(path):
     names = ["time"] + [f"i_{path}{unit}" for unit in range(UNITS) for path in ("pa", "pb", "na", "nb")]
-    columns = dict(zip(names, read_table(path, names)))
+    return dict(zip(names, read_table(path, names)))
+
+
+def run_units(columns, first, period, complement_units=COMPLEMENT_UNITS):
+    """Every unit's parameters from one run of the record, whose array period 0
+    starts at first."""
     units = []
     for unit in range(UNITS):
         currents = {f"i_{path}": columns[f"i_{path}{unit}"] for path in ("pa", "pb", "na", "nb")}
@@ -271,11 +278,11 @@ def isi_worst(units):
     return max(max(abs(unit["isi_p"]), abs(unit["isi_n"])) for unit in units)
 
 
-def averaged_units(sequence_path, swapped_path, first, period):
+def averaged_units(columns, first, period):
     """Each unit's parameters as the mean of the run with units 7 to 14 on the
     sequence and the run with units 0 to 6 on it, and the worst ISI of each."""
-    runs = [read_charges(sequence_path, first, period, COMPLEMENT_UNITS),
-            read_charges(swapped_path, first, period, SWAPPED_COMPLEMENT_UNITS)]
+    runs = [run_units(columns, first, period, COMPLEMENT_UNITS),
+            run_units(columns, first + SWAPPED_RUN * period, period, SWAPPED_COMPLEMENT_UNITS)]
     units = [{name: (one[name] + other[name]) / 2 for name in one} for one, other in zip(*runs)]
     return units, [isi_worst(run) for run in runs]
 
@@ -283,14 +290,14 @@ def averaged_units(sequence_path, swapped_path, first, period):
 # ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
-def parameters(blocks, charges, swapped, currents, code15_output, period, first, latency):
+def parameters(blocks, charges, currents, code15_output, period, first, latency):
     """Every model parameter, and figures that show the quality of each fit.
     currents holds the array current into P and N at code 7 with the clock
     high (p_high, n_high) and low (p_low, n_low)."""
     values = {"period_s": period, "latency_clocks": latency}
     figures = {}
 
-    units, run_worst = averaged_units(charges, swapped, first, period)
+    units, run_worst = averaged_units(read_charges(charges), first, period)
     switch_delay = float(np.mean([unit["delay"] for unit in units]))
     for unit, found in enumerate(units):
         values[f"unit_current_a_{unit}"] = found["current"]
@@ -385,8 +392,7 @@ def noise_parameters(blocks, currents, transfers, code15_output, figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--blocks", required=True, help="folder of the model_blocks run")
-    parser.add_argument("--charges", required=True, help="model_charges record with units 7 to 14 on the sequence")
-    parser.add_argument("--swapped", required=True, help="model_charges record with units 0 to 6 on the sequence")
+    parser.add_argument("--charges", required=True, help="charges.dat of the model_charges run")
     parser.add_argument("--array-p", type=float, required=True, help="P array current at code 7, clock high, A")
     parser.add_argument("--array-n", type=float, required=True, help="N array current at code 7, clock high, A")
     parser.add_argument("--array-p-low", type=float, required=True, help="P array current at code 7, clock low, A")
@@ -400,7 +406,7 @@ def main(argv=None):
     try:
         currents = {"p_high": args.array_p, "n_high": args.array_n,
                     "p_low": args.array_p_low, "n_low": args.array_n_low}
-        values, figures = parameters(args.blocks, args.charges, args.swapped, currents,
+        values, figures = parameters(args.blocks, args.charges, currents,
                                      args.code15_output, args.period, args.first, args.latency)
     except TableError as error:
         print(f"model_params: {error}", file=sys.stderr)

@@ -245,8 +245,11 @@ def test_unit_record_too_short():
 
 @pytest.mark.parametrize("unit, sequence", [(3, isi_charge.SEQUENCE), (10, COMPLEMENT)])
 def test_swapped_run_reads_each_group_by_its_own_data(unit, sequence):
+    # the same patterns 40 periods later, as in the second run of the record
     time, traces = currents(tail=0.001, sequence=sequence)
-    found = model_params.unit_parameters(time, traces, unit, FIRST, PERIOD, model_params.SWAPPED_COMPLEMENT_UNITS)
+    later = time + 40 * PERIOD
+    found = model_params.unit_parameters(later, traces, unit, FIRST + 40 * PERIOD, PERIOD,
+                                         model_params.SWAPPED_COMPLEMENT_UNITS)
     assert found["isi_p"] == pytest.approx(0.001, abs=2e-5)
     assert found["isi_n"] == pytest.approx(0.001, abs=2e-5)
 
@@ -254,15 +257,17 @@ def test_swapped_run_reads_each_group_by_its_own_data(unit, sequence):
 def test_runs_are_averaged_unit_by_unit(monkeypatch):
     # Unequal figures in the two runs, in both orders over the units, so the
     # mean of each is unlike either run and the worst of each run is its own.
-    def fake(path, first, period, complement_units):
-        groups = {"sequence.dat": model_params.COMPLEMENT_UNITS, "swapped.dat": model_params.SWAPPED_COMPLEMENT_UNITS}
-        assert complement_units == groups[path]
-        sign = 1 if path == "sequence.dat" else -1
+    def fake(columns, first, period, complement_units):
+        # the swapped run starts 40 periods into the record
+        swapped = abs(first - (FIRST + 40 * PERIOD)) < 1e-3 * PERIOD
+        assert swapped or abs(first - FIRST) < 1e-3 * PERIOD
+        assert complement_units == (model_params.SWAPPED_COMPLEMENT_UNITS if swapped else model_params.COMPLEMENT_UNITS)
+        sign = -1 if swapped else 1
         return [{"current": 13e-6 + sign * 1e-9 * unit, "isi_p": sign * 1e-4 * (unit in complement_units),
                  "isi_n": 3e-5 * sign, "delay": 1e-9 + sign * 2e-10} for unit in range(model_params.UNITS)]
 
-    monkeypatch.setattr(model_params, "read_charges", fake)
-    units, worst = model_params.averaged_units("sequence.dat", "swapped.dat", FIRST, PERIOD)
+    monkeypatch.setattr(model_params, "run_units", fake)
+    units, worst = model_params.averaged_units({}, FIRST, PERIOD)
     assert [unit["current"] for unit in units] == pytest.approx([13e-6] * 15, abs=1e-15)
     assert [unit["isi_p"] for unit in units] == pytest.approx([0.5e-4] * 7 + [-0.5e-4] * 8, abs=1e-15)
     assert [unit["isi_n"] for unit in units] == pytest.approx([0.0] * 15, abs=1e-15)
