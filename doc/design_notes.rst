@@ -2148,30 +2148,39 @@ now read right after the code 7 operating point and kept in a variable.
 The second run of model_charges.spice (units 0 to 6 on the sequence) wrote
 every switch current as one constant, and the model read 100% of ISI on it.
 The reset between the runs drops the saves of the switch currents, so the
-let lines after the second run read each device's last value. The saves are
-now given again after the reset.
+let lines after the second run read each device's last value. The saves
+were given again after the reset, and later both runs became one transient
+with no reset between them (10.15).
 
 10.13 Unit ISI split follows the unit, not its data
 ---------------------------------------------------
 
 In the charge run units 0 to 6 play the complement of the isi sequence and
 units 7 to 14 the sequence itself, and the two groups read ISI of opposite
-signs although their circuits are the same. model_charges.spice now runs a
-second time with the groups swapped, and each unit's current, ISI on P and N
-and delay are the means of the two runs. The split did not follow the data.
-At ss_hot (thd bench, signoff sim) units 0 to 6 read isi_p of -4.2e-5 to
--5.9e-5 with the complement and -5.3e-5 to -7.0e-5 with the sequence, and
-units 7 to 14 read +5.0e-5 to +7.1e-5 with the sequence and +5.2e-5 to
-+7.4e-5 with the complement. Within each
-group the figures alternate in pairs as the extracted source-node
-capacitance does (13.0 fF and 16.4 fF), and units 0 to 6 carry 0.086% more
-current than units 7 to 14 in both runs. The mean moves each unit's ISI by
-at most 0.6e-5, and the worst unit ISI reads 0.0099% with the sequence on
-units 7 to 14, 0.0093% with it on units 0 to 6 and 0.0096% as the mean. The
-model's THD at ss_hot moved from -113.2 dB (one charge run) to -111.2 dB (the
-mean of two), both within the -103 dB row. The cause of the split by unit
-index was not found within this work. The two runs stay, because they remove
-whatever share of the ISI the stimulus does set.
+signs although their circuits are the same. model_charges.spice now plays the
+sequence a second time with the groups swapped, and each unit's current, ISI
+on P and N and delay are the means of the two runs. The split did not follow
+the data. In two separate runs at ss_hot (thd bench, signoff sim) units 0 to 6
+read isi_p of -4.2e-5 to -5.9e-5 with the complement and -5.3e-5 to -7.0e-5
+with the sequence, and units 7 to 14 read +5.0e-5 to +7.1e-5 with the sequence
+and +5.2e-5 to +7.4e-5 with the complement. Within each group the figures
+alternate in pairs as the extracted source-node capacitance does (13.0 fF and
+16.4 fF), and units 0 to 6 carry 0.086% more current than units 7 to 14 in
+both runs. The mean moves each unit's ISI by at most 0.6e-5, and the worst
+unit ISI reads 0.0099% with the sequence on units 7 to 14, 0.0093% with it on
+units 0 to 6 and 0.0096% as the mean.
+
+That difference between the runs is as small as the transient can resolve.
+With both runs in one transient (10.15) the first run's frame charges differ
+from those of its own transient by up to 1.3e-5 of their value, from the time
+steps alone, and its ISI figures by up to 0.7e-5. A unit's ISI is
+therefore known to about 1e-5, while the split between the groups is 5e-5 to
+1e-4. The model's THD at ss_hot reads -113.2 dB with one charge run, -111.2 dB
+with the mean of two separate runs and -110.4 dB with the mean of the two runs
+in one transient, all within the -103 dB row, and the TIA pull-up fault (10.9)
+reads -92.5 dB on a patched copy with the same decks. The cause of the split
+by unit index was not found within this work. The swapped run stays, because
+it removes whatever share of the ISI the stimulus does set.
 
 10.14 Array flicker noise counted as always on
 ----------------------------------------------
@@ -2183,10 +2192,10 @@ unit's data. Each of the 30 sources now has its own generator, weighted for
 its half period and steered by its data (*Javel channel model*, section 1),
 and the output generator keeps the rest of the channel. The B sources take
 their densities from a clock-low .noise in the same block run. At ss_hot,
-mismatch sample 1, the sndr bench reads 93.01 dB (92.36 dB with the same
+mismatch sample 1, the sndr bench reads 93.00 dB (92.35 dB with the same
 block runs and the A sources back in the output generator at full weight),
-and the array's sources give 5.79 uV2 of the band's 61.4 uV2 against 17.2 uV2
-of static .noise.
+and the array's sources give 5.79 uV2 of the band's 61.6 uV2 against 17.2 uV2
+of static .noise (*Javel channel model*, section 8).
 
 The held mode gives the model the static selection, and the ramp bench
 compares its in-band noise with the .noise total of the same block run. At
@@ -2195,8 +2204,10 @@ scatters by about 0.2 dB from seed to seed with eight records, because half
 of the in-band flicker power lies below 630 Hz in few independent bins. It
 does not fall with the number of sources, since their sum is again one
 Gaussian process. With the densities of that tt run, seeds 1 and 2 read
--0.19 dB and +0.37 dB, and sixteen records -0.00 dB and +0.24 dB. Every run
-of the bench keeps seed 1, so the figure moves only with the densities.
+-0.19 dB and +0.37 dB, and sixteen records -0.00 dB and +0.24 dB. The ramp
+bench runs without mismatch and keeps seed 1, so the figure moves only with
+the densities. The same seed on the parameter file of the thd run at ss_hot
+reads 5.843 uVrms against 5.990 uVrms, 0.22 dB apart.
 
 To pay for 32 generators, each Box-Muller draw now serves two samples, the
 cosine and the sine. A tone of 320,000 edges takes 5.5 s with every generator
@@ -2205,16 +2216,17 @@ on, against 10.3 s with one sample a draw.
 10.15 Cost of the swapped charge run and the clock-low noise
 ------------------------------------------------------------
 
-Each ramp, sndr and thd run carries its own block runs, so the second charge
-run and the clock-low .noise come eleven times in a CI run, and once more in
-the model's fault. ngspice's own timers on model_blocks.spice at tt gave the
-split of the deck: 25 s to expand the netlist at loading and 12 s at every
-reset, 11 s for each power-up guess, 1 s for an operating point after it,
-7 s for the two TIA sweeps, 19 s for the step transient and about 2 s for
-each .noise. Five points a decade in place of twenty save 0.5 s of each
-.noise and move the integrated totals by less than 1e-6 (5.133067 uV against
-5.133071 uV at tt), so .noise was no lever. The savings are in the resets
-and guesses:
+Each ramp, sndr and thd run carries its own block runs, so the swapped
+charge run and the clock-low .noise come eleven times in a CI run, and once
+more in the model's fault. ngspice's own timers on model_blocks.spice at tt
+gave the split of the deck: 25 s to expand the netlist at loading and 12 s at
+every reset, 11 s for each power-up guess, 1 s for an operating point after
+it, 7 s for the two TIA sweeps, 19 s for the step transient and about 2 s
+for each .noise. In model_charges.spice the 7.1 us transient took three
+quarters of the deck. Five points a decade in place of twenty save 0.5 s of
+each .noise and move the integrated totals by less than 1e-6 (5.133067 uV
+against 5.133071 uV at tt), so .noise was no lever. The savings are in the
+resets and guesses:
 
 - the clock-low operating point alters the clock source in place of
   clock_high, which needs no reset (the latches keep the code 7 state, and
@@ -2222,7 +2234,11 @@ and guesses:
 - the code 15 operating point starts from the code 7 guess (the same
   -0.699695 V at tt and -0.699528 V at ss_hot as from a guess of its own);
 - model_charges.spice loads with the clock held, so its guess needs no reset
-  before it.
+  before it;
+- both runs of the sequence lie in one 13.6 us transient, the swapped run
+  from array period 40, because the first run ends in the state that the
+  second starts in. No reset or operating point comes between them, and the
+  second run needs no lead-in of its own.
 
 The following table gives the CPU seconds of each deck and model run from
 cpu.txt, before from thd runs of the earlier decks and after from the runs
@@ -2239,34 +2255,35 @@ of the figures above, all on this machine while other simulations shared it.
    * - model_blocks
      - tt
      - 82.5
-     - 74.6 (ramp)
+     - 76.4 (ramp)
    * - model_blocks
      - ss_hot
      - 82.8
-     - 73.2 (thd), 67.9 and 82.5 (sndr)
+     - 71.2 (thd), 65.1 and 71.9 (sndr)
    * - model_charges
      - tt
      - 207.3
-     - 421.9 (ramp)
+     - 370.3 (ramp)
    * - model_charges
      - ss_hot
      - 226.5
-     - 382.7 (thd), 386.0 and 403.5 (sndr)
+     - 394.4 (thd), 346.6 and 376.3 (sndr)
    * - Model, tone of four records
      - ss_hot
      - about 1
-     - 23.4 and 21.5 (sndr)
+     - 19.9 and 20.3 (sndr)
    * - Model, held run of eight records
      - tt
      - none
-     - 25.8 (ramp)
+     - 25.4 (ramp)
 
-The second charge run nearly doubles model_charges, because its 7.1 us
-transient is three quarters of the deck. Scaled to the 127 s to 138 s that
-model_charges took in the whole CI run of ee3bfb3, the change adds about
-110 s to each of twelve block runs, less about 8 s for model_blocks, plus
-about 4 minutes of model runs (six tones and four held runs): some 25
-CPU-minutes in all, which takes the 132 to 146 CPU-minutes of the last whole
-runs to about 157 to 171, against the limit of 170. That leaves no room for
-the benches of power-down and of the reference, so CI needs a further saving
-before they land.
+With the two runs as separate transients model_charges took 421.9 s at tt
+and 382.7 s to 403.5 s at ss_hot on the same machine, so the single
+transient's saving is hidden in the spread between runs. Scaled to the 127 s
+to 138 s that model_charges took in the whole CI run of ee3bfb3, the change
+adds about 100 s to each of twelve block runs, less about 8 s for
+model_blocks, plus about 4 minutes of model runs (six tones and four held
+runs): some 22 CPU-minutes in all, which takes the 132 to 146 CPU-minutes of
+the last whole runs to about 154 to 168, against the limit of 170. That
+leaves no room for the benches of power-down and of the reference, so CI
+needs a further saving before they land.

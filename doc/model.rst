@@ -176,7 +176,7 @@ one that the source presents after it. The following table lists the modes.
 ``make model`` builds build/model/javel_model with Verilator. It runs 320,000
 edges of the tone with all 32 generators on in about 5.5 s (about 1.0 s with
 the two generators of the earlier model), and a held run of eight records in
-about 28 s. The commands are::
+about 26 s. The commands are::
 
     build/model/javel_model +mode=ramp +params=PARAMS +out=ramp.txt +edges=140
     build/model/javel_model +mode=tone +params=PARAMS +out=tone.txt +edges=320000 +seed=1
@@ -354,10 +354,11 @@ and 0.043% on settled edges.
 The following table splits the in-band noise and distortion of the sndr
 bench's tone at ss_hot, mismatch sample 1 (``signoff sim signoff/javel.toml
 sndr --corner ss_hot --samples 2``, schematic reference, drivers and TIAs with
-the extracted array). Each part is the model run again on the same parameter
-file and seed with only that part's generators on, less the run without noise.
-The last row puts the A sources' static parts back into the output generator
-at full weight, as the earlier model did.
+the extracted array, figures from the model). Each noise part is the model
+run again on the same parameter file and seed with only that part's
+generators on, less the run without noise. The last row puts the A sources'
+static parts back into the output generator at full weight, as the earlier
+model did.
 
 .. list-table::
    :header-rows: 1
@@ -365,25 +366,25 @@ at full weight, as the earlier model did.
 
    * - Part
      - Power (uV2)
-     - SNDR alone (dB)
-   * - Quantisation and distortion (no noise)
-     - 1.05
-     - 110.69
+     - SNDR (dB)
+   * - Quantisation and distortion, run without noise
+     - 1.22
+     - 110.02
    * - Array sources, each through its half period and data sign
      - 5.79
-     - 102.54
+     - 102.43
    * - Output generator (TIAs, dump, dummies, idle switches)
-     - 17.01
-     - 98.32
+     - 17.02
+     - 98.28
    * - Reference and bias, r[n] times the output
-     - 37.63
-     - 95.02
+     - 37.65
+     - 95.00
    * - Whole model
-     - 61.40
-     - 93.01
+     - 61.60
+     - 93.00
    * - Whole model, A sources at full weight in the output generator
-     - 71.31
-     - 92.36
+     - 71.50
+     - 92.35
 
 The array's sources give 5.79 uV2 against 17.2 uV2 of static .noise for the A
 sources alone (4.15 uVrms), because the pointer's rotation moves most of their
