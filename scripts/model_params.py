@@ -367,6 +367,12 @@ def noise_parameters(blocks, currents, transfers, code15_output, figures):
             sources[source]["white"] += white_power
             sources[source]["flicker"] += flicker_power
 
+    # A and B are the same devices, so a B total far from the A total means
+    # that the clock-low run did not steer the B sources.
+    totals = {source: parts["white"] + parts["flicker"] for source, parts in sources.items()}
+    if not 0.5 < totals["b"] / totals["a"] < 2:
+        raise TableError(f"the B sources carry {totals['b']:.3g} V^2 and the A sources {totals['a']:.3g} V^2")
+
     # The output generator keeps every other device. The reference's share at
     # mid-scale is left out too, because the model multiplies the array
     # current by it.

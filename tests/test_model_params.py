@@ -337,7 +337,7 @@ def channel_noise(source, phase_scale):
 
 def test_noise_parameters_split_sources_from_the_rest(tmp_path):
     high = channel_noise("a", 1.0)
-    low = channel_noise("b", 2.0)
+    low = channel_noise("b", 1.5)
     write_noise(tmp_path / "noise_code7.txt", high)
     write_noise(tmp_path / "noise_code7_low.txt", low)
     write_noise(tmp_path / "noise_code15.txt", {"xdac.xref.xmr0": (4e-12, 9e-12), "xdac.xtiap.xm1": (3e-12, 5e-12)})
@@ -351,8 +351,8 @@ def test_noise_parameters_split_sources_from_the_rest(tmp_path):
     stack_flicker = (1 + 1 / 8) * 2e-13
     assert values["source_white_a_3"] == pytest.approx(4 * stack_white / band / 3500 ** 2, rel=1e-9)
     assert values["source_white_a_12"] == pytest.approx(13 * stack_white / band / 1750 ** 2, rel=1e-9)
-    assert values["source_flicker_b_12"] == pytest.approx(2 * stack_flicker / decades / 1750 ** 2, rel=1e-9)
-    assert values["source_white_b_0"] == pytest.approx(2 * stack_white / band / 3500 ** 2, rel=1e-9)
+    assert values["source_flicker_b_12"] == pytest.approx(1.5 * stack_flicker / decades / 1750 ** 2, rel=1e-9)
+    assert values["source_white_b_0"] == pytest.approx(1.5 * stack_white / band / 3500 ** 2, rel=1e-9)
 
     # the rest keeps the TIA, the idle switches and the dump switches, not the reference
     sources_white = sum((unit + 1) * stack_white for unit in range(15))
@@ -361,13 +361,24 @@ def test_noise_parameters_split_sources_from_the_rest(tmp_path):
     assert 3e-12 < rest_white < 3.1e-12
     assert values["ref_flicker"] == pytest.approx(9e-12 / decades / 0.49, rel=1e-9)
     assert figures["noise_sources_b_uv"] == pytest.approx(
-        1e6 * math.sqrt(2 * (sources_white + 15 * stack_flicker)), rel=1e-6)
+        1e6 * math.sqrt(1.5 * (sources_white + 15 * stack_flicker)), rel=1e-6)
 
 
 def test_noise_parameters_need_the_clock_low_run(tmp_path):
     write_noise(tmp_path / "noise_code7.txt", channel_noise("a", 1.0))
     write_noise(tmp_path / "noise_code15.txt", {"xdac.xref.xmr0": (4e-12, 9e-12)})
     with pytest.raises(TableError):
+        model_params.noise_parameters(str(tmp_path), {"p_high": 93e-6, "n_high": 107e-6, "p_low": 94e-6,
+                                                      "n_low": 106e-6},
+                                      {"p": [1.0, -0.7], "n": [1.0, -0.7]}, -0.7, {})
+
+
+def test_noise_parameters_need_the_b_sources_steering(tmp_path):
+    # a clock-low run whose B sources stayed dumped leaves their stacks silent
+    write_noise(tmp_path / "noise_code7.txt", channel_noise("a", 1.0))
+    write_noise(tmp_path / "noise_code7_low.txt", channel_noise("b", 0.01))
+    write_noise(tmp_path / "noise_code15.txt", {"xdac.xref.xmr0": (4e-12, 9e-12)})
+    with pytest.raises(TableError, match="B sources"):
         model_params.noise_parameters(str(tmp_path), {"p_high": 93e-6, "n_high": 107e-6, "p_low": 94e-6,
                                                       "n_low": 106e-6},
                                       {"p": [1.0, -0.7], "n": [1.0, -0.7]}, -0.7, {})
