@@ -40,8 +40,6 @@ let code = 7
 echo code_error_pct = $&code_error
 echo array_p_a = $&i_p
 echo array_n_a = $&i_n
-let clock_level = v(clk_source)
-set clock_volts = "$&clock_level"
 
 * Transfer of each TIA. The test current spans 0.55 of the corner's full
 * scale either way in 23 points, so each input covers -5% to 105% of full
@@ -71,10 +69,11 @@ alter @vvref[acmag] = 0
 * ------------------------------------------------------------------------------
 * Code 7, clock low
 * ------------------------------------------------------------------------------
-* The clock source is altered in place of clock_high, which would need a
-* reset and its 12 s of netlist expansion. The drivers' latches keep the
-* code 7 state, and the B sources steer while the A sources are dumped.
-alter vclk dc = 0
+* The B sources steer while the A sources are dumped. The latches need the
+* clock-low nodesets and so a reset: with the clock source altered alone,
+* every unit's B source steered into P at ff_cold.
+alterparam clock_high = 0
+reset
 op
 let code = 7
 .include inc/array_currents.spice
@@ -86,7 +85,6 @@ alter @vvref[acmag] = 1
 noise v(outp, outn) vvref dec 5 20 20k 1
 print all > noise_code7_low.txt
 alter @vvref[acmag] = 0
-alter vclk dc = $clock_volts
 
 * ------------------------------------------------------------------------------
 * Code 15
@@ -96,6 +94,7 @@ alter vclk dc = $clock_volts
 * the code 7 guess and reaches the same solution as from a guess of its own
 * (-0.699695 V at tt either way), 11 s sooner.
 alterparam static_code = 15
+alterparam clock_high = 1
 reset
 op
 let code = 15

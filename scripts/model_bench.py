@@ -20,6 +20,10 @@ MODEL = ROOT / "build/model/javel_model"
 
 PERIOD = 162.760417e-9
 
+# Like every static bench, the block runs stop unless I_P, I_N and I_dump
+# match their code within 1%.
+CODE_ERROR_PCT = 1.0
+
 # the isi sequence of model_charges.spice starts at 2.5 clock periods
 CHARGES_FIRST = 406.901042e-9
 
@@ -139,6 +143,8 @@ def parameters(folder, header, netlist):
     array_p, array_n, array_p_low, array_n_low, code15 = need(
         blocks, "array_p_a", "array_n_a", "array_p_b", "array_n_b", "output_code15_v")
     code_error = max(need(blocks, "code_error_pct", "code_error_low_pct", "code_error_code15_pct"))
+    if not code_error <= CODE_ERROR_PCT:
+        raise BenchError(f"model_blocks: the array currents miss their static code by {code_error:.3g} %")
     simulate("model_charges", folder, header, netlist)
     fits = script(folder, ["model_params.py", "--blocks", ".", "--charges", "charges.dat",
                            "--array-p", repr(array_p), "--array-n", repr(array_n),
