@@ -2132,15 +2132,23 @@ ss_hot (signoff sim with two mismatch samples at each corner). The CPU seconds
 of one deck vary by up to a third between runs while other simulations share
 the machine.
 
-10.11 Clock-low operating point read the clock from the noise plot
-------------------------------------------------------------------
+10.11 Clock-low operating point with every latch on P
+-----------------------------------------------------
 
-The clock-low .noise of model_blocks.spice holds the clock source at 0 V with
-alter, which keeps the drivers' latches in the code 7 state and needs no
-reset, and sets it back afterwards. The first deck read the clock's level
-after the code 7 .noise, when the current plot was the noise plot, so the
-level was missing and the clock stayed low into the code 15 run. The level is
-now read right after the code 7 operating point and kept in a variable.
+To save a reset, the clock-low .noise of model_blocks.spice first held the
+clock source at 0 V with alter and kept the clock-high nodesets. At tt and
+ss_hot the B sources then steered as at code 7, and their noise parts
+matched those of a run with its own reset within 2e-6. At ff_cold every
+unit's B source steered into P (array_p_b 240.6 uA, array_n_b 0, 53% code
+error), because the latches solved from the clock-high nodesets. The deck
+printed the code error but went on, and model_params.py stopped only because
+a source's idle switch carried more noise than the one that should conduct.
+The deck now sets clock_high to 0 and resets, as the op bench does, which
+costs the 12 s of a reset, and scripts/model_bench.py stops when any static
+code of the block runs misses by more than 1%, as every static bench does.
+The first version of the altered deck also read the clock's level after the
+code 7 .noise, when the current plot was the noise plot, so the level was
+missing and the clock stayed low into the code 15 run.
 
 10.12 Swapped charge run wrote constant currents
 ------------------------------------------------
@@ -2206,8 +2214,10 @@ does not fall with the number of sources, since their sum is again one
 Gaussian process. With the densities of that tt run, seeds 1 and 2 read
 -0.19 dB and +0.37 dB, and sixteen records -0.00 dB and +0.24 dB. The ramp
 bench runs without mismatch and keeps seed 1, so the figure moves only with
-the densities. The same seed on the parameter file of the thd run at ss_hot
-reads 5.843 uVrms against 5.990 uVrms, 0.22 dB apart.
+the densities. The same seed on the parameter files of thd runs at the other
+corners reads 0.22 dB at ss_hot (5.843 uVrms against 5.990 uVrms), 0.18 dB at
+ss_cold and 0.18 dB at ff_cold, the model lower each time (model runs on
+those files outside the bench).
 
 To pay for 32 generators, each Box-Muller draw now serves two samples, the
 cosine and the sine. A tone of 320,000 edges takes 5.5 s with every generator
@@ -2225,12 +2235,10 @@ it, 7 s for the two TIA sweeps, 19 s for the step transient and about 2 s
 for each .noise. In model_charges.spice the 7.1 us transient took three
 quarters of the deck. Five points a decade in place of twenty save 0.5 s of
 each .noise and move the integrated totals by less than 1e-6 (5.133067 uV
-against 5.133071 uV at tt), so .noise was no lever. The savings are in the
-resets and guesses:
+against 5.133071 uV at tt), so .noise was no lever. The clock-low run adds a
+reset, an operating point and a .noise, about 15 s (10.11). The savings are
+in the resets and guesses:
 
-- the clock-low operating point alters the clock source in place of
-  clock_high, which needs no reset (the latches keep the code 7 state, and
-  the B sources' parts match those of a run with its own reset within 2e-6);
 - the code 15 operating point starts from the code 7 guess (the same
   -0.699695 V at tt and -0.699528 V at ss_hot as from a guess of its own);
 - model_charges.spice loads with the clock held, so its guess needs no reset
@@ -2255,11 +2263,11 @@ of the figures above, all on this machine while other simulations shared it.
    * - model_blocks
      - tt
      - 82.5
-     - 76.4 (ramp)
+     - 76.4 (ramp, before that reset)
    * - model_blocks
      - ss_hot
      - 82.8
-     - 71.2 (thd), 65.1 and 71.9 (sndr)
+     - 68.2 (thd, with the clock-low reset of 10.11)
    * - model_charges
      - tt
      - 207.3
@@ -2267,7 +2275,7 @@ of the figures above, all on this machine while other simulations shared it.
    * - model_charges
      - ss_hot
      - 226.5
-     - 394.4 (thd), 346.6 and 376.3 (sndr)
+     - 357.9 (thd), 346.6 and 376.3 (sndr)
    * - Model, tone of four records
      - ss_hot
      - about 1
@@ -2277,13 +2285,14 @@ of the figures above, all on this machine while other simulations shared it.
      - none
      - 25.4 (ramp)
 
-With the two runs as separate transients model_charges took 421.9 s at tt
-and 382.7 s to 403.5 s at ss_hot on the same machine, so the single
-transient's saving is hidden in the spread between runs. Scaled to the 127 s
-to 138 s that model_charges took in the whole CI run of ee3bfb3, the change
-adds about 100 s to each of twelve block runs, less about 8 s for
-model_blocks, plus about 4 minutes of model runs (six tones and four held
-runs): some 22 CPU-minutes in all, which takes the 132 to 146 CPU-minutes of
-the last whole runs to about 154 to 168, against the limit of 170. That
-leaves no room for the benches of power-down and of the reference, so CI
-needs a further saving before they land.
+The same deck took 394.4 s in another thd run at ss_hot. With the two runs
+as separate transients model_charges took 421.9 s at tt and 382.7 s to
+403.5 s at ss_hot on the same machine, so the single transient's saving is
+hidden in the spread between runs. model_blocks with the clock-low reset took
+82.0 s at ff_cold. Scaled to the 127 s to 138 s that model_charges took in
+the whole CI run of ee3bfb3, the change adds about 100 s to each of twelve
+block runs, with model_blocks about as before, plus about 4 minutes of model
+runs (six tones and four held runs): some 24 CPU-minutes in all, which takes
+the 132 to 146 CPU-minutes of the last whole runs to about 156 to 170,
+against the limit of 170. That leaves no room for the benches of power-down
+and of the reference, so CI needs a further saving before they land.
