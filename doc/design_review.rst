@@ -269,27 +269,38 @@ marked as not existing yet.
        source as always on with a fixed sign, and overstates the array's
        flicker noise about ninefold at -3 dBFS.
      - Medium
-     - Each source's noise enters the model through its own half period and
-       data sign. Part of the full-signal noise work, not built yet.
-     - A model test with every source held on and a fixed sign, against the
-       static .noise within 0.5 dB
-     - No
+     - Each of the 30 sources has its own seeded generator in the model, with
+       its white and flicker densities from .noise of its own stack at the
+       corner and sample (B sources from a clock-low .noise), weighted for
+       its half period and steered into P or N by its unit's data. The
+       array's share leaves the output generator (*Javel channel model*,
+       section 1).
+     - ramp at every corner: ``model_noise_held`` (the model with code 7
+       held and every A source on, against the block run's .noise total,
+       0.5 dB); tests/test_inband_noise.py and the held-mode model test on
+       tests/cases/model/params_held.txt; sndr at ss_hot and ss_cold
+     - Yes
    * - L6
      - The agreement figure is set by the first edge after each code step;
        a 10 ns error in the model's delay still passes at 0.443%.
      - Medium
-     - The settled-edge agreement printed as its own figure with its own
-       row. Part of the full-signal noise work, not built yet.
-     - ramp at every corner
-     - No
+     - The agreement over the settled edges (the last four of each code) is
+       its own figure with its own row of 0.05% of full scale; agree_pct
+       keeps its locked row.
+     - ramp at every corner (``model_agreement_settled``)
+     - Yes
    * - L7
      - The model's charge run gives units 0 to 6 and 7 to 14 ISI of opposite
        sign, which sets all of the model's distortion.
      - Low
-     - The charge run repeated with the unit groups swapped, and the two
-       averaged. Part of the full-signal noise work, not built yet.
-     - sndr and ramp
-     - No
+     - The sequence plays a second time in the same transient with the unit
+       groups swapped, and each unit's figures are the mean of the two. The
+       split did not follow the stimulus: units 0 to 6 keep their sign with
+       either sequence, and the cause is not found (design notes 10.13). The
+       worst unit ISI of each run and of the mean are printed.
+     - sndr, thd and ramp (``unit_isi_worst_sequence_pct``,
+       ``unit_isi_worst_swapped_pct``, ``unit_isi_worst_pct``)
+     - Partly
    * - L8
      - The TIA's output-side NMOS cascode has 57 mV at ss_hot, code 0, but
        the margin row covers the array alone at code 7; the virtual-ground
@@ -361,10 +372,15 @@ the five faults shown and their cover.
        the band needs about 40 MOhm with 55 uVrms of its own), and a wake-up
        row judged on the replica passes while vbp is still 87% short.
      - Low
-     - The filter's resistor may only shrink; wake-up is judged on the array
-       current. The full-signal reference noise work is not built yet.
-     - noise at code 15 split by device; powerdown at every corner:
-       ``wakeup`` (200 us) on I_P + I_N + I_dump
+     - The filter keeps its 875 Ohm: a quarter of it cost reference phase
+       margin at ff_cold (design notes 2.11). The noise bench splits the
+       reference's part at code 15 by device, and the reference was sized
+       from it (14 replica sources, an lvt OTA pair at twice its tail).
+       It gives 8.1 uVrms at ss_hot against the 5 uVrms aimed at, which
+       stands on signoff/pending with its analysis. Wake-up is judged on
+       I_P + I_N + I_dump.
+     - noise at every corner (``reference_code15``, 5 uV at ss_hot, on
+       signoff/pending); powerdown at every corner (``wakeup``, 200 us)
      - Partly
    * - B5
      - A clocked wake-up at every corner is ten times the ramp's transistor
