@@ -1553,6 +1553,19 @@ to 406 s on one thread, and the whole target 13.3 minutes of wall time and
 The clocked wake-up agrees with the held one of the powerdown bench within
 0.6 us, and its exit pops, as period means, stay under 1.5 mV.
 
+5.23 Healthy array current from one string of R_ref
+----------------------------------------------------
+
+The healthy-current fragment of the wake-up benches took I_ref from RR1,
+the top of R_ref, and counted the replica devices as that current over MR0's.
+When the replica grew to 14 sources, R_ref became two strings of three units
+in parallel (2.11), and RR1 carried half of I_ref. The fragment then read 7
+replica devices and 10.5 kOhm, whose ratio, and so the healthy value, was
+still right, but the printed count and R_ref were not. It now adds the
+currents of RR1 and RR4, the tops of both strings, and its ngspice test deck
+carries two strings. The powerdown bench at tt then printed 14 replica
+devices, R_ref 5247.6 Ohm and a healthy current of 400.18 uA.
+
 6. Array layout
 ===============
 
