@@ -144,7 +144,7 @@ if start_mv > 10
   let settle_us = 1000
 end
 let ref_end_pct = 100 * (v(xdac.xref.vtop)[last] / 0.98 - 1)
-let array_end_pct = 100 * (i_src[last] * 7 / 30 / $array_final - 1)
+let array_end_pct = 100 * (i_src[last] * 14 / 30 / $array_final - 1)
 print start_mv ref_end_pct array_end_pct
 print settle_us
 .endc

@@ -197,12 +197,14 @@ transistors and at their low corner with fast transistors.
 
 Every figure of this section comes from one whole CI run (``bash .ci/run``
 on a fresh clone, which runs ``signoff run`` on every configuration in
-signoff/) of commit ee3bfb3, after which only documents changed. Every transistor figure is simulated with the array
-as its extracted layout (capacitance only) and the reference, drivers and TIAs
-as schematic netlists with estimated wire loads. The typ and ramp benches run
-javel_dwa, built by Verilator, in the loop. The SNDR comes from the
-real-number model, whose parameters that run took from block simulations of
-the same netlists at the same corner and mismatch sample.
+signoff/) of commit 4a1fa50, after which only documents changed. Every
+transistor figure is simulated with the array as its extracted layout
+(capacitance only) and the reference, drivers and TIAs as schematic netlists
+with estimated wire loads. The typ and ramp benches run javel_dwa, built by
+Verilator, in the loop. The SNDR comes from the real-number model, whose
+parameters that run took from block simulations of the same netlists at the
+same corner and mismatch sample, with the noise of each of the 30 array
+sources carried through its own half period and its unit's data.
 
 The rows of the specification are given in the following table. "n/a" marks
 a corner at which the specification does not judge the row. The SNDR columns
@@ -223,39 +225,39 @@ give the least and greatest of three mismatch samples.
    * - Dynamic range, 20 Hz to 20 kHz, unweighted, .noise estimate at code 7
        (dB)
      - >= 92
-     - 99.7
-     - 98.3
-     - 100.0
      - 100.6
+     - 99.3
+     - 100.8
+     - 101.6
      - Transistors
      - Met
    * - ISI, unit charge after a 1 against after a 0 (%)
      - <= 0.2
-     - 0.0095
-     - 0.0068
-     - 0.0056
-     - 0.0066
+     - 0.0092
+     - 0.0083
+     - 0.0051
+     - 0.0077
      - Transistors
      - Met
    * - Unit current sigma/mean, 30 mismatch samples (%)
      - <= 0.7
      - n/a
-     - 0.37
-     - 0.46
+     - 0.32
+     - 0.41
      - n/a
      - Transistors
      - Met
    * - TIA phase margin, codes 0, 7 and 15, both TIAs (deg)
      - >= 55
-     - 70.1
+     - 70.3
      - 68.9
      - 77.5
-     - 68.7
+     - 68.6
      - Transistors
      - Met
    * - Supply current playing a -3 dBFS tone (mA)
      - <= 2.8
-     - 1.77
+     - 1.90
      - n/a
      - n/a
      - n/a
@@ -264,22 +266,22 @@ give the least and greatest of three mismatch samples.
    * - SNDR, 1 kHz at -3 dBFS, with mismatch (dB)
      - >= 88
      - n/a
-     - 92.1 to 92.3
-     - 94.0 to 94.2
+     - 95.4 to 95.6
+     - 97.9 to 98.2
      - n/a
      - Model
      - Met
    * - Model against transistors over the code ramp (% of 0.7 V)
      - <= 0.5
-     - 0.062
-     - 0.235
-     - 0.041
+     - 0.060
+     - 0.222
+     - 0.042
      - 0.013
      - Model and transistors
      - Met
    * - Tone amplitude error, whole channel with the pointer (%)
      - <= 2
-     - 0.15
+     - 0.16
      - n/a
      - n/a
      - n/a
@@ -287,45 +289,45 @@ give the least and greatest of three mismatch samples.
      - Met
    * - Code ramp span error, whole channel with the pointer (%)
      - <= 2
-     - 0.051
-     - 0.122
-     - 0.070
-     - 0.030
+     - 0.059
+     - 0.133
+     - 0.079
+     - 0.035
      - Transistors
      - Met
    * - Reference loop phase margin (deg)
      - >= 55
-     - 72.9
-     - 79.3
-     - 72.4
-     - 65.4
+     - 77.7
+     - 91.2
+     - 75.2
+     - 57.5
      - Transistors
      - Met
    * - Start-up from zero to within 1% of vref / R_ref after a 10 us supply
        ramp (us)
      - <= 200
-     - 13.4
-     - 17.4
      - 17.1
-     - 10.9
+     - 23.3
+     - 24.9
+     - 13.5
      - Transistors
      - Met
    * - Dynamic range, stretch (dB)
      - >= 98
-     - 99.7
-     - 98.3
-     - 100.0
      - 100.6
+     - 99.3
+     - 100.8
+     - 101.6
      - Transistors
      - Met
    * - SNDR, stretch (dB)
      - >= 95
      - n/a
-     - 92.1 to 92.3
-     - 94.0 to 94.2
+     - 95.4 to 95.6
+     - 97.9 to 98.2
      - n/a
      - Model
-     - Missed, gates nothing
+     - Met, gates nothing
 
 The pointer logic is judged once, since no analog corner bears on it. Its
 figures are given in the following table.
@@ -364,43 +366,128 @@ The dynamic range is a static .noise estimate at code 7 with the clock held
 high, because ngspice has no periodic noise analysis and its devices are
 silent in transient. One source of each unit then conducts all the time,
 which is 3 dB pessimistic for flicker noise. The noise bench splits the
-output noise by device group, as given in the following table (uVrms, same
-run).
+output noise by device group at code 7 and, in a second .noise of the same
+run, at code 15, where every unit steers into P and the reference's noise
+scales the whole full-scale output. The split is given in the following
+table (uVrms over 20 Hz to 20 kHz, same run; the code 15 column is
+noise_split.py with the code 7 groups applied to that run's code 15 listing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Group
+     - Code 7, tt
+     - Code 7, ss_hot
+     - Code 15, tt
+     - Code 15, ss_hot
+   * - Array sources, cascodes and switches
+     - 3.81
+     - 4.14
+     - 3.81
+     - 4.14
+   * - Reference and bias
+     - 0.41
+     - 0.54
+     - 6.13
+     - 8.12
+   * - TIA input pairs (nfet_01v8_lvt)
+     - 1.39
+     - 1.89
+     - 1.39
+     - 1.89
+   * - TIA folding sources and mirrors
+     - 1.51
+     - 1.98
+     - 1.51
+     - 1.98
+   * - Feedback resistors
+     - 1.52
+     - 1.92
+     - 1.52
+     - 1.92
+   * - Other (TIA bias, the bench's 10 kOhm vref source at code 15)
+     - 0.12
+     - 0.15
+     - 1.31
+     - 1.51
+   * - Total
+     - 4.61
+     - 5.35
+     - 7.77
+     - 9.82
+
+The reference's part at code 15 is split by device in the following table
+(uVrms, same run). It stands at 8.12 uVrms at ss_hot against the 5 uVrms
+aimed at, which is listed in section 8. The replica (14 hvt sources) and the
+filter resistor between the gate line and vbp (875 Ohm) lie outside the
+OTA's loop, so the loop cannot suppress them.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
-   * - Group
+   * - Device group of javel_ref
      - tt
      - ss_hot
-   * - Array sources
-     - 3.81
-     - 4.14
-   * - TIA input pairs
-     - 2.60
-     - 3.14
-   * - TIA folding sources and mirrors
-     - 1.53
-     - 2.12
-   * - Feedback resistors
-     - 1.52
-     - 1.92
-   * - Reference
-     - 0.65
-     - 0.82
-   * - Other
-     - 0.11
-     - 0.15
-   * - Total at code 7
-     - 5.13
-     - 5.99
+   * - OTA input pair (nfet_01v8_lvt 64/16)
+     - 2.92
+     - 4.35
+   * - Replica sources
+     - 3.95
+     - 4.29
+   * - Filter resistor
+     - 2.98
+     - 3.48
+   * - OTA tail, second stage, bias and nulling resistor
+     - 1.54
+     - 3.45
+   * - OTA loads
+     - 1.09
+     - 1.67
+   * - R_ref
+     - 0.94
+     - 1.19
+   * - vbcas chain, replica cascodes, TIA bias mirrors
+     - 0.38
+     - 0.63
+   * - Reference at code 15
+     - 6.13
+     - 8.12
 
-The reference's noise multiplies the whole output at full signal, and at
-code 15 it adds 9.8 uVrms at tt and 12.3 uVrms at ss_hot (block runs of the
-ramp bench), which the model carries into the SNDR. The tone of the typ bench
-is -3 dBFS at 48 kHz, which fills the 256 fitted clocks with two whole
-cycles. A 1 kHz tone is left to the model.
+The SNDR figures come from the model, which carries each array source's
+noise through its own half period and its unit's data, the rest of the
+static .noise at code 7 as one output generator, and the reference's noise
+as a factor on the array current. Its in-band parts for the sndr bench's
+tone at ss_hot, mismatch sample 1, are given in the following table. Each
+part is the model run again on that run's parameter file and seed with only
+that part's generators on, less the run without noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Part of the model
+     - Power (uV2)
+     - SNDR alone (dB)
+   * - Quantization and distortion, no noise
+     - 1.37
+     - 109.6
+   * - Array sources, each through its half period and data sign
+     - 5.80
+     - 102.4
+   * - Output generator (TIAs, dump, dummies, idle switches)
+     - 10.83
+     - 100.0
+   * - Reference and bias, times the output
+     - 16.73
+     - 98.3
+   * - Whole model
+     - 34.53
+     - 95.5
+
+The tone of the typ bench is -3 dBFS at 48 kHz, which fills the 256 fitted
+clocks with two whole cycles. A 1 kHz tone is left to the model.
 
 The project holds the operating point and the loops to the rows of the
 following table, from the same run.
@@ -416,8 +503,8 @@ following table, from the same run.
      - Where
    * - I(R_ref) x R_ref / vref - 1 (%)
      - within 1
-     - -0.009
-     - -0.012
+     - -0.016
+     - -0.023
      - ss_hot
    * - Reference OTA output from the nearer rail (mV)
      - >= 100
@@ -428,8 +515,8 @@ following table, from the same run.
        both clock phases (mV)
      - >= 50
      - 85.5
-     - 59.5
-     - ff_cold
+     - 72.6
+     - ss_hot
    * - I_P, I_N and I_dump against the static code (%)
      - <= 1
      - 0.003
@@ -437,33 +524,50 @@ following table, from the same run.
      - ss_hot
    * - TIA gain margin, codes 0, 7 and 15, both TIAs (dB)
      - >= 10
-     - 15.7
-     - 13.1
+     - 15.8
+     - 13.2
      - ss_cold
    * - Cascode drain excursion through the switching edges (mV)
      - <= 100
-     - 39.2
-     - 48.4
+     - 36.9
+     - 47.4
      - ff_cold
    * - Virtual-ground excursion at the four-code steps (mV)
      - <= 60
-     - 36.6
-     - 47.9
+     - 36.3
+     - 45.2
      - ss_hot
    * - Model THD at -3 dBFS, 1 kHz, harmonics 2 to 9, without noise and
        mismatch (dB)
      - <= -103
      - n/a
-     - -113.2
+     - -110.7
      - ss_hot
+   * - Reference and bias noise at code 15 (uVrms)
+     - <= 5 at ss_hot
+     - 6.13
+     - 8.12
+     - ss_hot, missed
+   * - Model with code 7 held against the block run's .noise, in-band noise
+       (dB)
+     - <= 0.5
+     - 0.17
+     - 0.18
+     - ss_hot
+   * - Model against transistors over the settled edges of the ramp (% of
+       0.7 V)
+     - <= 0.05
+     - 0.005
+     - 0.022
+     - ss_cold
 
 The step row holds only when each hold's settled differential output has
 moved by its code step within a third of it. At ss_hot the four-code moves
 fall 15% and 20% short of their settled size, because four clocks do not
 settle the output. The full-scale step, 0 to 15 and back, is an overload. It
-takes a virtual ground 187 mV (ss_cold) to 242 mV (ss_hot) off its level, and
+takes a virtual ground 188 mV (ss_cold) to 238 mV (ss_hot) off its level, and
 the differential output is back within 0.1% of full scale 4 clocks (ff_cold)
-to 7 clocks (ss_cold) after the step.
+to 8 clocks (ss_hot) after the step.
 
 The start-up run begins with every node at zero, the analog and driver
 nodesets zeroed with the driver .ic lines, and the pointer inputs ramp with
@@ -471,9 +575,10 @@ the supplies. It reads 1000 us, a miss, if any of its 26 saved nodes starts
 above 10 mV. The largest first sample was 0.20 mV (ff_cold).
 
 The model's agreement is printed in two more ways by the ramp bench, at the
-first edge after each code step and over the last four edges of each code.
-They are given in the following table (% of 0.7 V, same run). No row holds
-them yet.
+first edge after each code step and over the last four edges of each code,
+whose own row is in the table above. Both are given in the following table
+(% of 0.7 V, same run). The ramp bench also holds the model's noise with
+the static bench's selection against the block run's .noise total.
 
 .. list-table::
    :header-rows: 1
@@ -485,15 +590,20 @@ them yet.
      - ss_cold
      - ff_cold
    * - First edge after a code step
-     - 0.062
-     - 0.235
-     - 0.038
+     - 0.060
+     - 0.222
+     - 0.042
      - 0.013
    * - Settled edges
-     - 0.006
-     - 0.012
+     - 0.005
+     - 0.010
      - 0.022
-     - 0.004
+     - 0.005
+   * - Held model noise against .noise (dB)
+     - 0.17
+     - 0.18
+     - 0.17
+     - 0.16
 
 5. Power-down
 =============
@@ -520,19 +630,18 @@ The pin has a weak pull-up to vdda (pfet_01v8, W/L 0.42/20), so a pd left
 open powers the channel down, which is the state that a user expects from a
 channel that nothing has enabled yet. The pull-up conducts only while pd is
 driven low, in operation, where its 0.3 uA to 1.0 uA is sunk by the pd driver
-and is negligible against the channel's 1.77 mA. A pull-down would have
+and is negligible against the channel's 1.90 mA. A pull-down would have
 conducted in power-down instead, from the driver that holds pd high, against
 the 1 uA budget of that mode.
 
-The power-down figures are given in the following table, from one
-``signoff sim`` of the powerdown bench at each corner on the tree of commit
-ffbfb1d (reference, drivers and TIAs as schematics, array extracted). The
-bench holds the clock high with the latches at code 7, as the static benches
-do, starts from the operating point, raises pd at 2 us and lowers it at
-32 us. The supply current is that of vdda and the pd driver
+The power-down figures are given in the following table, from the CI run of
+section 4 (reference, drivers and TIAs as schematics, array extracted). The
+powerdown bench holds the clock high with the latches at code 7, as the
+static benches do, starts from the operating point, raises pd at 2 us and
+lowers it at 32 us. The supply current is that of vdda and the pd driver
 together, from an operating point with pd held high, and the open-pin current
 that of vdda with pd left open. The wake-up time runs from pd's fall until
-I_P + I_N + I_dump stays within 1% of 30 / 7 x vref / R_ref, with R_ref and
+I_P + I_N + I_dump stays within 1% of 30 / 14 x vref / R_ref, with R_ref and
 the replica count read in the same run. A pop is the differential output's
 excursion outside the band between its settled levels before and after the
 edge of pd (code 7 settles at +46.6 mV).
@@ -550,13 +659,13 @@ edge of pd (code 7 settles at +46.6 mV).
    * - Supply current, pd high (uA)
      - <= 1 at tt
      - 0.027
-     - 0.536
+     - 0.475
      - 0.001
      - 0.006
    * - Supply current, pd open (uA)
      - <= 1 at tt
-     - 0.024
-     - 0.536
+     - 0.027
+     - 0.475
      - 0.001
      - 0.006
    * - pd with the pin open (V)
@@ -573,22 +682,22 @@ edge of pd (code 7 settles at +46.6 mV).
      - 0.96
    * - Wake-up to within 1% of the array current (us)
      - <= 200
-     - 6.39
-     - 8.72
-     - 10.20
-     - 4.55
+     - 6.51
+     - 8.90
+     - 11.07
+     - 4.52
    * - Pop on entry (mV)
      - <= 10
-     - 0.0007
+     - 0.0008
+     - 0.0005
      - 0.0004
-     - 0.0004
-     - 0.0006
+     - 0.0008
    * - Pop on exit (mV)
      - <= 10
-     - 0.57
-     - 0.34
-     - 0.32
-     - 0.39
+     - 0.17
+     - 0.48
+     - 0.45
+     - 0.27
 
 The same cycle with the clock running (``make wakeup``, outside CI, pd high
 from 2 us to 12 us) woke in 4.5 us (ff_cold) to 9.6 us (ss_cold), and its
@@ -698,8 +807,8 @@ the buses are described in *Javel array layout*, sections 1 to 3.
 8. Not yet met
 ==============
 
-Every binding row of the specification is met, and so is the dynamic range's
-stretch row. The following table lists what is not met or not built.
+Every binding row of the specification is met, and so are both stretch rows.
+The following table lists what is not met or not built.
 
 .. list-table::
    :header-rows: 1
@@ -707,15 +816,18 @@ stretch row. The following table lists what is not met or not built.
 
    * - Item
      - State
-   * - SNDR, stretch
-     - Missed, 92.1 dB at ss_hot against 95 dB. It gates nothing. The
-       reference noise at full signal (12.3 uVrms at code 15, ss_hot) and the
-       output noise at mid-scale set it.
+   * - Reference noise at code 15
+     - Missed, 8.12 uVrms at ss_hot against the 5 uVrms aimed at, after
+       three recorded sizings (*Javel design notes*, section 2.16). The
+       replica and the filter resistor, outside the OTA's loop, leave more
+       than 5 uVrms between them. It is listed on signoff/pending.
    * - Planted fault aimed at ISI
-     - The fault that removes make-before-break reads 0.0041% to 0.0066% on
+     - The fault that removes make-before-break reads 0.0054% to 0.0068% on
        the ISI row, so that row does not catch it; the cascode drain
        excursion row does. It is listed on signoff/pending. The fault that
        gates every source B from flop A's latch reads 49.4% to 49.7% and is
        caught by the ISI row at every corner.
    * - Reference, drivers and TIAs
      - Not drawn. They are simulated as schematics with estimated wire loads.
+   * - Second channel and line driver
+     - Not built.

@@ -496,6 +496,50 @@ m.xdac.xref.xm1.msky130_fd_pr__nfet_01v8", because scripts/gen_probes.py
 named the reference pair by its old model. The pair is probed as
 nfet_01v8_lvt and the replica list holds 14 sources.
 
+2.16 Reference noise at code 15 above its 5 uVrms aim
+----------------------------------------------------
+
+The reference's part of the code 15 output noise was aimed at 5 uVrms at
+ss_hot within 0.15 mA more supply current. Three sizings were simulated
+(2.11 to 2.13, deck copies and single runs); the following table gives each
+with its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Reference at code 15, ss_hot (uVrms)
+     - Extra current, tt (uA)
+     - Least reference PM (deg)
+   * - 14 replica sources, OTA as before
+     - not read
+     - about 93 (the replica's share)
+     - 10.3 (ff_cold)
+   * - 14 replica sources, pair at four times its tail, M7 twice, RZ
+       2.6 kOhm
+     - 7.15
+     - 159
+     - 16.9 (ss_lowres_hot)
+   * - 14 replica sources, lvt pair 64/16 at twice its tail, M7 1.5
+       times, RZ 6.4 kOhm, 160 pF (committed)
+     - 8.12
+     - 128
+     - 57.5 (ff_cold)
+
+The aim is out of reach with this topology and current. At 14 sources the
+replica alone leaves 4.29 uVrms, and 5 uVrms then leaves 2.6 uVrms for every
+other device, less than the filter resistor gives alone (3.48 uVrms). The
+replica and the filter resistor lie outside the OTA's loop, so no OTA change
+removes them. Reaching 5 uVrms by the replica alone needs about 21 sources,
+187 uA for the replica, beyond the 0.15 mA allowed, and a quarter of the
+filter resistor cost reference phase margin at ff_cold. The stretch SNDR
+row is met without it: 95.4 dB to 95.6 dB at ss_hot and 97.9 dB to 98.2 dB at
+ss_cold (whole CI run of 4a1fa50, model), so the reference's row stays on
+signoff/pending with its best figure, 8.12 uVrms. Routes that remain are a
+nulling resistor that tracks 1/gm of the second stage over the corners, so
+that the pair's current can rise without a right-half-plane zero at 125 C,
+and the replica's gates on vbp with the filter inside the loop.
+
 3. Transimpedance amplifier
 ===========================
 
@@ -2217,6 +2261,126 @@ The reference error stayed within 0.024% and every code error under 0.009%.
 
 8. Run cost
 ===========
+
+The whole CI run of 4a1fa50 on a fresh clone (8 cores, one ngspice thread a
+run) exited 0 after 50.5 minutes of wall time and 292 CPU-minutes (user and
+system time of .ci/run, 289.9 and 2.4 minutes), against the aim of 30
+minutes and 170 CPU-minutes. Both are missed. The phases, read from the
+times of the files that each phase wrote, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 15
+
+   * - Phase
+     - Start (s)
+     - Length (s)
+   * - Packages, netlists, pointer libraries, model, layout, extraction and
+       vdda network (``make all``)
+     - 0
+     - 55
+   * - Own tests (pytest, 349 tests) and ``make couplings``
+     - 55
+     - 104
+   * - signoff/javel.toml, rows (34 items)
+     - 159
+     - 2071
+   * - signoff/javel.toml, seven faults
+     - 2233
+     - 797
+   * - signoff/javel_array.toml, beside the above
+     - 160
+     - 73
+   * - signoff/javel_crossings.toml, beside the above
+     - 161
+     - 337
+
+The following table gives each bench's run folders summed over its corners
+and samples, in minutes of wall time from the times of their files. The runs
+overlapped, so each is longer than alone, and the sum exceeds the CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - ramp (transistor ramp, block runs with both charge sequences, held
+       model run, ramp model)
+     - 4
+     - 67.7
+   * - sndr (block runs with both charge sequences, four model records)
+     - 6
+     - 65.6
+   * - mismatch
+     - 64
+     - 26.2
+   * - isi
+     - 4
+     - 22.8
+   * - typ
+     - 1
+     - 16.4
+   * - thd
+     - 1
+     - 9.4
+   * - step
+     - 4
+     - 7.5
+   * - powerdown
+     - 4
+     - 5.8
+   * - loop
+     - 4
+     - 5.6
+   * - startup
+     - 4
+     - 4.9
+   * - noise (codes 7 and 15)
+     - 4
+     - 4.3
+   * - op
+     - 4
+     - 4.2
+   * - flow, edges, refloop, logic
+     - 10
+     - 7.1
+
+Inside the block runs, cpu.txt gives model_charges 474 to 567 CPU-seconds a
+run (514 at tt in the ramp bench) and model_blocks 92 to 109, where the run of
+ee3bfb3 gave 127 to 138 and 63 to 71. The charge transient is now 13.6 us
+long, both sequences of the swapped charge run (10.13, 10.15), and comes
+twelve times in a CI run. The same decks also cost more CPU time in this run
+than alone: the isi bench took 169 s of wall time at tt on this tree and on dfc2cd0
+alike (two single ``signoff sim`` runs side by side on an otherwise idle
+machine), so
+the circuit changes did not slow the transient, but its CI runs took about
+330 s each. The typ bench, which did not change, took 16.4 minutes against
+8.8. The CPU time of a run therefore grows with the load of the machine,
+and the 146 CPU-minutes of the run of 50fd1b4 are not a fixed base.
+
+Loading a deck is a fixed cost of every run. ngspice expands each kit device
+as a subcircuit, and the expansion grows with the square of the device count:
+decks of 400, 800 and 1600 nfet_01v8 alone took 2.8 s, 9.7 s and 51.7 s to
+load, and the channel with its bench takes 15.8 s, and as long again at each
+reset. Some 135 runs and 40 resets in a CI run spend about 45 CPU-minutes
+there on an idle machine.
+
+The faults phase is set by the two isi faults, which run their four corners
+one after another on the one core that each of seven faults gets. The new
+fault ota_bias_on_in_powerdown runs the powerdown bench once at tt.
+
+The aim was not met within this work. The following were not tried, each
+with what it would cost: playing the swapped charge sequence only where the
+unit ISI is judged (sndr and thd) and not in the ramp's block runs, which
+would save about a third of the charge runs but give the ramp's model other
+parameters than the sndr's; folding the thd bench into the ramp bench at
+ss_hot, which saves one set of block runs but moves the model fault onto the
+ramp bench; and fewer devices in the channel deck, which the driver cells
+set (about 700 of the 1,000 devices).
+
+The text below describes the earlier runs.
 
 The whole CI run of ee3bfb3 on a fresh clone (8 cores, one ngspice thread a
 run) took 24.2 minutes of wall time and 132.4 CPU-minutes (user and system

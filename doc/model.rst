@@ -386,6 +386,10 @@ model did.
      - 71.50
      - 92.35
 
+These figures come from the reference and TIA pair before their noise was
+reduced. The datasheet, section 4, gives the same split on the final
+circuit, from the whole CI run of 4a1fa50 (34.5 uV2 in all, 95.5 dB).
+
 The array's sources give 5.79 uV2 against 17.2 uV2 of static .noise for the A
 sources alone (4.15 uVrms), because the pointer's rotation moves most of their
 flicker noise out of the band while their white noise stays. The reference

@@ -44,106 +44,110 @@ The blocks are listed in the following table.
 
 Every figure below comes from one whole CI run (`bash .ci/run` on a fresh
 clone, which runs `signoff run` on each configuration in signoff/), on the
-tree of commit ee3bfb3, after which only documents changed. It took 24 minutes on 8 cores and
-132 CPU-minutes, faults included; a second run of 50fd1b4, whose scripts
-differ only in how they open files, gave the same figures in 29.5 minutes and
-146 CPU-minutes, because its faults ran longer. The design notes give each
-phase and each bench's share. The array is its
-extracted layout (capacitance only, from `make pex`), and the reference,
-drivers and TIAs are schematic netlists with estimated wire loads on the
-routes between blocks. Each figure is the worst over the corners tt (1.8 V,
-27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V,
--40 C), unless the row names fewer. signoff labels these rows "on the
-schematic", after the blocks that stay schematic; the array in them is the
-extracted one. The table lists the rows of the specification.
+tree of commit 4a1fa50, after which documents changed and the startup bench
+prints its end-of-run array error with 14 replica sources (a printed figure
+that no row holds). The run exited 0. It took 50.5 minutes of wall time on
+8 cores and 292 CPU-minutes, faults included, which misses the aim of 30
+minutes and 170 CPU-minutes; the design notes, section 8, give each phase,
+each bench's share and the reasons. The array is its extracted layout
+(capacitance only, from `make pex`), and the reference, drivers and TIAs are
+schematic netlists with estimated wire loads on the routes between blocks.
+Each figure is the worst over the corners tt (1.8 V, 27 C), ss_hot (1.62 V,
+125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), unless the row
+names fewer. signoff labels these rows "on the schematic", after the blocks
+that stay schematic; the array in them is the extracted one. The table lists
+the rows of the specification.
 
 | Row | Limit | Result | Where | State |
 |---|---|---|---|---|
-| Dynamic range, 20 Hz to 20 kHz, .noise estimate at code 7 | >= 92 dB | 98.3 dB (100.6 dB at ff_cold) | ss_hot | met, extracted array |
-| ISI, unit charge after a 1 against after a 0 | <= 0.2 % | 0.0095 % | tt | met, extracted array |
-| Unit current sigma/mean, 30 mismatch samples | <= 0.7 % | 0.46 % (0.37 % at ss_hot) | ss_cold | met, extracted array |
-| TIA phase margin, codes 0, 7 and 15, both TIAs | >= 55 deg | 68.7 deg | ff_cold | met, extracted array |
-| Supply current playing a -3 dBFS tone | <= 2.8 mA | 1.77 mA | tt | met, extracted array |
-| SNDR, 1 kHz at -3 dBFS, 3 mismatch samples | >= 88 dB | 92.1 dB (94.0 dB at ss_cold) | ss_hot | met, model with parameters from the extracted array |
-| Model against transistors over the code ramp | <= 0.5 % | 0.235 % | ss_hot | met, model and extracted array |
-| Tone amplitude error, whole channel with the pointer | <= 2 % | 0.15 % | tt | met, extracted array |
-| Code ramp span error, whole channel with the pointer | <= 2 % | 0.122 % | ss_hot | met, extracted array |
-| Reference loop phase margin | >= 55 deg | 65.4 deg | ff_cold | met, extracted array |
-| Start-up from zero to 1 % of vref / R_ref after a 10 us ramp | <= 200 us | 17.4 us | ss_hot | met, extracted array |
+| Dynamic range, 20 Hz to 20 kHz, .noise estimate at code 7 | >= 92 dB | 99.3 dB (101.6 dB at ff_cold) | ss_hot | met, extracted array |
+| ISI, unit charge after a 1 against after a 0 | <= 0.2 % | 0.0092 % | tt | met, extracted array |
+| Unit current sigma/mean, 30 mismatch samples | <= 0.7 % | 0.41 % (0.32 % at ss_hot) | ss_cold | met, extracted array |
+| TIA phase margin, codes 0, 7 and 15, both TIAs | >= 55 deg | 68.6 deg | ff_cold | met, extracted array |
+| Supply current playing a -3 dBFS tone | <= 2.8 mA | 1.90 mA | tt | met, extracted array |
+| SNDR, 1 kHz at -3 dBFS, 3 mismatch samples | >= 88 dB | 95.4 dB (97.9 dB at ss_cold) | ss_hot | met, model with parameters from the extracted array |
+| Model against transistors over the code ramp | <= 0.5 % | 0.222 % | ss_hot | met, model and extracted array |
+| Tone amplitude error, whole channel with the pointer | <= 2 % | 0.16 % | tt | met, extracted array |
+| Code ramp span error, whole channel with the pointer | <= 2 % | 0.133 % | ss_hot | met, extracted array |
+| Reference loop phase margin | >= 55 deg | 57.5 deg | ff_cold | met, extracted array |
+| Start-up from zero to 1 % of vref / R_ref after a 10 us ramp | <= 200 us | 24.9 us | ss_cold | met, extracted array |
 | Pointer bench and Icarus reset test failures | 0 | 0 | | met, RTL |
 | Pointer setup and hold slack, sky130hd slow and fast, 5 % derate | >= 0 ns | 77.2 ns setup, 0.297 ns hold | | met, routed |
 | Pointer routing violations | 0 | 0 | | met, routed |
-| Dynamic range, stretch | >= 98 dB | 98.3 dB | ss_hot | met (stretch) |
-| SNDR, stretch | >= 95 dB | 92.1 dB | ss_hot | missed (stretch, gates nothing) |
+| Dynamic range, stretch | >= 98 dB | 99.3 dB | ss_hot | met (stretch) |
+| SNDR, stretch | >= 95 dB | 95.4 dB | ss_hot | met (stretch, gates nothing) |
 
 The function tone of the typ bench is -3 dBFS at 48 kHz, the 6.144 MHz clock
 over 128. Two whole cycles then fill the 256 fitted clocks, so the fit is
-coherent and the run stays near 9 CPU-minutes. The 1 kHz tone of the SNDR
-row needs 6144 clocks a cycle, which only the model can play: the sndr bench
-simulates the blocks at the corner and sample, derives the model's parameters
-from them and plays four records of 307,200 clocks (20 Hz bins). Each TIA's
-closed loop enters the model as two real poles behind one delay, fitted to a
-one-unit step of the transistor circuit at the clock edges. The ramp bench
-prints the agreement at the first edge after each code step and over the last
-four edges of each code beside the locked figure: 0.235 % and 0.012 % at
-ss_hot, 0.062 % and 0.006 % at tt. The worst edge is the first after the step
-to code 15, where the output stage has moved furthest from code 7, at which
-the poles are fitted.
+coherent. The 1 kHz tone of the SNDR row needs 6144 clocks a cycle, which
+only the model can play: the sndr bench simulates the blocks at the corner
+and sample, derives the model's parameters from them and plays four records
+of 307,200 clocks (20 Hz bins). Each of the 30 array sources carries its own
+noise, from .noise of its own stack at that corner and sample, through its
+half period and its unit's data, and the reference's noise multiplies the
+array current. Each TIA's closed loop enters the model as two real poles
+behind one delay, fitted to a one-unit step of the transistor circuit at the
+clock edges. The ramp bench holds the agreement over the last four edges of
+each code with its own row (0.022 % worst, ss_cold) beside the locked
+figure, whose worst edge is the first after the step to code 15.
 
 The project's own rows are listed in the following table, from the same run.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| I(R_ref) x R_ref / vref - 1 | within 1 % | -0.012 % | ss_hot |
+| I(R_ref) x R_ref / vref - 1 | within 1 % | -0.023 % | ss_hot |
 | Reference OTA output from the nearer rail | >= 100 mV | 205 mV | ss_cold |
-| Least stack margin of the array, TIAs and reference, codes 0, 7 and 15, both clock phases | >= 50 mV | 59.5 mV (reference OTA tail) | ff_cold |
-| I_P, I_N and I_dump against the static code (op, noise, loop, mismatch) | <= 1 % | 0.0062 % | ss_hot |
-| TIA gain margin, codes 0, 7 and 15, both TIAs | >= 10 dB | 13.1 dB | ss_cold |
-| Cascode drain excursion through the switching edges (edges bench) | <= 100 mV | 48.4 mV | ff_cold |
-| Virtual-ground excursion at the four-code steps 5 to 9 and back (step bench) | <= 60 mV | 47.9 mV | ss_hot |
-| Model THD at -3 dBFS, 1 kHz, without noise and mismatch (thd bench) | <= -103 dB | -113.2 dB | ss_hot |
-
-The power-down rows (supply current with pd high and with pd open, wake-up,
-and the pop on entry and on exit, all from the powerdown bench) came after
-that run. The datasheet, section 5, gives their figures from single runs at
-each corner.
+| Least stack margin of the array, TIAs and reference, codes 0, 7 and 15, both clock phases | >= 50 mV | 72.6 mV | ss_hot |
+| I_P, I_N and I_dump against the static code (op, noise, loop, mismatch) | <= 1 % | 0.0063 % | ss_hot |
+| TIA gain margin, codes 0, 7 and 15, both TIAs | >= 10 dB | 13.2 dB | ss_cold |
+| Cascode drain excursion through the switching edges (edges bench) | <= 100 mV | 47.4 mV | ff_cold |
+| Virtual-ground excursion at the four-code steps 5 to 9 and back (step bench) | <= 60 mV | 45.2 mV | ss_hot |
+| Model THD at -3 dBFS, 1 kHz, without noise and mismatch (thd bench) | <= -103 dB | -110.7 dB | ss_hot |
+| Model agreement over the settled edges of the ramp | <= 0.05 % | 0.022 % | ss_cold |
+| Model noise with code 7 held against the block run's .noise | <= 0.5 dB | 0.18 dB | ss_hot |
+| Reference and bias noise at code 15 | <= 5 uV at ss_hot | 8.12 uV | ss_hot, missed, on signoff/pending |
+| Supply current in power-down, pd high (vdda and the pd driver) | <= 1 uA at tt | 0.027 uA (0.475 uA at ss_hot) | tt |
+| Supply current with pd left open | <= 1 uA at tt | 0.027 uA | tt |
+| Wake-up, I_P + I_N + I_dump within 1 % of 30 / 14 x vref / R_ref | <= 200 us | 11.1 us | ss_cold |
+| Pop on entering power-down, outside the band of the settled levels | <= 10 mV | 0.0008 mV | tt |
+| Pop on leaving power-down | <= 10 mV | 0.48 mV | ss_hot |
 
 The step row also requires each hold's settled output to move by its code
 step within a third of it, so a held clock or a stuck code fails it. The
 full-scale step, 0 to 15 and back, is an overload: it takes a virtual ground
-up to 242 mV off its level at ss_hot, and the output is back within 0.1 % of
-full scale after 4 to 7 clocks (651 ns at ff_cold to 1139 ns at ss_cold).
+up to 238 mV off its level at ss_hot, and the output is back within 0.1 % of
+full scale after 4 to 8 clocks (651 ns at ff_cold to 1302 ns at ss_hot).
 The start-up run begins with every node at zero and fails if any of its 26
-saved nodes starts above 10 mV; the largest first sample was 0.20 mV. The crossed corners that once missed a row have a configuration of
-their own, signoff/javel_crossings.toml (slow transistors with low resistors
-at -40 C and 125 C, fast transistors with low resistors at 125 C, all at
-1.62 V), whose figures from the same run are in the following table.
+saved nodes starts above 10 mV; the largest first sample was 0.20 mV. The
+crossed corners that once missed a row have a configuration of their own,
+signoff/javel_crossings.toml (slow transistors with low resistors at -40 C
+and 125 C, fast transistors with low resistors at 125 C, all at 1.62 V),
+whose figures from the same run are in the following table.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Least stack margin, codes 0, 7 and 15, both clock phases | >= 50 mV | 58.6 mV (array source) | ss_lowres_hot |
-| I(R_ref) x R_ref / vref - 1 | within 1 % | -0.022 % | ff_hot_lowres |
+| Least stack margin, codes 0, 7 and 15, both clock phases | >= 50 mV | 58.6 mV | ss_lowres_hot |
+| I(R_ref) x R_ref / vref - 1 | within 1 % | -0.033 % | ff_hot_lowres |
 | TIA phase margin | >= 55 deg | 59.4 deg | ss_lowres_hot |
-| TIA gain margin | >= 10 dB | 14.7 dB | ss_lowres_cold |
-| Reference loop phase margin | >= 55 deg | 74.0 deg | ss_lowres_cold |
-| I_P, I_N and I_dump against the static code | <= 1 % | 0.0082 % | ss_lowres_hot |
+| TIA gain margin | >= 10 dB | 14.8 dB | ss_lowres_cold |
+| Reference loop phase margin | >= 55 deg | 66.6 deg | ss_lowres_hot |
+| I_P, I_N and I_dump against the static code | <= 1 % | 0.0083 % | ss_lowres_hot |
 
-The noise bench splits the output noise at code 7 by device group. The
-following table gives the split at tt and ss_hot in uVrms, from the same run.
+The noise bench splits the output noise by device group at code 7 and at
+code 15, where the reference's noise scales the whole output. The following
+table gives the split in uVrms from the same run (code 15 by noise_split.py
+with the code 7 groups applied to that run's code 15 listing). The
+datasheet, section 4, splits the reference's part by device.
 
-| Group | tt | ss_hot |
-|---|---|---|
-| Array sources | 3.81 | 4.14 |
-| TIA input pairs | 2.60 | 3.14 |
-| TIA folding sources and mirrors | 1.53 | 2.12 |
-| Feedback resistors | 1.52 | 1.92 |
-| Reference | 0.65 | 0.82 |
-| Other | 0.11 | 0.15 |
-| Total | 5.13 | 5.99 |
-
-At code 15 the reference adds 9.8 uVrms at tt and 12.3 uVrms at ss_hot
-(the model's block runs of the ramp bench), which the model carries into the
-SNDR because it multiplies the whole output at full signal.
+| Group | Code 7, tt | Code 7, ss_hot | Code 15, tt | Code 15, ss_hot |
+|---|---|---|---|---|
+| Array sources, cascodes and switches | 3.81 | 4.14 | 3.81 | 4.14 |
+| Reference and bias | 0.41 | 0.54 | 6.13 | 8.12 |
+| TIA input pairs (nfet_01v8_lvt) | 1.39 | 1.89 | 1.39 | 1.89 |
+| TIA folding sources and mirrors | 1.51 | 1.98 | 1.51 | 1.98 |
+| Feedback resistors | 1.52 | 1.92 | 1.52 | 1.92 |
+| Other (the bench's 10 kOhm vref source at code 15) | 0.12 | 0.15 | 1.31 | 1.51 |
+| Total | 4.61 | 5.35 | 7.77 | 9.82 |
 
 The drawn array has a configuration of its own, signoff/javel_array.toml, at
 tt, ss_hot and ff_cold. The same CI run gives the figures in the following
@@ -171,17 +175,19 @@ table with the figures of the same run.
 
 | Fault | Row aimed at | Figure with the fault | State |
 |---|---|---|---|
-| Static benches without their driver nodesets | noise code check (1 %) | 46.7 % to 53.3 % | caught |
-| Make-before-break removed from the drivers | cascode drain excursion (100 mV) | 172 mV to 217 mV | caught |
-| The same, aimed at ISI | isi (0.2 %) | 0.0041 % to 0.0066 % | not caught, listed on signoff/pending (design note 5.3) |
+| Static benches without their driver nodesets | noise code check (1 %) | 53.3 % to 100 % | caught |
+| Make-before-break removed from the drivers | cascode drain excursion (100 mV) | 175.5 mV to 228.2 mV | caught |
+| The same, aimed at ISI | isi (0.2 %) | 0.0054 % to 0.0068 % | not caught, listed on signoff/pending (design note 5.3) |
 | Source B of every unit gated from flop A's latch | isi (0.2 %) | 49.4 % to 49.7 % | caught |
-| TIA output pull-up at half width | model THD at ss_hot (-103 dB) | -92.7 dB | caught |
+| TIA output pull-up at half width | model THD at ss_hot (-103 dB) | -93.3 dB | caught |
+| OTA bias left on in power-down (MO1's gate at vssa) | power-down supply current at tt (1 uA) | 8.18 uA | caught |
 | Pointer wrapping modulo 16 | pointer bench failures (0) | 38,248 failures | caught |
 
 signoff/pending, which CI prints, lists what is not met or not built with its
-reason. It holds one row: the ISI-aimed make-before-break fault, which the
-settled isi transient does not catch (design note 5.3). The SNDR stretch row
-is missed and gates nothing.
+reason. It holds two rows: the ISI-aimed make-before-break fault, which the
+settled isi transient does not catch (design note 5.3), and the reference's
+noise at code 15, 8.12 uVrms against the 5 uVrms aimed at, after three
+recorded attempts (design note 2.16).
 
 ## 3. Commands
 
