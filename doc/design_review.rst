@@ -389,9 +389,10 @@ the five faults shown and their cover.
      - Wake-up and pop run in CI with the clock held and the latches set;
        clocked runs are make targets. Each bench's CPU time is in the design
        notes, and the whole run is held to 170 CPU-minutes.
-     - The CPU time of the whole CI run (design notes, run cost), with the
-       powerdown bench's own line; ``make wakeup`` for the clocked cycle.
-       No whole run has yet included the powerdown bench
+     - The whole CI run of 4a1fa50 with the powerdown bench at every corner
+       (design notes, run cost); ``make wakeup`` for the clocked cycle. That
+       run took 50.5 minutes and 292 CPU-minutes, so the aim of 30 minutes
+       and 170 CPU-minutes is missed
      - Partly
 
 6. Findings on the hvt array and its repairs
