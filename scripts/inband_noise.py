@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from sndr import power_spectrum, record
+from sndr import count, power_spectrum, record
 from wrdata import TableError
 
 
@@ -17,11 +17,11 @@ def inband_power(signal, rate, low, high):
     power spectra of the records (one a row) averaged. The window-weighted
     mean of each record is removed first, so a static output adds nothing."""
     records = np.atleast_2d(signal)
-    count = records.shape[1]
-    resolution = rate / count
+    length = records.shape[1]
+    resolution = rate / length
     first, last = math.ceil(low / resolution - 1e-9), math.floor(high / resolution + 1e-9)
-    if resolution > low or not 1 <= first <= last < count // 2:
-        raise TableError(f"the band {low:g} Hz to {high:g} Hz does not fit in {count} samples at {rate:g} Hz")
+    if resolution > low or not 1 <= first <= last < length // 2:
+        raise TableError(f"the band {low:g} Hz to {high:g} Hz does not fit in {length} samples at {rate:g} Hz")
     if not np.all(np.isfinite(records)):
         raise TableError("the record holds a value that is not a number")
     power = np.mean([power_spectrum(row) for row in records], axis=0)
@@ -33,13 +33,6 @@ def error_db(measured, expected):
     if not (measured > 0 and expected > 0):
         raise TableError(f"powers of {measured:g} and {expected:g} V^2 cannot be compared")
     return abs(10 * math.log10(measured / expected))
-
-
-def count(text):
-    value = int(text)
-    if value < 0:
-        raise argparse.ArgumentTypeError(f"{text} is negative")
-    return value
 
 
 def main(argv=None):
