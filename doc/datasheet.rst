@@ -197,7 +197,9 @@ transistors and at their low corner with fast transistors.
 
 Every figure of this section comes from one whole CI run (``bash .ci/run``
 on a fresh clone, which runs ``signoff run`` on every configuration in
-signoff/) of commit 4a1fa50, after which only documents changed. Every
+signoff/) of commit 4a1fa50. After it documents changed, the startup bench
+prints its end-of-run array error (no row holds it) with 14 replica sources,
+and inband_noise.py takes one helper from sndr.py (its tests pass). Every
 transistor figure is simulated with the array as its extracted layout
 (capacitance only) and the reference, drivers and TIAs as schematic netlists
 with estimated wire loads. The typ and ramp benches run javel_dwa, built by

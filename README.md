@@ -44,9 +44,10 @@ The blocks are listed in the following table.
 
 Every figure below comes from one whole CI run (`bash .ci/run` on a fresh
 clone, which runs `signoff run` on each configuration in signoff/), on the
-tree of commit 4a1fa50, after which documents changed and the startup bench
-prints its end-of-run array error with 14 replica sources (a printed figure
-that no row holds). The run exited 0. It took 50.5 minutes of wall time on
+tree of commit 4a1fa50. After it documents changed, the startup bench prints
+its end-of-run array error with 14 replica sources (a printed figure that no
+row holds), and inband_noise.py takes one helper from sndr.py (its tests
+pass). The run exited 0. It took 50.5 minutes of wall time on
 8 cores and 292 CPU-minutes, faults included, which misses the aim of 30
 minutes and 170 CPU-minutes; the design notes, section 8, give each phase,
 each bench's share and the reasons. The array is its extracted layout
