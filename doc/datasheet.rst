@@ -702,9 +702,10 @@ edge of pd (code 7 settles at +46.6 mV).
      - 0.27
 
 The same cycle with the clock running (``make wakeup``, outside CI, pd high
-from 2 us to 12 us) woke in 4.5 us (ff_cold) to 9.6 us (ss_cold), and its
-pops, as means over each clock period, stayed under 1.5 mV at every corner
-(*Javel design notes*, section 5.22).
+from 2 us to 12 us, run once on the circuit of the CI run) woke in 4.4 us
+(ff_cold) to 9.4 us (ss_cold), and its pops, as means over each clock
+period, stayed under 0.9 mV at every corner (*Javel design notes*, section
+5.22).
 
 The wake-up at tt is shown below, drawn by scripts/plots.py from the
 powerdown run at tt of the table (``make doc/wakeup.png RUN=FOLDER``, part

@@ -1597,6 +1597,35 @@ to 406 s on one thread, and the whole target 13.3 minutes of wall time and
 The clocked wake-up agrees with the held one of the powerdown bench within
 0.6 us, and its exit pops, as period means, stay under 1.5 mV.
 
+The figures above predate the reference of 2.11, whose 160 pF Miller
+capacitor and 14 replica sources change the wake-up. ``make wakeup`` was run
+once more on the tree of 4a1fa50 (the circuit of the whole CI run in 8) and
+ended in SIGNOFF PASS in 812 s with the figures of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up (us)
+     - Pop on entry (mV)
+     - Pop on exit (mV)
+   * - tt
+     - 6.04
+     - 0.0001
+     - 0.61
+   * - ss_hot
+     - 7.92
+     - 0.0009
+     - 0.85
+   * - ss_cold
+     - 9.40
+     - 0.00004
+     - 0.77
+   * - ff_cold
+     - 4.38
+     - 0.0003
+     - 0.50
+
 5.23 Healthy array current from one string of R_ref
 ----------------------------------------------------
 
