@@ -101,16 +101,22 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def logged(folder, name, arguments):
+    """Runs a program in the run folder with its output in NAME.log and its CPU
+    seconds added to cpu.txt; its exit status."""
+    before = cpu_seconds()
+    with open(folder / f"{name}.log", "w") as log:
+        status = subprocess.run(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    with open(folder / "cpu.txt", "a") as record:
+        record.write(f"{name} {cpu_seconds() - before:.1f}\n")
+    return status
+
+
 def simulate(name, folder, header, netlist):
     """Runs benches/NAME.spice in the run folder; its printed figures."""
     deck = folder / f"{name}.sp"
     deck.write_text(render(ROOT / "benches" / f"{name}.spice", header, netlist))
-    before = cpu_seconds()
-    with open(folder / f"{name}.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    with open(folder / "cpu.txt", "a") as record:
-        record.write(f"{name} {cpu_seconds() - before:.1f}\n")
+    status = logged(folder, name, ["ngspice", "-b", deck.name])
     text = (folder / f"{name}.log").read_text(errors="replace")
     errors = [line for line in text.split("\n") if ERROR.match(line)]
     if status or errors:
@@ -160,11 +166,7 @@ def run_model(folder, mode, edges, seed, noise=True, name="model"):
         raise BenchError(f"{MODEL} is missing; run make model")
     arguments = [str(MODEL), "+params=params.txt", f"+mode={mode}", f"+edges={edges}",
                  f"+seed={seed}", f"+out={name}.dat"] + ([] if noise else ["+noiseless"])
-    before = cpu_seconds()
-    with open(folder / f"{name}.log", "w") as log:
-        status = subprocess.run(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    with open(folder / "cpu.txt", "a") as record:
-        record.write(f"{name} {cpu_seconds() - before:.1f}\n")
+    status = logged(folder, name, arguments)
     if status:
         raise BenchError(f"the model stopped with exit {status}; see {name}.log")
 

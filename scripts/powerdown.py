@@ -78,15 +78,18 @@ def wakeup(time, ratio, start):
     return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
 
 
+# grid points a clock period for the period means
+PERIOD_POINTS = 64
+
+
 def period_mean(time, value, period):
     """Mean over the clock period before each point of a uniform grid, so a
     clocked record is judged without its switching ripple."""
-    step = period / 64
-    grid = np.arange(time[0], time[-1], step)
+    grid = np.arange(time[0], time[-1], period / PERIOD_POINTS)
     samples = np.interp(grid, time, value)
-    kernel = np.full(64, 1 / 64)
+    kernel = np.full(PERIOD_POINTS, 1 / PERIOD_POINTS)
     averaged = np.convolve(samples, kernel)[:len(grid)]
-    return grid[63:], averaged[63:]
+    return grid[PERIOD_POINTS - 1:], averaged[PERIOD_POINTS - 1:]
 
 
 def measure(time, pd, outp, outn, ratio, period=None, after=WAKEUP_LIMIT):
