@@ -2411,9 +2411,10 @@ set (about 700 of the 1,000 devices).
 
 A second whole CI run, on a fresh clone of 9e22a0b (documents, a printed
 figure of the startup bench and two script refactors since 4a1fa50), exited
-0 with the same verdicts and figures in the tables of the README and the
-datasheet that were compared (every row of the specification, SNDR, the
-reference's code 15 noise). It took 44.7 minutes of wall time and 248
+0 with the same verdicts and the same worst figures on the rows compared
+(dynamic range, ISI, unit mismatch, TIA and reference phase margins, supply
+current, SNDR, agreement, start-up, model THD, held noise, wake-up, exit pop
+and the reference's code 15 noise). It took 44.7 minutes of wall time and 248
 CPU-minutes (rows 1721 s, faults 830 s), which also misses the aim.
 
 The text below describes the earlier runs.

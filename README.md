@@ -51,7 +51,8 @@ pass). The run exited 0. It took 50.5 minutes of wall time on
 8 cores and 292 CPU-minutes, faults included, which misses the aim of 30
 minutes and 170 CPU-minutes; the design notes, section 8, give each phase,
 each bench's share and the reasons. A second run, of 9e22a0b, gave the same
-verdicts and row figures in 44.7 minutes and 248 CPU-minutes. The array is its extracted layout
+verdicts and worst figures on the rows compared (design notes 8) in 44.7
+minutes and 248 CPU-minutes. The array is its extracted layout
 (capacitance only, from `make pex`), and the reference, drivers and TIAs are
 schematic netlists with estimated wire loads on the routes between blocks.
 Each figure is the worst over the corners tt (1.8 V, 27 C), ss_hot (1.62 V,
